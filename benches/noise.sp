@@ -1,0 +1,23 @@
+input-referred noise at the 5 MHz code
+.include circuits/chanfilter.spice
+.include benches/fixture.inc
+vdiff vdiff 0 dc 0 ac 1
+
+.control
+set num_threads=1
+let target = 5e6
+.endc
+.include benches/search.inc
+.control
+
+* NOISE AT 1 MHZ
+* One point with device contributions, so the op-amp share can be summed by name.
+save all
+noise v(outp, outn) vdiff lin 1 1meg 1meg 1
+let vn1m_nv = inoise_spectrum * 1e9
+set wr_vecnames
+wrdata noise_contrib.txt all
+let code = best
+print code vn1m_nv
+.endc
+.end

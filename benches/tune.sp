@@ -1,0 +1,32 @@
+code search for 5 and 10 MHz
+.include circuits/chanfilter.spice
+.include benches/fixture.inc
+.param map=0
+vmapset mapset 0 dc {map}
+vdiff vdiff 0 dc 0 ac 1
+
+.control
+set num_threads=1
+let target = 5e6
+.endc
+.include benches/search.inc
+.control
+let code5 = best
+let err5_pct = abs(besterr)
+let fc5_mhz = bestfc / 1e6
+let target = 10e6
+
+* The code map (map=1) prints every code from 16 up after the second search.
+let mapping = @vmapset[dc]
+if mapping > 0
+  set search_map
+end
+.endc
+.include benches/search.inc
+.control
+let code10 = best
+let err10_pct = abs(besterr)
+let fc10_mhz = bestfc / 1e6
+print code5 err5_pct fc5_mhz code10 err10_pct fc10_mhz
+.endc
+.end

@@ -1,0 +1,65 @@
+wake-up with 100 mV differential DC held at the 5 MHz code
+.include circuits/chanfilter.spice
+.include benches/fixture.inc
+vdiff vdiff 0 dc 0.1 ac 1
+
+.control
+set num_threads=1
+let target = 5e6
+.endc
+.include benches/search.inc
+.control
+
+* FINAL VALUE
+* Taken from the DC gain at this code, never from the end of the transient, so a
+* filter that does not wake cannot pass.
+save outp outn
+ac lin 1 1k 1k
+let gdc = real(v(outp) - v(outn))
+set gaindc = "$&gdc"
+setplot const
+let final = 0.1 * $gaindc
+
+* ENABLE EDGE
+save outp outn vcm
+tran 2n 4u 0 2n
+let vout = v(outp) - v(outn)
+let verr = abs(vout - final) / abs(final)
+let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
+let tsettle = -1
+let errend = 1e9
+meas tran errend find verr at=4u
+if errend > 0.01
+  echo "Error: output not within 1% of the DC-gain final value at 4 us"
+  quit 1
+end
+meas tran tsettle when verr=0.01 cross=last
+if tsettle < 0
+  echo "Error: settling time not measured"
+  quit 1
+end
+let vcm0 = 1e9
+let vcmmax = 1e9
+let vcmmin = 1e9
+let ocmend = 1e9
+meas tran vcm0 find v(vcm) at=100n
+meas tran vcmmax max v(vcm) from=100n to=4u
+meas tran vcmmin min v(vcm) from=100n to=4u
+meas tran ocmend find vocm at=4u
+if vcm0 = 1e9 | vcmmax = 1e9 | vcmmin = 1e9 | ocmend = 1e9
+  echo "Error: common-mode measure failed"
+  quit 1
+end
+
+* FIGURES
+let code = best
+let wake_us = (tsettle - 100.5e-9) * 1e6
+let vcm_dev_mv = 1000 * (vcmmax - vcm0)
+if vcm0 - vcmmin > vcmmax - vcm0
+  let vcm_dev_mv = 1000 * (vcm0 - vcmmin)
+end
+let ocm_err_mv = 1000 * abs(ocmend)
+let final_mv = 1000 * final
+print code final_mv wake_us vcm_dev_mv ocm_err_mv
+.endc
+.end

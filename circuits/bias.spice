@@ -1,0 +1,50 @@
+.subckt bias en enb ibias1 ibias2 ibias3 ibias4 ibias5 ready vdd vss
+
+* CORE
+* Beta multiplier with K = 4, so gm(m1) is close to 1/rcore and tracks res_high_po.
+* The current itself moves with mobility (about 12 uA at ss_cold, 37 uA at ff_hot).
+xm1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit nfet, long L for low lambda
+xm2a pgate ngate nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4 as four unit copies
+xm2b pgate ngate nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
+xm2c pgate ngate nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
+xm2d pgate ngate nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
+xrcore nres vss vss sky130_fd_pr__res_high_po w=0.69 l=11.3 $ 5.7 kOhm, sets 20 uA at tt
+xm3 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to keep m2 saturated at ss_cold
+xm4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as m3
+
+* OUTPUTS
+xmo1 ibias1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1:1 with m4, large area for matching
+xmo2 ibias2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
+xmo3 ibias3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
+xmo4 ibias4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
+xmo5 ibias5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
+
+* POWER-DOWN
+xmpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds pgate at vdd
+xmnoff ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds ngate at vss
+
+* START-UP
+* kick is high only while en is high and the core is nearly off.
+xmkup kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA at tt
+xmksense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter copy of m1
+xmkoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds kick low
+xmstart pgate kick nstart vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, gives a start within 60 ns
+xmsten nstart en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, as xmstart
+
+* READY DETECTOR
+* Quarter-scale replica of the m2 side with a larger resistor. It balances at half the core
+* current, so sense rises once the core passes half its settled value.
+xmrp sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quarter copy of m4
+xmrn sense ngate nready vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of m2
+xrready nready vss vss sky130_fd_pr__res_high_po w=0.69 l=66 $ 30.9 kOhm, threshold at half current
+xmroff sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds sense low
+
+* READY LOGIC
+xmi1p senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L limits crowbar while sense slews
+xmi1n senseb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmi1p
+xmn1p nor1 senseb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, stacked pair
+xmn2p ready enb nor1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, stacked pair
+xmn1n ready senseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, minimum
+xmn2n ready enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, minimum
+
+.ends bias
