@@ -26,7 +26,10 @@ let tone_amp = @vampset[dc]
 * Five whole periods of the 1 MHz product from 2.5 us, inside an 8 us transient.
 save outp outn
 tran 1n 7.5u 0 1n
+let win0 = 2.5e-6
+let win1 = 7.5e-6
 .endc
+.include benches/dft.inc
 .include benches/im3.inc
 .control
 let code = best

@@ -2,15 +2,29 @@ code search for 5 and 10 MHz
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
 .param map=0
+.param bw=0
 vmapset mapset 0 dc {map}
+vbwset bwset 0 dc {bw}
 vdiff vdiff 0 dc 0 ac 1
 
+* bw (MHz) replaces the 5 MHz target, for make tune BW=N.
 .control
 set num_threads=1
+let bandwidth = @vbwset[dc]
 let target = 5e6
+if bandwidth > 0
+  let target = bandwidth * 1e6
+end
 .endc
 .include benches/search.inc
 .control
+if bandwidth > 0
+  let code_bw = best
+  let err_bw_pct = abs(besterr)
+  let fc_bw_mhz = bestfc / 1e6
+  print code_bw err_bw_pct fc_bw_mhz
+  quit 0
+end
 let code5 = best
 let err5_pct = abs(besterr)
 let fc5_mhz = bestfc / 1e6

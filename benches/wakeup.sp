@@ -23,21 +23,12 @@ let final = 0.1 * $gaindc
 * ENABLE EDGE
 save outp outn vcm
 tran 2n 4u 0 2n
-let vout = v(outp) - v(outn)
-let verr = abs(vout - final) / abs(final)
+let tstart = 100.5e-9
+let tend = 4e-6
+.endc
+.include benches/settle.inc
+.control
 let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
-let tsettle = -1
-let errend = 1e9
-meas tran errend find verr at=4u
-if errend > 0.01
-  echo "Error: output not within 1% of the DC-gain final value at 4 us"
-  quit 1
-end
-meas tran tsettle when verr=0.01 cross=last
-if tsettle < 0
-  echo "Error: settling time not measured"
-  quit 1
-end
 let vcm0 = 1e9
 let vcmmax = 1e9
 let vcmmin = 1e9
@@ -53,7 +44,7 @@ end
 
 * FIGURES
 let code = best
-let wake_us = (tsettle - 100.5e-9) * 1e6
+let wake_us = settle_us
 let vcm_dev_mv = 1000 * (vcmmax - vcm0)
 if vcm0 - vcmmin > vcmmax - vcm0
   let vcm_dev_mv = 1000 * (vcm0 - vcmmin)

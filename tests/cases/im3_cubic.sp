@@ -9,7 +9,10 @@ set num_threads=1
 let tone_amp = 0.2
 let gain1m = 1
 tran 1n 7.5u 0 1n
+let win0 = 2.5e-6
+let win1 = 7.5e-6
 .endc
+.include ../../benches/dft.inc
 .include ../../benches/im3.inc
 .control
 echo "iip3_dbv = $&iip3_dbv"

@@ -1,0 +1,119 @@
+import math
+
+import pytest
+
+from conftest import DeckFailed
+
+
+# CUTOFF SEARCH
+
+def test_search_finds_code_of_known_rc(deck):
+    figures = deck("search_rc.sp")
+    assert figures["best"] == 50
+    # -3.000 dB of a first-order RC lies 0.2% under its 1/sqrt(2) corner
+    assert figures["besterr"] == pytest.approx(-0.20, abs=0.03)
+
+
+def test_search_follows_target(deck):
+    figures = deck("search_rc.sp", [("let target = 5e6", "let target = 10e6")])
+    assert figures["best"] == 100
+
+
+def bisect(cutoff, target):
+    low, high = 8, 255
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (low, middle) if cutoff(middle) >= target else (middle, high)
+    return high
+
+
+# A bump at code 64 leaves the bisection above the best code, a dip from 64 up
+# leaves it below, as the carries of the R-2R map do.
+MAPS = {
+    "bump": ("(1 + 0.08 * (u(v(weight) - 63.5) - u(v(weight) - 64.5)))",
+             lambda code: 1 + 0.08 * (code == 64), 6.45e6),
+    "dip": ("(1 - 0.06 * u(v(weight) - 63.5))", lambda code: 1 - 0.06 * (code >= 64), 6.32e6),
+}
+
+
+@pytest.mark.parametrize("shape", sorted(MAPS))
+def test_search_scan_beats_bisection(deck, shape):
+    expression, factor, target = MAPS[shape]
+
+    def cutoff(code):
+        return code * 100e3 * factor(code)
+
+    expected = min(range(40, 90), key=lambda code: abs(cutoff(code) / target - 1))
+    assert bisect(cutoff, target) != expected
+    replace = [("+ 128*v(code7)/1.8", f"+ 128*v(code7)/1.8\nbmap mapped 0 v = v(weight) * {expression}"),
+               ("{gunit} * v(weight)", "{gunit} * v(mapped)"),
+               ("let target = 5e6", f"let target = {target}")]
+    figures = deck("search_rc.sp", replace)
+    assert figures["best"] == expected
+
+
+def test_search_without_target_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("search_rc.sp", [("let target = 5e6", "")])
+
+
+# RESPONSE
+
+def test_response_of_prototype(deck):
+    figures = deck("response_ladder.sp")
+    assert figures["fc_mhz"] == pytest.approx(5.003, abs=0.01)
+    assert figures["gain1m_db"] == pytest.approx(-0.39, abs=0.02)
+    assert figures["ripple_db"] == pytest.approx(0.50, abs=0.02)
+    assert figures["rej2fc_db"] == pytest.approx(44.9, abs=0.2)
+
+
+def test_response_of_prototype_scaled_to_10_mhz(deck):
+    scale = [("5.748p", "2.874p"), ("8.562p", "4.281p"), ("4.723e6", "9.446e6")]
+    figures = deck("response_ladder.sp", scale)
+    assert figures["fc_mhz"] == pytest.approx(10.006, abs=0.02)
+    assert figures["rej2fc_db"] == pytest.approx(44.9, abs=0.2)
+
+
+def test_response_without_output_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("response_ladder.sp", [("eoutn outn 0 n5 0 -0.5", "")])
+
+
+# TONE AMPLITUDE
+
+@pytest.mark.parametrize("amplitude", [0.3, 0.15])
+def test_dft_amplitude(deck, amplitude):
+    figures = deck("dft_sine.sp", [("sin(0 0.3 1meg", f"sin(0 {amplitude} 1meg")])
+    assert figures["amp1m"] == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_dft_without_window_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("dft_sine.sp", [("let win1 = 6e-6", "")])
+
+
+# SETTLING
+
+@pytest.mark.parametrize("tau_ns", [100, 200])
+def test_settle_of_first_order_step(deck, tau_ns):
+    figures = deck("settle_rc.sp", [("crc outp 0 100p", f"crc outp 0 {tau_ns}p")])
+    assert figures["settle_us"] == pytest.approx(tau_ns * 1e-3 * math.log(100), rel=0.01)
+
+
+def test_settle_to_wrong_final_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("settle_rc.sp", [("let final = 0.2", "let final = 0.1")])
+
+
+# INTERMODULATION
+
+@pytest.mark.parametrize("cubic", [0.1, 0.4])
+def test_iip3_of_cubic(deck, cubic):
+    figures = deck("im3_cubic.sp", [("0.1 * v(x)", f"{cubic} * v(x)")])
+    expected = 20 * math.log10(math.sqrt(4 / (3 * cubic)) / math.sqrt(2))
+    assert figures["iip3_dbv"] == pytest.approx(expected, abs=0.15)
+
+
+def test_iip3_without_gain_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("im3_cubic.sp", [("let gain1m = 1", "")])
