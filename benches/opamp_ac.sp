@@ -1,79 +1,96 @@
-Op-amp open-loop gain, CMFB loops, noise and supply current
+op-amp loop gain, loaded gain, CMFB margins, noise and supply current
 
-* SUPPLY AND REFERENCES
-vsupply vdd 0 {vdd}
-vcmref vcm 0 {vdd/2}
-ven en 0 {vdd}
-venb enb 0 0
+* SUPPLY, REFERENCES AND BIAS
+* Every copy takes its ibias from the project's bias block, so the corners show the
+* constant-gm tracking of the UGF.
+vsupply vdd 0 dc {vdd}
+vcmref vcm 0 dc {vdd/2}
+ven en 0 dc {vdd}
+venb enb 0 dc 0
+xbias1 en enb iba ibb ibc ibk ibd ready1 vdd 0 bias
+xbias2 en enb ibe ibx1 ibx2 ibx3 ibx4 ready2 vdd 0 bias
+xdx1 ibx1 ibx1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdx2 ibx2 ibx2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdx3 ibx3 ibx3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdx4 ibx4 ibx4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vdrive drive 0 dc 0 ac 1
 edrivep drivep 0 drive 0 0.5
 edriven driven 0 drive 0 -0.5
 
 * LOOP GAIN INTO 2 PF DIFFERENTIAL
-* The inductors close a differential loop at DC only, with the input common mode held at
-* vcm, and the capacitors carry the AC drive.
-ibiasa vdd ibiasa 20u
-xa inpa inna outpa outna vcm ibiasa en enb vdd 0 opamp
+* The 1 MOhm resistors close the differential loop below 1 Hz only, with the input common
+* mode at vcm, and the 1 uF capacitors carry the AC drive.
+xa inpa inna outpa outna vcm iba en enb vdd 0 opamp
 efba1 fba1 vcm outna outpa 0.5
 efba2 fba2 vcm outpa outna 0.5
-lfba1 fba1 inpa 1e9
-lfba2 fba2 inna 1e9
-cdrva1 inpa drivep 1
-cdrva2 inna driven 1
+rfba1 fba1 inpa 1meg
+rfba2 fba2 inna 1meg
+cdrva1 inpa drivep 1u
+cdrva2 inna driven 1u
 cloada outpa outna 2p
 
 * GAIN INTO 0.8 KOHM A SIDE AND 2 PF DIFFERENTIAL
-ibiasb vdd ibiasb 20u
-xb inpb innb outpb outnb vcm ibiasb en enb vdd 0 opamp
+xb inpb innb outpb outnb vcm ibb en enb vdd 0 opamp
 efbb1 fbb1 vcm outnb outpb 0.5
 efbb2 fbb2 vcm outpb outnb 0.5
-lfbb1 fbb1 inpb 1e9
-lfbb2 fbb2 innb 1e9
-cdrvb1 inpb drivep 1
-cdrvb2 innb driven 1
+rfbb1 fbb1 inpb 1meg
+rfbb2 fbb2 innb 1meg
+cdrvb1 inpb drivep 1u
+cdrvb2 innb driven 1u
 rloadb1 outpb vcm 800
 rloadb2 outnb vcm 800
 cloadb outpb outnb 2p
 
-* FIRST-STAGE CMFB, DRIVEN AT THE REPLICA
-* The capacitor overrides xc.vrep at AC only, so the common mode of xc.d1p and xc.d1n
-* over v(xc.vrep) is the closed-loop response H of that loop.
-ibiasc vdd ibiasc 20u
-xc inpc innc outpc outnc vcm ibiasc en enb vdd 0 opamp
+* FIRST-STAGE COMMON-MODE LOOP
+* Common-mode current into d1p and d1n: copy c is closed, copy k has the load gates
+* held at AC ground, which breaks the loop there. T = Zopen / Zclosed - 1.
+xc inpc innc outpc outnc vcm ibc en enb vdd 0 opamp
 efbc1 fbc1 vcm outnc outpc 0.5
 efbc2 fbc2 vcm outpc outnc 0.5
-lfbc1 fbc1 inpc 1e9
-lfbc2 fbc2 innc 1e9
-cgndc1 inpc 0 1
-cgndc2 innc 0 1
+rfbc1 fbc1 inpc 1meg
+rfbc2 fbc2 innc 1meg
+cgndc1 inpc vcm 1u
+cgndc2 innc vcm 1u
 cloadc outpc outnc 2p
-vrepdrive repdrive 0 dc 0 ac 1
-crepdrive xc.vrep repdrive 1
+iinjc1 0 xc.d1p dc 0 ac 0.5
+iinjc2 0 xc.d1n dc 0 ac 0.5
+xk inpk innk outpk outnk vcm ibk en enb vdd 0 opamp
+efbk1 fbk1 vcm outnk outpk 0.5
+efbk2 fbk2 vcm outpk outnk 0.5
+rfbk1 fbk1 inpk 1meg
+rfbk2 fbk2 innk 1meg
+cgndk1 inpk vcm 1u
+cgndk2 innk vcm 1u
+cloadk outpk outnk 2p
+iinjk1 0 xk.d1p dc 0 ac 0.5
+iinjk2 0 xk.d1n dc 0 ac 0.5
+cbreakk xk.pl 0 1u
 
-* OUTPUT CMFB, DRIVEN AT VCM
-ibiasd vdd ibiasd 20u
-vcmd vcmd 0 dc {vdd/2} ac 1
-xd inpd innd outpd outnd vcmd ibiasd en enb vdd 0 opamp
+* OUTPUT CMFB, STEPPED AT VCM
+* A 5 mV step of its reference at 1.2 us, and the margin taken from the overshoot of the
+* output common mode. The AC form H / (1 - H) is not used because the reference also
+* reaches the CMFB tail through gate capacitance, which spoils it above 10 MHz.
+vcmd vcmd 0 dc {vdd/2} pwl(0 {vdd/2} 1.2u {vdd/2} 1.2001u {vdd/2+0.005})
+xd inpd innd outpd outnd vcmd ibd en enb vdd 0 opamp
 efbd1 fbd1 vcmd outnd outpd 0.5
 efbd2 fbd2 vcmd outpd outnd 0.5
-lfbd1 fbd1 inpd 1e9
-lfbd2 fbd2 innd 1e9
-cgndd1 inpd 0 1
-cgndd2 innd 0 1
+rfbd1 fbd1 inpd 1meg
+rfbd2 fbd2 innd 1meg
+cgndd1 inpd 0 1u
+cgndd2 innd 0 1u
 cloadd outpd outnd 2p
 
-* SUPPLY CURRENT AFTER THE ENABLE EDGE
-* Unity-gain differential feedback with the input common mode at vcm, its own supply,
-* and ibias arriving with en.
-vsupplye vdde 0 {vdd}
+* SUPPLY CURRENT AND OUTPUT COMMON MODE
+* An inverting stage on its own supply, woken at 20 ns.
+vsupplye vdde 0 dc {vdd}
 vene ene 0 pwl(0 0 20n 0 21n {vdd})
 venbe enbe 0 pwl(0 {vdd} 20n {vdd} 21n 0)
-ibiase vdde ibiase pwl(0 0 20n 0 21n 20u)
-efbe1 inpe vcm outne outpe 0.5
-efbe2 inne vcm outpe outne 0.5
-xe inpe inne outpe outne vcm ibiase ene enbe vdde 0 opamp
-cloade outpe outne 2p
-
+xe spe sne ope one vcm ibe ene enbe vdde 0 opamp
+rine1 vcm sne 2.5k
+rine2 vcm spe 2.5k
+rfbe1 ope sne 2.5k
+rfbe2 one spe 2.5k
+cloade ope one 2p
 
 .control
 set num_threads=1
@@ -81,7 +98,7 @@ let failed = 0
 
 * DIFFERENTIAL LOOP AND LOADED GAIN
 save v(inpa) v(inna) v(outpa) v(outna) v(inpb) v(innb) v(outpb) v(outnb)
-save v(xc.d1p) v(xc.d1n) v(xc.vrep) v(outpd) v(outnd) v(vcmd)
+save v(xc.d1p) v(xc.d1n) v(xk.d1p) v(xk.d1n)
 ac dec 40 1 10g
 let loop = (v(outpa) - v(outna)) / (v(inpa) - v(inna))
 let loopdb = db(loop)
@@ -106,36 +123,22 @@ end
 let ugf_mhz = ugf / 1e6
 let pm_deg = 180 + phugf
 
-* CMFB LOOPS
-* T = H / (1 - H) for each loop.
-let hfirst = (v(xc.d1p) + v(xc.d1n)) / 2 / v(xc.vrep)
-let tfirst = hfirst / (1 - hfirst)
+* FIRST-STAGE COMMON-MODE LOOP
+let zclosed = (v(xc.d1p) + v(xc.d1n)) / 2
+let zopen = (v(xk.d1p) + v(xk.d1n)) / 2
+let tfirst = zopen / zclosed - 1
 let tfirstdb = db(tfirst)
 let tfirstph = 180 / pi * cph(tfirst)
-let hout = (v(outpd) + v(outnd)) / 2 / v(vcmd)
-let tout = hout / (1 - hout)
-let toutdb = db(tout)
-let toutph = 180 / pi * cph(tout)
 let ufirst = -1
 let phfirst = -1000
-let uout = -1
-let phout = -1000
-meas ac ufirst when tfirstdb=0 fall=1
+meas ac ufirst when tfirstdb=0 fall=last
 meas ac phfirst find tfirstph at=ufirst
-meas ac uout when toutdb=0 fall=1
-meas ac phout find toutph at=uout
-if ufirst < 0 | phfirst < -900 | uout < 0 | phout < -900
-  echo "Error: CMFB loop measure failed"
+if ufirst < 0 | phfirst < -900
+  echo "Error: first-stage common-mode loop not measured"
   let failed = 1
 end
 let pm_first = 180 + phfirst
-let pm_out = 180 + phout
-let cmfb_pm_deg = pm_first
-if pm_out < pm_first
-  let cmfb_pm_deg = pm_out
-end
-let ufirst_mhz = ufirst / 1e6
-let uout_mhz = uout / 1e6
+set pmfirst = "$&pm_first"
 
 * NOISE
 delete all
@@ -151,31 +154,46 @@ if vn1m <= 0
 end
 let vn1m_nv = vn1m * 1e9
 
-* SUPPLY CURRENT
-* The open-loop copies stall the time step at the edge, so this run uses gear and a
-* 1 TOhm shunt on every node.
+* SUPPLY CURRENT, OUTPUT COMMON MODE AND OUTPUT CMFB STEP
 delete all
-save i(vsupplye)
-option method=gear rshunt=1e12
-tran 1n 1u
+save i(vsupplye) v(ope) v(one) v(outpd) v(outnd)
+option method=gear
+tran 0.2n 1.7u 0 0.2n
 let idd = 1
-meas tran idd avg i(vsupplye) from=0.8u to=1u
-if idd >= 0
-  echo "Error: supply current measure failed"
+let ocm = -1
+let vocm = (v(ope) + v(one)) / 2
+meas tran idd avg i(vsupplye) from=1u to=1.2u
+meas tran ocm find vocm at=1.2u
+if idd >= 0 | ocm < 0
+  echo "Error: supply current or common-mode measure failed"
   let failed = 1
 end
 let idd_ma = -idd * 1e3
+let ocm_err_mv = 1e3 * abs(ocm - @vcmref[dc])
+let ostep = (v(outpd) + v(outnd)) / 2
+let tstep = 1.2e-6
+let tend = 1.7e-6
+.endc
+.include benches/overshoot.inc
+.control
+let pm_out = step_pm_deg
+let cmfb_pm_deg = $pmfirst
+if pm_out < cmfb_pm_deg
+  let cmfb_pm_deg = pm_out
+end
 
 if failed = 0
   echo "ugf_mhz = $&ac1.ugf_mhz"
   echo "pm_deg = $&ac1.pm_deg"
-  echo "cmfb_pm_deg = $&ac1.cmfb_pm_deg"
+  echo "cmfb_pm_deg = $&cmfb_pm_deg"
+  echo "cmfb1_pm_deg = $pmfirst"
+  echo "cmfb2_pm_deg = $&pm_out"
   echo "a0_db = $&ac1.a0_db"
   echo "a5m = $&ac1.a5m"
   echo "a10m = $&ac1.a10m"
   echo "vn1m_nv = $&noise1.vn1m_nv"
   echo "idd_ma = $&idd_ma"
-  echo "Info: first-stage CMFB $&ac1.pm_first deg at $&ac1.ufirst_mhz MHz, output CMFB $&ac1.pm_out deg at $&ac1.uout_mhz MHz"
+  echo "ocm_err_mv = $&ocm_err_mv"
 end
 .endc
 .end

@@ -31,6 +31,9 @@ xccm2 d1n pl sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches xccm1
 * Bleed current keeps the second stage alive while the input pair is starved.
 xmbleed1 d1p ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit
 xmbleed2 d1n ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit
+* The caps to vdd slow the common-mode loop of the loads below the pl pole.
+xccomp1 vdd d1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+xccomp2 vdd d1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xccomp1
 
 * OUTPUT STAGE
 xmcs1 outp d1p vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.35 nf=19 ad=27.55 as=27.55 pd=201 ps=201 $ 1.19 times mload1, 500 uA
@@ -46,12 +49,14 @@ xrsense2 outn vsense vss sky130_fd_pr__res_high_po w=0.35 l=70 $ matches xrsense
 xcsense1 outp vsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF keeps the sense divider flat
 xcsense2 outn vsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcsense1
 xmcm2tail cm2tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two units, 40 uA
-xmcm2a cm2mir vsense cm2tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L lowers gm and the loop bandwidth
+xmcm2a cm2mir vsense cm2tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low gm keeps the loop gain near 5
 xmcm2b cm2dump vcm cm2tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mcm2a
-xmcm2mir cm2mir cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA
-xmcm2dump cm2dump cm2dump vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ keeps mcm2b at the Vds of mcm2a
-xmcm2out ncm2 cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 with mcm2mir
+xmcm2mir cm2mir cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=2.61 pd=14.58 ps=21.87 $ 20 uA
+xmcm2dump cm2dump cm2dump vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=2.61 pd=14.58 ps=21.87 $ keeps mcm2b at the Vds of mcm2a
+xmcm2out ncm2 cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=2.61 pd=14.58 ps=21.87 $ 1:1 with mcm2mir
 xmcm2diode ncm2 ncm2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, drives mtailctl
+* Dominant pole of the output CMFB, so it stays stable with no common-mode load.
+xcncm2 ncm2 vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF
 
 * POWER-DOWN
 * With en low every current-source gate goes to its rail and the loads and second stage turn off.
