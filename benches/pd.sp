@@ -2,11 +2,16 @@ supply current in power-down
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
 .param ten=1
-vdiff vdiff 0 dc 0
+vdiff vdiff 0 dc 0 ac 1
 
 * The enable edge is placed after the end, so the whole run is in power-down.
+* Code 0 leaves every summing node without a DC path, so the 5 MHz code is set first.
 .control
 set num_threads=1
+let target = 5e6
+.endc
+.include benches/search.inc
+.control
 save vsupply#branch
 tran 5n 3u 0 5n
 let isupply = -i(vsupply)
