@@ -29,8 +29,8 @@ xrcm2 d1n pl vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matches xrcm1
 xccm1 d1p pl sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 xccm2 d1n pl sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches xccm1
 * Bleed current keeps the second stage alive while the input pair is starved.
-xmbleed1 d1p ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit
-xmbleed2 d1n ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit
+xmbleed1 d1p ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about one unit, long for low flicker noise
+xmbleed2 d1n ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mbleed1
 * The caps to vdd slow the common-mode loop of the loads below the pl pole.
 xccomp1 vdd d1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 xccomp2 vdd d1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xccomp1
