@@ -108,20 +108,23 @@ let loadeddb = db(loaded)
 let loadedmag = mag(loaded)
 let ugf = -1
 let phugf = -1000
-let a0_db = -1000
-let a5m = -1
-let a10m = -1
+let gain0 = -1000
+let gain5m = -1
+let gain10m = -1
 meas ac ugf when loopdb=0 fall=1
 meas ac phugf find loopph at=ugf
-meas ac a0_db find loadeddb at=10
-meas ac a5m find loadedmag at=5e6
-meas ac a10m find loadedmag at=10e6
-if ugf < 0 | phugf < -900 | a0_db < -900 | a5m < 0 | a10m < 0
+meas ac gain0 find loadeddb at=10
+meas ac gain5m find loadedmag at=5e6
+meas ac gain10m find loadedmag at=10e6
+if ugf < 0 | phugf < -900 | gain0 < -900 | gain5m < 0 | gain10m < 0
   echo "Error: differential loop or loaded gain measure failed"
   let failed = 1
 end
 let ugf_mhz = ugf / 1e6
 let pm_deg = 180 + phugf
+let a0_db = gain0
+let a5m = gain5m
+let a10m = gain10m
 
 * FIRST-STAGE COMMON-MODE LOOP
 let zclosed = (v(xc.d1p) + v(xc.d1n)) / 2
