@@ -1,4 +1,3 @@
-* Supply, pins, 50 Ohm source and next-stage load around the filter.
 * The deck drives node vdiff (differential EMF) and may set ten (enable edge).
 .param code=0
 .param ten=100n

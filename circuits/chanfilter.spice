@@ -36,7 +36,7 @@ xvcmc vcm vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, holds vcm agai
 
 * INTEGRATORS
 * Node k: summing nodes snk (caps from opk) and spk (caps from onk).
-* The lead resistors are small because the op-amp's UGF (270 to 510 MHz) leaves little
+* The lead resistors are small because the op-amp's UGF (240 to 460 MHz) leaves little
 * excess phase: 10 to 19 Ohm, about a tenth of 1/(2 pi UGF C) at 200 MHz. Larger values
 * droop the band edge (1.7 dB ripple at the full value).
 xamp1 sp1 sn1 op1 on1 vcm ib1 en enb vdd vss opamp

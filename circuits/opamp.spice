@@ -36,6 +36,8 @@ xccomp1 vdd d1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 xccomp2 vdd d1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xccomp1
 
 * OUTPUT STAGE
+* Above the first-stage pole the feedforward pair carries the gain, and the zero of the two
+* paths keeps the phase near -112 deg at the UGF with no Miller capacitor.
 xmcs1 outp d1p vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.35 nf=19 ad=27.55 as=27.55 pd=201 ps=201 $ 1.19 times mload1, 500 uA
 xmcs2 outn d1n vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.35 nf=19 ad=27.55 as=27.55 pd=201 ps=201 $ matches mcs1
 xmff1 outn inp tailff vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ feedforward gm sets the UGF

@@ -12,7 +12,7 @@ The first op-amp held its first-stage common mode with a CMFB amplifier against 
 
 ## Full-value lead resistors drooped the band edge
 
-With lead resistors at 1/(2 pi UGF C) for 200 MHz (93 to 192 Ohm) the response drooped to 1.7 dB of ripple and -1.24 dB at 1 MHz at tt. The op-amp's UGF of 250 to 500 MHz leaves little excess phase, so the full lead over-compensates. A sweep of the lead scale at tt gave 0.45 dB of ripple with no lead, 0.56 dB at a tenth and 1.69 dB at the full value. The lead resistors are now 10 to 19 Ohm.
+With lead resistors at 1/(2 pi UGF C) for 200 MHz (93 to 192 Ohm) the response drooped to 1.7 dB of ripple and -1.24 dB at 1 MHz at tt. The op-amp's UGF of 240 to 460 MHz leaves little excess phase, so the full lead over-compensates. A sweep of the lead scale at tt, with ideal resistors in a copy of the top level, gave 0.45 dB of ripple with no lead, 0.56 dB at a tenth and 1.69 dB at the full value. The lead resistors are now 10 to 19 Ohm.
 
 ## Passband gain 0.9 dB low
 
