@@ -23,7 +23,7 @@ tune:
 	$(SIM) tune --at bw=$(BW)
 
 check:
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	$(MAKE) test
 
 test:

@@ -4,9 +4,9 @@
 xbias en enb ib1 ib2 ib3 ib4 ib5 ready vdd vss bias
 
 * ENABLE AND READY INVERTERS
-xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the power-down gates of six blocks
 xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdbn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdbn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives fifteen clamp and tie gates
 xrdbp readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CODE INVERTERS
@@ -103,10 +103,10 @@ xladd5 outp outn sn5 sp5 dumpd5 code0 code1 code2 code3 code4 code5 code6 code7 
 * While ready is low, every integrator has its outputs and its summing nodes shorted
 * P to N, so its capacitors start empty with no common-mode current, and a 1 MOhm tie
 * holds its common mode at vcm. Both open when ready rises.
-xsho1 op1 readyb on1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshs1 sn1 readyb sp1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtier1 op1 tie1 vss sky130_fd_pr__res_high_po w=0.35 l=1077
-xties1 tie1 readyb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsho1 op1 readyb on1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few hundred ohm, far below the op-amp output resistance
+xshs1 sn1 readyb sp1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, since the summing nodes sit at VDD/2
+xtier1 op1 tie1 vss sky130_fd_pr__res_high_po w=0.35 l=1077 $ 1 MOhm, so vcm never supplies a clamp current
+xties1 tie1 readyb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, in series with 1 MOhm
 xsho2 op2 readyb on2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshs2 sn2 readyb sp2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtier2 op2 tie2 vss sky130_fd_pr__res_high_po w=0.35 l=1077

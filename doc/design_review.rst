@@ -24,7 +24,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Search bisects, then scans eight codes each side and keeps the least error; every measure is checked
      - cutoff_5mhz and cutoff_10mhz rows, the code map of ``make typ``, ``tests/test_measures.py`` (a bump and a dip in the map, where the scan beats the bisection)
-     - met, 0.51% and 0.11% worst; the model's two-port test is not built
+     - met, 0.51% and 0.11% worst; the code map of ``make typ`` at tt rises at every step from code 16 to 255 (0 to 7.5% a step), since the op-amp's UGF is above the plan's; the model's two-port test is not built
    * - DR3
      - Passband gain at 1 MHz falls under -1.0 dB with 50 dB of op-amp gain
      - high
