@@ -117,3 +117,31 @@ def test_iip3_of_cubic(deck, cubic):
 def test_iip3_without_gain_fails(deck):
     with pytest.raises(DeckFailed):
         deck("im3_cubic.sp", [("let gain1m = 1", "")])
+
+
+# STEP MARGIN
+
+def second_order_margin(zeta):
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+def test_step_margin_of_second_order(deck, zeta):
+    figures = deck("overshoot_rlc.sp", [("{2 * 0.3 * 31.6228}", f"{{2 * {zeta} * 31.6228}}")])
+    assert figures["overshoot"] == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.02)
+    assert figures["step_pm_deg"] == pytest.approx(second_order_margin(zeta), abs=0.5)
+
+
+def test_step_margin_without_overshoot(deck):
+    figures = deck("overshoot_rlc.sp", [("{2 * 0.3 * 31.6228}", "{2 * 1.5 * 31.6228}")])
+    assert figures["step_pm_deg"] == pytest.approx(76.3)
+
+
+def test_step_margin_of_falling_step(deck):
+    figures = deck("overshoot_rlc.sp", [("100.01n 1)", "100.01n -1)")])
+    assert figures["step_pm_deg"] == pytest.approx(second_order_margin(0.3), abs=0.5)
+
+
+def test_step_margin_without_step_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("overshoot_rlc.sp", [("100.01n 1)", "100.01n 0)")])
