@@ -89,7 +89,7 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make check` | `signoff run` on each configuration, then `make test` |
 | `make layout`, `extract`, `model`, `datasheet`, `crossings` | not built yet, they stop with an error |
 
-`.ci/run` installs what it uses, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 107 s in a clean clone, 102 s of it in `signoff run`.
+`.ci/run` installs what it uses, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 148 s in a clean clone, most of it in `signoff run`.
 
 ## Layout of the repository
 
