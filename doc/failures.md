@@ -50,4 +50,6 @@ Three attempts on the op-amp's budgets are recorded here, all measured with `sig
 - Lvt loads and second stage at L = 0.5 with long bleed devices: noise 3.47 to 3.89 nV/rtHz, but DC gain fell to 36.9 to 38.5 dB, the passband fell to -2.2 dB at ff_hot and the output common mode moved 122 mV. Reverted.
 - Long bleed devices alone (kept): noise 4.02 to 4.10 nV/rtHz, DC gain unchanged, output common mode within 17 mV.
 
+The DC gain is lowest at ss_cold because the standard pfet loads need about 1.18 V there: in the operating point of the replica-load version at ss_cold the first-stage outputs sat at 0.44 V, below the cascode gate at 0.96 V, so the cascode runs in triode.
+
 The filter's noise row is met with this op-amp, since the op-amps give only 21 to 38% of the filter's noise.
