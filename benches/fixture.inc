@@ -1,4 +1,5 @@
 * The deck drives node vdiff (differential EMF) and may set ten (enable edge).
+.include circuits/opamp.spice
 .param code=0
 .param ten=100n
 vsupply vdd 0 dc {vdd}

@@ -1,4 +1,5 @@
 op-amp input offset in an inverting stage of gain -1
+.include circuits/opamp.spice
 
 * SUPPLY, REFERENCE AND BIAS
 vsupply vdd 0 dc {vdd}

@@ -1,4 +1,5 @@
 op-amp loop gain, loaded gain, CMFB margins, noise and supply current
+.include circuits/opamp.spice
 
 * SUPPLY, REFERENCES AND BIAS
 * Every copy takes its ibias from the project's bias block, so the corners show the

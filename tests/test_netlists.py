@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 
-BLOCKS = ["chanfilter", "opamp", "bias", "r2r"]
+BLOCKS = ["chanfilter", "opamp", "opamp_core", "bias", "r2r"]
 KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po|cap_mim_m3_1)$")
 MOSFET = re.compile(r"fet_01v8")
 

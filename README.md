@@ -22,7 +22,7 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 | Block | File | Contents |
 |---|---|---|
 | chanfilter | circuits/chanfilter.spice | five integrators, eleven ladders, clamps and ties, code and enable inverters, vcm divider, estimated wire loads |
-| opamp | circuits/opamp.spice | lvt input pair with cascode, replica pfet loads, pfet second stage, lvt feedforward pair on the outputs, output CMFB, power-down devices |
+| opamp | circuits/opamp.spice, circuits/opamp_core.spice | the drawn core (every MOSFET) below a level that holds its resistors and MIM capacitors: lvt input pair with cascode, replica pfet loads, pfet second stage, lvt feedforward pair on the outputs, output CMFB, power-down devices |
 | bias | circuits/bias.spice | beta multiplier on res_high_po, start-up behind an en-controlled device, five 20 uA outputs, ready detector |
 | r2r | circuits/r2r.spice | one differential 8-bit R-2R ladder, two lvt switches a leg, terminating dummy pair |
 
