@@ -1,6 +1,6 @@
 CONFIG := signoff/chanfilter.toml
 SIM := signoff sim $(CONFIG)
-BENCHES := tone wakeup tune ac noise iip3 opamp_ac bias r2r pd power
+BENCHES := tone wakeup code0 tune ac noise iip3 opamp_ac bias r2r pd power
 CODE ?=
 BW ?= 10
 
@@ -12,7 +12,7 @@ ifeq ($(CODE),)
 	$(SIM) wakeup --corner tt
 	$(SIM) tune --corner tt --at map=1
 else
-	$(SIM) ac --corner tt --at code=$(CODE)
+	$(SIM) ac --corner tt --samples 0 --at code=$(CODE)
 endif
 
 corners:
@@ -29,7 +29,16 @@ check:
 test:
 	python3 -m pytest -q tests
 
+# Two runs at once, each in its own folder. A missed row still leaves its figures, so
+# the exit status of signoff sim is not used, and the generator fails on any run
+# that left no figures or no rows.
+crossings:
+	rm -rf build/crossings
+	python3 doc/crossings.py --list | while read corner bench; do mkdir -p build/crossings/$$corner; echo $$corner $$bench; done | \
+	  xargs -P 2 -n 2 sh -c 'signoff sim -j 1 --samples 0 benches/crossings.toml $$1 --corner $$0 --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1; true'
+	python3 doc/crossings.py build/crossings doc/crossings.md
+
 # Parts not built yet. Each stands in signoff/pending.
-layout extract model datasheet crossings:
+layout extract model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 2

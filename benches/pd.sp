@@ -5,7 +5,7 @@ supply current in power-down
 vdiff vdiff 0 dc 0 ac 1
 
 * The enable edge is placed after the end, so the whole run is in power-down.
-* Code 0 leaves every summing node without a DC path, so the 5 MHz code is set first.
+* The 5 MHz code is set first, the code at which the filter is used.
 .control
 set num_threads=1
 let target = 5e6

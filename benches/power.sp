@@ -4,7 +4,7 @@ supply power with the filter enabled
 vdiff vdiff 0 dc 0 ac 1
 
 * Current is read 2 us after the enable edge at 100 ns, with the input at rest.
-* Code 0 leaves every summing node without a DC path, so the 5 MHz code is set first.
+* The 5 MHz code is set first, the code at which the filter is used.
 .control
 set num_threads=1
 let target = 5e6

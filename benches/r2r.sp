@@ -36,12 +36,12 @@ vcb7 codeb7 0 dc {vdd}
 .control
 set num_threads=1
 set runit = 2500
-save high voutp#branch voutn#branch vinp#branch xdut.legp7
+save high voutp#branch voutn#branch vinp#branch xdut.legp7 xdut.termp
 op
 let level = v(high)
 set hi = "$&level"
 
-foreach d 1 64 72 128 255
+foreach d 0 1 63 64 71 72 127 128 255
 
   * set the code
   foreach k 0 1 2 3 4 5 6 7
@@ -56,27 +56,33 @@ foreach d 1 64 72 128 255
   end
 
   * transfer and input resistance
+  * The input current halves at every node, and the terminating leg takes the same
+  * share as leg 0, so code D passes (D + 1) / 256 of it to the summing node.
   alter @vinp[acmag] = 0.5
   alter @vinn[acmag] = 0.5
   alter @voutp[acmag] = 0
   ac lin 1 1e3 1e3
-  let ideal = $d/(256*$runit)
+  let ideal = ($d + 1)/(256*$runit)
   let gtrans = real(i(voutp) - i(voutn))
   let iin = -real(i(vinp))
   if gtrans <= 0 | iin <= 0
     echo "Error: no signal through the ladder at D = $d"
+    quit 1
   end
   let gerr = 100*(gtrans/ideal - 1)
   let rin = 0.5/iin/1e3
   echo "gerr_{$d}_pct = $&gerr"
   echo "rin_{$d}_kohm = $&rin"
 
-  * on-resistance of the MSB switch, the only leg on outp at D = 128
+  * on-resistance of the MSB switch
+  * At D = 128 the MSB leg and the terminating leg share outp through equal switches,
+  * so the two switch drops add up to Ron times the current into outp.
   if $d = 128
-    let ron = real(v(xdut.legp7))/real(i(voutp))
+    let ron = real(v(xdut.legp7) + v(xdut.termp))/real(i(voutp))
     let ron_pct = 100*ron/(2*$runit)
     if ron <= 0
       echo "Error: switch resistance not positive"
+      quit 1
     end
     print ron_pct
   end
@@ -86,10 +92,11 @@ foreach d 1 64 72 128 255
   alter @vinn[acmag] = 0
   alter @voutp[acmag] = 1
   ac lin 1 1e3 1e3
-  let ideal = $d/(256*$runit)
+  let ideal = ($d + 1)/(256*$runit)
   let gsum = -real(i(voutp))
   if gsum <= 0
     echo "Error: no conductance at outp at D = $d"
+    quit 1
   end
   let gsum_ratio = gsum/ideal
   echo "gsum_ratio_{$d} = $&gsum_ratio"
@@ -98,6 +105,7 @@ foreach d 1 64 72 128 255
     let cout_ff = -imag(i(voutp))/(2*pi*1e6)*1e15
     if cout_ff <= 0
       echo "Error: capacitance at outp not positive"
+      quit 1
     end
     print cout_ff
   end

@@ -1,7 +1,8 @@
 * Cutoff search at the code pins. The deck sets vector "target" (Hz) and has the
 * sources vsupply, vcodeset and vcode0 to vcode7, the output at outp and outn, and a
 * 1 V differential AC drive. It leaves the best code on the pins and in "best".
-* With the variable search_map set it also prints the cutoff of codes 16 to 255.
+* A code of 0 or more on vcodeset is taken as it is, and a negative one is searched.
+* With the variable search_map set it also prints the cutoff of codes 0 to 255.
 .control
 
 * CACHE AND CODE
@@ -12,14 +13,14 @@ else
 end
 let fixed = @vcodeset[dc]
 let vsup = @vsupply[dc]
-let lo = 8
+let lo = 0
 let hi = 255
 let phase = 0
 let scanidx = 0
 let best = -1
 let besterr = 1e9
-let mapcode = 16
-if fixed > 0
+let mapcode = 0
+if fixed >= 0
   let phase = 2
 end
 
@@ -40,7 +41,7 @@ while phase < 9
     let dcode = mapcode
     let mapcode = mapcode + 1
   end
-  let inrange = (dcode >= 1) * (dcode <= 255)
+  let inrange = (dcode >= 0) * (dcode <= 255)
   if inrange > 0
     if fcmap[dcode] = 0
       let rest = dcode
@@ -53,10 +54,10 @@ while phase < 9
         let bitno = bitno + 1
       end
       save outp outn
-      ac dec 40 50k 50meg
+      ac dec 40 1k 50meg
       let gain_db = db(v(outp) - v(outn))
       let gain0 = 1e9
-      meas ac gain0 find gain_db at=100e3
+      meas ac gain0 find gain_db at=1e3
       if gain0 = 1e9
         echo "Error: low-frequency gain not measured at code $&dcode"
         quit 1
@@ -116,7 +117,7 @@ while phase < 9
 end
 
 * LEAVE THE BEST CODE ON THE PINS
-if best < 1
+if best < 0
   echo "Error: cutoff search found no code"
   quit 1
 end

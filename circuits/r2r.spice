@@ -56,11 +56,13 @@ xrlegp0 nodep0 legp0 vss sky130_fd_pr__res_high_po w={wres} l={lleg}
 xmoutp0 outp code0 legp0 vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
 xmdumpp0 dump codeb0 legp0 vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
 * termination
-* No supply port reaches this cell, so the dummy switch is a pair gated by code0 and codeb0.
-* Exactly one of them is on at every code, which matches the series resistance of the other legs.
+* The terminating leg lands on the summing node, so code D passes (D + 1) / 256 of the
+* full scale and code 0 still gives the op-amp a DC path. No supply port reaches this cell,
+* so its switch is a pair gated by code0 and codeb0, exactly one of them on at every code,
+* which matches the series resistance of the other legs.
 xrtermp nodep0 termp vss sky130_fd_pr__res_high_po w={wres} l={lleg}
-xmtermp1 dump code0 termp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
-xmtermp2 dump codeb0 termp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
+xmtermp1 outp code0 termp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
+xmtermp2 outp codeb0 termp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
 
 * N HALF
 * series R, full value
@@ -97,10 +99,12 @@ xrlegn0 noden0 legn0 vss sky130_fd_pr__res_high_po w={wres} l={lleg}
 xmoutn0 outn code0 legn0 vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
 xmdumpn0 dump codeb0 legn0 vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
 * termination
-* No supply port reaches this cell, so the dummy switch is a pair gated by code0 and codeb0.
-* Exactly one of them is on at every code, which matches the series resistance of the other legs.
+* The terminating leg lands on the summing node, so code D passes (D + 1) / 256 of the
+* full scale and code 0 still gives the op-amp a DC path. No supply port reaches this cell,
+* so its switch is a pair gated by code0 and codeb0, exactly one of them on at every code,
+* which matches the series resistance of the other legs.
 xrtermn noden0 termn vss sky130_fd_pr__res_high_po w={wres} l={lleg}
-xmtermn1 dump code0 termn vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
-xmtermn2 dump codeb0 termn vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
+xmtermn1 outn code0 termn vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
+xmtermn2 outn codeb0 termn vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
 
 .ends r2r

@@ -24,7 +24,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Search bisects, then scans eight codes each side and keeps the least error; every measure is checked
      - cutoff_5mhz and cutoff_10mhz rows, the code map of ``make typ``, ``tests/test_measures.py`` (a bump and a dip in the map, where the scan beats the bisection)
-     - met, 0.51% and 0.11% worst; the code map of ``make typ`` at tt rises at every step from code 16 to 255 (0 to 7.5% a step), since the op-amp's UGF is above the plan's; the model's two-port test is not built
+     - met, 0.70% and 0.40% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255 and falls by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 is 3.3%; the model's two-port test is not built
    * - DR3
      - Passband gain at 1 MHz falls under -1.0 dB with 50 dB of op-amp gain
      - high
@@ -67,6 +67,12 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - Loaded gain budgets of 30 at 5 MHz and 15 at 10 MHz into 0.8 kOhm a side and 2 pF differential
      - the project's opamp_gain_5mhz and opamp_gain_10mhz rows at every corner
      - met, 74 and 41 worst at ss_cold; the model's GBW from this run is not built
+   * - R2
+     - Code 0 lands no ladder leg on any summing node, so the summing nodes have no DC path and the op-amps latch after a code register resets
+     - high
+     - The terminating leg of every ladder lands on the summing node, so code D passes (D + 1) / 256 and every code has a DC path
+     - the project's code0_ocm row at every corner (output common mode within 50 mV of vcm after wake-up at code 0), ``tests/test_measures.py`` (a given code 0 and the map over codes 0 to 255)
+     - met, 21.6 mV worst over the four corners and 48.1 mV at the crossing ff_hot_low_vdd; 470 mV at tt before the fix
 
 Checks made outside signoff
 ---------------------------

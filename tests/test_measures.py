@@ -7,32 +7,51 @@ from conftest import DeckFailed
 
 # CUTOFF SEARCH
 
+# -3.000 dB of a first-order RC lies 0.237% under its 1/sqrt(2) corner
+RC_CORNER = 0.99763
+
+
 def test_search_finds_code_of_known_rc(deck):
     figures = deck("search_rc.sp")
-    assert figures["best"] == 50
-    # -3.000 dB of a first-order RC lies 0.2% under its 1/sqrt(2) corner
-    assert figures["besterr"] == pytest.approx(-0.20, abs=0.03)
+    assert figures["best"] == 49
+    assert figures["besterr"] == pytest.approx(-0.24, abs=0.03)
 
 
 def test_search_follows_target(deck):
     figures = deck("search_rc.sp", [("let target = 5e6", "let target = 10e6")])
-    assert figures["best"] == 100
+    assert figures["best"] == 99
+
+
+@pytest.mark.parametrize("code", [0, 200])
+def test_search_keeps_a_given_code(deck, code):
+    figures = deck("search_rc.sp", [(".param code=-1", f".param code={code}")])
+    assert figures["best"] == code
+    assert figures["bestfc"] == pytest.approx((code + 1) * 100e3 * RC_CORNER, rel=1e-3)
+
+
+def test_search_map_covers_every_code(deck):
+    text = "let target = 5e6\nset search_map"
+    figures = deck("search_rc.sp", [("let target = 5e6", text)])
+    codes = sorted(int(name[4:]) for name in figures if name.startswith("map_"))
+    assert codes == list(range(256))
+    for code in (0, 1, 127, 255):
+        assert figures[f"map_{code}"] == pytest.approx((code + 1) * 0.1 * RC_CORNER, rel=1e-3)
 
 
 def bisect(cutoff, target):
-    low, high = 8, 255
+    low, high = 0, 255
     while high - low > 1:
         middle = (low + high) // 2
         low, high = (low, middle) if cutoff(middle) >= target else (middle, high)
     return high
 
 
-# A bump at code 64 leaves the bisection above the best code, a dip from 64 up
-# leaves it below, as the carries of the R-2R map do.
+# A bump at weight 64 leaves the bisection above the best code, a dip from 64 up
+# leaves it below, as the carries of the R-2R map do. The weight is the code plus one.
 MAPS = {
     "bump": ("(1 + 0.08 * (u(v(weight) - 63.5) - u(v(weight) - 64.5)))",
-             lambda code: 1 + 0.08 * (code == 64), 6.45e6),
-    "dip": ("(1 - 0.06 * u(v(weight) - 63.5))", lambda code: 1 - 0.06 * (code >= 64), 6.32e6),
+             lambda weight: 1 + 0.08 * (weight == 64), 6.45e6),
+    "dip": ("(1 - 0.06 * u(v(weight) - 63.5))", lambda weight: 1 - 0.06 * (weight >= 64), 6.32e6),
 }
 
 
@@ -41,7 +60,7 @@ def test_search_scan_beats_bisection(deck, shape):
     expression, factor, target = MAPS[shape]
 
     def cutoff(code):
-        return code * 100e3 * factor(code)
+        return (code + 1) * 100e3 * factor(code + 1)
 
     expected = min(range(40, 90), key=lambda code: abs(cutoff(code) / target - 1))
     assert bisect(cutoff, target) != expected

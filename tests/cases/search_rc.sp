@@ -1,5 +1,5 @@
-cutoff search on a first-order RC whose conductance is code / 256 mS
-.param code=0
+cutoff search on a first-order RC whose conductance is (code + 1) / 256 mS, as the R-2R ladder gives
+.param code=-1
 .param gunit={1e-3/256}
 vsupply vdd 0 dc 1.8
 vcodeset codeset 0 dc {code}
@@ -15,7 +15,7 @@ vcode7 code7 0 dc 0
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac 0.5 180
 * CODE-WEIGHTED CONDUCTANCE
-bdecode weight 0 v = v(code0)/1.8 + 2*v(code1)/1.8 + 4*v(code2)/1.8 + 8*v(code3)/1.8 + 16*v(code4)/1.8 + 32*v(code5)/1.8 + 64*v(code6)/1.8 + 128*v(code7)/1.8
+bdecode weight 0 v = 1 + v(code0)/1.8 + 2*v(code1)/1.8 + 4*v(code2)/1.8 + 8*v(code3)/1.8 + 16*v(code4)/1.8 + 32*v(code5)/1.8 + 64*v(code6)/1.8 + 128*v(code7)/1.8
 bgp inp outp i = v(inp, outp) * {gunit} * v(weight)
 bgn inn outn i = v(inn, outn) * {gunit} * v(weight)
 cp outp 0 {1e-3/256/(2*3.14159265358979*100e3)}

@@ -24,7 +24,7 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 | chanfilter | circuits/chanfilter.spice | five integrators, eleven ladders, clamps and ties, code and enable inverters, vcm divider, estimated wire loads |
 | opamp | circuits/opamp.spice, circuits/opamp_core.spice | the drawn core (every MOSFET) below a level that holds its resistors and MIM capacitors: lvt input pair with cascode, replica pfet loads, pfet second stage, lvt feedforward pair on the outputs, output CMFB, power-down devices |
 | bias | circuits/bias.spice | beta multiplier on res_high_po, start-up behind an en-controlled device, five 20 uA outputs, ready detector |
-| r2r | circuits/r2r.spice | one differential 8-bit R-2R ladder, two lvt switches a leg, terminating dummy pair |
+| r2r | circuits/r2r.spice | one differential 8-bit R-2R ladder, two lvt switches a leg, terminating leg on the summing node |
 
 ## Pins
 
@@ -33,11 +33,26 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 | inp, inn | in | differential input at a common mode of VDD/2 |
 | outp, outn | out | differential output, drives 10 kOhm differential and 1 pF a side |
 | en | in | high: filter on; low: power-down |
-| code0 to code7 | in | static cutoff code, code7 the MSB; codes 1 to 255 are valid |
+| code0 to code7 | in | static cutoff code, code7 the MSB; every code from 0 to 255 is valid |
 | vcm | out | VDD/2 reference of the macro, gates only |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Code 0 connects no ladder leg to any summing node, so the summing nodes have no DC path and the op-amps latch. It must not be applied.
+## Code map
+
+The terminating leg of every ladder lands on the summing node, so code D passes (D + 1) / 256 of the ladder's full-scale current and the cutoff is close to proportional to D + 1. Every code leaves each summing node a DC path, so a code register that resets to 0 keeps the op-amps in their linear range (the `code0` bench). Code 0 is safe but not useful: its summing-node conductance is 85 times the signal conductance, so at tt the DC gain is -14.6 dB and the cutoff 52 kHz.
+
+The summing-node conductance follows the bit pattern, so the map is not monotonic. At tt it falls by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step between codes 45 and 180 is 3.3%. The decks therefore search it (bisection over codes 0 to 255, then eight codes each side).
+
+The codes below come from `signoff sim signoff/chanfilter.toml tune --corner C` on the schematic.
+
+| Corner | 5 MHz code | 10 MHz code |
+|---|---|---|
+| tt | 65 | 129 |
+| ss_cold | 81 | 160 |
+| ff_hot | 53 | 105 |
+| ss_cold_low | 48 | 96 |
+
+The crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md` by `make crossings`.
 
 ## Results
 
@@ -65,6 +80,8 @@ All figures come from the schematic, in the `signoff run signoff/chanfilter.toml
 
 The project adds rows of its own for the cases of the design review: vcm moves at most 6.1 mV at wake-up (limit 20), the output common mode ends within 23 mV of vcm (limit 50), and the op-amp keeps a gain of 74 at 5 MHz and 41 at 10 MHz into its ladder load (limits 30 and 15). Two op-amp budgets are missed and listed as pending: DC gain 43.3 dB into 0.8 kOhm a side against 60, and input noise 4.10 nV/rtHz at ff_hot against 3.5.
 
+The whole filter also runs at 8 fixed-seed mismatch samples at tt, each with its own code search, and every sample must hold the limits of the passband, ripple and rejection rows and a cutoff within 3% of 5 MHz. In `signoff sim signoff/chanfilter.toml ac --corner tt --samples 8` every sample picked code 65 and held them, with the gain at 1 MHz from -0.68 to -0.30 dB and the cutoff from 4.993 to 5.011 MHz. The untrimmed output offset is printed as a sigma with no limit (12.0 mV). With the code pins at 0 the output common mode ends within 22 mV of vcm at the four corners (limit 50).
+
 ## Sign-off
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine (`signoff help`). It judges every row of the specification at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN: everything that fails is on `signoff/pending`, which CI prints.
@@ -84,10 +101,11 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 |---|---|
 | `make typ` | tone, wake-up and the code map at tt |
 | `make typ CODE=56` | the response at tt at that code |
-| `make corners` | every bench at every corner, and the offset at 16 mismatch samples |
+| `make corners` | every bench at every corner, the ac figures at 8 mismatch samples and the op-amp offset at 16 |
 | `make tune BW=10` | the code search for that bandwidth at each corner |
 | `make check` | `signoff run` on each configuration, then `make test` |
-| `make layout`, `extract`, `model`, `datasheet`, `crossings` | not built yet, they stop with an error |
+| `make crossings` | each block's shortest bench and the filter benches at the four crossings, two runs at once, then `doc/crossings.md` |
+| `make layout`, `extract`, `model`, `datasheet` | not built yet, they stop with an error |
 
 `.ci/run` installs what it uses, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 148 s in a clean clone, most of it in `signoff run`.
 

@@ -53,3 +53,9 @@ Three attempts on the op-amp's budgets are recorded here, all measured with `sig
 The DC gain is lowest at ss_cold because the standard pfet loads need about 1.18 V there: in the operating point of the replica-load version at ss_cold the first-stage outputs sat at 0.44 V, below the cascode gate at 0.96 V, so the cascode runs in triode.
 
 The filter's noise row is met with this op-amp, since the op-amps give only 21 to 38% of the filter's noise.
+
+## Code 0 latched the filter
+
+A code register that resets to 0 connects no ladder leg to any summing node, so the summing nodes have no DC path and the op-amps latch. The `code0` bench (enable edge at code 0, input at rest) read the output common mode 470 mV off vcm at tt, with an inner node 537 mV off. The terminating leg of each ladder now lands on the summing node through its switch pair instead of on the dump, so code D passes (D + 1) / 256 of the full scale and every code has a DC path. The same bench then reads 10.4 mV at tt and at most 21.6 mV over the four corners. Every 5 MHz and 10 MHz code moved down by one.
+
+Code 0 is still a poor setting, only a safe one. Its summing-node conductance is 85 times the signal conductance, so the op-amp's finite gain takes the DC gain to -14.6 dB and the cutoff to 52 kHz at tt. The search and the response measure took their reference gain at 100 kHz, which lies above that cutoff, so both now sweep from 1 kHz and take the reference there.
