@@ -59,7 +59,8 @@ xmdumpp0 dump codeb0 legp0 vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={ns
 * The terminating leg lands on the summing node, so code D passes (D + 1) / 256 of the
 * full scale and code 0 still gives the op-amp a DC path. No supply port reaches this cell,
 * so its switch is a pair gated by code0 and codeb0, exactly one of them on at every code,
-* which matches the series resistance of the other legs.
+* which matches the series resistance of the other legs. At code 255 no leg reaches the
+* dump, which then rests on the off switches and carries no signal.
 xrtermp nodep0 termp vss sky130_fd_pr__res_high_po w={wres} l={lleg}
 xmtermp1 outp code0 termp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
 xmtermp2 outp codeb0 termp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf={nsw} ad={adrain} as={asource} pd={pdrain} ps={psource}
