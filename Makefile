@@ -3,8 +3,10 @@ SIM := signoff sim $(CONFIG)
 BENCHES := tone wakeup tune ac noise iip3 opamp_ac bias r2r pd power
 CODE ?=
 BW ?= 10
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/layout/opamp_core.gds
 
-.PHONY: typ corners tune check test layout extract model datasheet crossings
+.PHONY: typ corners tune check test layout layout_png extract model datasheet crossings
 
 typ:
 ifeq ($(CODE),)
@@ -29,7 +31,16 @@ check:
 test:
 	python3 -m pytest -q tests
 
+layout:
+	$(PYTHON) layout/opamp.py $(GDS)
+
+layout_png: layout
+	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=doc/opamp_layout.png
+
+extract: layout
+	signoff extract signoff/opamp.toml opamp_core
+
 # Parts not built yet. Each stands in signoff/pending.
-layout extract model datasheet crossings:
+model datasheet crossings:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 2

@@ -1,0 +1,459 @@
+import argparse
+import pathlib
+import re
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "circuits" / "opamp_core.spice"
+CELL = "opamp_core"
+
+# PLACEMENT
+# Rows run from top to bottom and every row is centred on the symmetry axis. A row holds
+# groups, each in its own guard ring, and a group holds islands left to right. An island
+# is (device, fingers) with optional flags: MIRROR draws it reflected about its own centre,
+# FLIP sends the source straps down and the drain straps up. The fingers of all islands of
+# a device must add up to its nf.
+MIRROR = "mirror"
+FLIP = "flip"
+
+ROWS = [
+    # second stage outside, loads inside
+    [[("mcs1", 19), ("mload1", 16), ("mload2", 16, MIRROR), ("mcs2", 19, MIRROR)]],
+    # pfet references, output CMFB mirror and power-down
+    [[("moffp4", 1), ("mcm2dump", 2), ("mcm2mir", 2), ("mcm2out", 2), ("moffp3", 1)],
+     [("mpbias", 4), ("moffp1", 1), ("mcassrc", 4), ("moffp2", 1), ("moffp5", 1, MIRROR)]],
+    # feedforward pair between the output CMFB pair
+    [[("mcm2a", 1)],
+     [("mff1", 10), ("mff2", 10), ("mff2", 10, MIRROR), ("mff1", 10, MIRROR)],
+     [("mcm2b", 1, MIRROR)]],
+    # cascodes with their reference, bleed devices outside
+    [[("mbleed1", 1)], [("mcas1", 10), ("mcasref", 1), ("mcas2", 10, MIRROR)], [("mbleed2", 1, MIRROR)]],
+    # input pair, common-centroid quad
+    [[("min1", 5), ("min2", 5), ("min2", 5, MIRROR), ("min1", 5, MIRROR)]],
+    [[("min2", 5), ("min1", 5), ("min1", 5, MIRROR), ("min2", 5, MIRROR)]],
+    # tails and the ibias mirror
+    [[("mtailff", 17), ("mbias", 1), ("mtail", 20)],
+     [("mtail", 20, MIRROR), ("mpref", 2), ("mtailff", 18, MIRROR)]],
+    # output CMFB tail and diode, power-down
+    [[("moffn1", 1), ("mcm2tail", 2), ("mtailctl", 15), ("mcm2diode", 1), ("moffn2", 1)]],
+]
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+LABELS = {"met2": (69, 5), "met3": (70, 5)}
+PINS = {"met2": (69, 16), "met3": (70, 16)}
+
+# RULES AND PITCHES, NM
+CUT = 170              # licon and mcon
+REGION = 330           # contacted source or drain between two gates
+LICON_EDGE = 120       # diff to first licon along a finger
+ENDCAP = 150
+BAR_GAP = 380          # diff top to the gate bar
+BAR = 330
+PAD_OFFSET = 320       # diff end to the gate pad centre
+DUMMY_PAD = 350        # diff bottom to the dummy gate pad centre
+DUMMY_SPACE = 75       # diff end to the dummy poly
+ISLAND_GAP = 600
+RING_MARGIN = 300
+TAP = 410
+GROUP_GAP = 1000
+STRAP = 290
+VIA1 = 150
+VIA2 = 200
+TRACK = 400
+TRACK_PITCH = 800
+TRUNK = 500
+TRUNK_PITCH = 900
+CHANNEL_MARGIN = 500
+
+
+# NETLIST
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name = name
+        self.drain, self.gate, self.source, self.bulk = nets
+        self.model = model
+        self.kind = "p" if "pfet" in model else "n"
+        self.lvt = model.endswith("_lvt")
+        self.nf = int(params.get("nf", 1))
+        self.width = nm(params["w"] / self.nf)
+        self.length = nm(params["l"])
+
+
+def nm(value):
+    result = round(value * 1000)
+    if result % 5:
+        raise ValueError(f"{value} um is off the 5 nm grid")
+    return result
+
+
+def read_netlist(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    ports, devices = None, {}
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            if words[1] != CELL:
+                raise ValueError(f"{path}: subcircuit {words[1]}, expected {CELL}")
+            ports = words[2:]
+        elif words[0].lower().startswith("x"):
+            params = {}
+            plain = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key.lower()] = float(value)
+                else:
+                    plain.append(word)
+            if len(plain) != 5 or "fet" not in plain[4]:
+                raise ValueError(f"{path}: not a MOSFET: {line}")
+            name = words[0][1:].lower()
+            devices[name] = Device(name, plain[:4], plain[4], params)
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt {CELL}")
+    return ports, devices
+
+
+def check_placement(devices):
+    fingers = {}
+    for row in ROWS:
+        kinds = set()
+        for group in row:
+            for entry in group:
+                name, count = entry[0], entry[1]
+                if name not in devices:
+                    raise ValueError(f"placement names {name}, which is not in the netlist")
+                kinds.add(devices[name].kind)
+                fingers[name] = fingers.get(name, 0) + count
+        if len(kinds) != 1:
+            raise ValueError(f"row {row} mixes nfets and pfets")
+    for name, device in devices.items():
+        if fingers.get(name, 0) != device.nf:
+            raise ValueError(f"{name}: {fingers.get(name, 0)} fingers placed, nf={device.nf}")
+
+
+# DRAWING
+class Drawing:
+    def __init__(self):
+        self.shapes = {layer: db.Region() for layer in LAYERS}
+        self.texts = []
+        self.islands = []  # (device, diffusion box)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.shapes[layer].insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        half = size // 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+
+def cut_positions(start, stop, size, space):
+    """Centres of as many cuts as fit in [start, stop], centred in the span."""
+    count = (stop - start - size) // (size + space) + 1
+    if count < 1:
+        raise ValueError(f"no room for a cut in {stop - start} nm")
+    used = count * size + (count - 1) * space
+    first = start + snap((stop - start - used) // 2) + size // 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+def snap(value):
+    return value - value % 5
+
+
+class Pin:
+    """A met1 strap leaving an island or ring, up or down to its net's track."""
+
+    def __init__(self, net, x, up, y):
+        self.net, self.x, self.up, self.y = net, x, up, y
+
+
+class Island:
+    """One diffusion strip of fingers between two dummy poly lines."""
+
+    def __init__(self, device, fingers, flags):
+        self.device = device
+        self.fingers = fingers
+        self.mirror = MIRROR in flags
+        self.flip = FLIP in flags
+        gate = device.length
+        self.diff_width = (fingers + 1) * REGION + fingers * gate
+        self.left = min(-PAD_OFFSET - BAR // 2, -DUMMY_SPACE - gate, -DUMMY_SPACE - gate // 2 - BAR // 2)
+        self.right = self.diff_width - self.left
+        self.bottom = -DUMMY_PAD - BAR // 2
+        self.top = device.width + BAR_GAP + BAR
+
+    def draw(self, drawing, x0, y0):
+        """Draws with the diffusion's lower left corner at (x0, y0); returns the pins and dummy pads."""
+        device = self.device
+        width, gate = device.width, device.length
+        pins = []
+
+        nets = [device.source if index % 2 == 0 else device.drain for index in range(self.fingers + 1)]
+        if self.mirror:
+            nets.reverse()
+        up_net = device.drain if self.flip else device.source
+
+        # diffusion and implants
+        drawing.box("diff", x0, y0, x0 + self.diff_width, y0 + width)
+        drawing.islands.append((device.name, db.Box(x0, y0, x0 + self.diff_width, y0 + width)))
+        implant = "psdm" if device.kind == "p" else "nsdm"
+        drawing.box(implant, x0 - 125, y0 - 125, x0 + self.diff_width + 125, y0 + width + 125)
+        if device.lvt:
+            drawing.box("lvtn", x0 - 180, y0 - 180, x0 + self.diff_width + 180, y0 + width + 180)
+
+        # sources and drains
+        licons = cut_positions(LICON_EDGE, width - LICON_EDGE, CUT, CUT)
+        li_bottom = licons[0] - CUT // 2 - 80
+        li_top = licons[-1] + CUT // 2 + 80
+        mcons = cut_positions(li_bottom, li_top, CUT, 190)
+        for index, net in enumerate(nets):
+            left = x0 + index * (REGION + gate)
+            centre = left + REGION // 2
+            for y in licons:
+                drawing.square("licon", centre, y0 + y, CUT)
+            drawing.box("li", left, y0 + li_bottom, left + REGION, y0 + li_top)
+            for y in mcons:
+                drawing.square("mcon", centre, y0 + y, CUT)
+            up = net == up_net
+            start = y0 + (mcons[0] - CUT // 2 - 60 if up else mcons[-1] + CUT // 2 + 60)
+            pins.append(Pin(net, centre, up, start))
+
+        # gates and gate bar
+        bar_bottom = y0 + width + BAR_GAP
+        for index in range(self.fingers):
+            left = x0 + REGION + index * (REGION + gate)
+            drawing.box("poly", left, y0 - ENDCAP, left + gate, bar_bottom)
+        pad_left = x0 - PAD_OFFSET
+        pad_right = x0 + self.diff_width + PAD_OFFSET
+        drawing.box("poly", pad_left - BAR // 2, bar_bottom, pad_right + BAR // 2, bar_bottom + BAR)
+        pad_y = bar_bottom + BAR // 2
+        for x in (pad_left, pad_right):
+            contact_poly(drawing, x, pad_y)
+            drawing.square("mcon", x, pad_y, CUT)
+            drawing.square("met1", x, pad_y, STRAP)
+            pins.append(Pin(device.gate, x, True, pad_y - STRAP // 2))
+
+        # dummy poly beside the diffusion, tied to the ring through li
+        dummies = []
+        for left in (x0 - DUMMY_SPACE - gate, x0 + self.diff_width + DUMMY_SPACE):
+            centre = left + gate // 2
+            pad_y = y0 - DUMMY_PAD
+            drawing.box("poly", left, pad_y, left + gate, y0 + width + ENDCAP)
+            contact_poly(drawing, centre, pad_y)
+            dummies.append((centre, pad_y))
+        return pins, dummies
+
+
+def contact_poly(drawing, x, y):
+    drawing.square("poly", x, y, BAR)
+    drawing.square("licon", x, y, CUT)
+    drawing.square("npc", x, y, CUT + 200)
+    drawing.square("li", x, y, BAR)
+
+
+def draw_group(drawing, group, devices, x0, y0):
+    """Islands of one group in their guard ring, whose outer lower left corner is (x0, y0)."""
+    kind = devices[group[0][0]].kind
+    rail = "vdd" if kind == "p" else "vss"
+    islands = [Island(devices[entry[0]], entry[1], entry[2:]) for entry in group]
+    inner_left = x0 + TAP
+    inner_bottom = y0 + TAP
+    diff_y = inner_bottom + RING_MARGIN - min(island.bottom for island in islands)
+    inner_top = diff_y + max(island.top for island in islands) + RING_MARGIN
+    pins, dummies = [], []
+    x = inner_left + RING_MARGIN
+    for island in islands:
+        island_pins, island_dummies = island.draw(drawing, x - island.left, diff_y)
+        pins += island_pins
+        dummies += island_dummies
+        x += island.right - island.left + ISLAND_GAP
+    inner_right = x - ISLAND_GAP + RING_MARGIN
+    outer = (x0, y0, inner_right + TAP, inner_top + TAP)
+
+    # guard ring
+    tap_implant = "nsdm" if kind == "p" else "psdm"
+    sides = [(x0, y0, outer[2], inner_bottom), (x0, inner_top, outer[2], outer[3]),
+             (x0, inner_bottom, inner_left, inner_top), (inner_right, inner_bottom, outer[2], inner_top)]
+    for x1, y1, x2, y2 in sides:
+        drawing.box("tap", x1, y1, x2, y2)
+        drawing.box(tap_implant, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    drawing.shapes["li"] += (db.Region(db.Box(*outer).enlarged(-40, -40))
+                             - db.Region(db.Box(inner_left, inner_bottom, inner_right, inner_top).enlarged(40, 40)))
+    half = TAP // 2
+    for y in (y0 + half, inner_top + half):
+        for x in cut_positions(x0 + 120, outer[2] - 120, CUT, 340):
+            drawing.square("licon", x, y, CUT)
+    for x in (x0 + half, inner_right + half):
+        for y in cut_positions(inner_bottom + 200, inner_top - 200, CUT, 340):
+            drawing.square("licon", x, y, CUT)
+    if kind == "p":
+        drawing.box("nwell", x0 - 180, y0 - 180, outer[2] + 180, outer[3] + 180)
+
+    # dummy gates to the ring
+    for x, y in dummies:
+        drawing.box("li", x - BAR // 2, inner_bottom - 100, x + BAR // 2, y)
+
+    # ring pins at the corners
+    for x in (x0 + half, inner_right + half):
+        for y, up in ((inner_top + half, True), (y0 + half, False)):
+            drawing.square("mcon", x, y, CUT)
+            drawing.square("met1", x, y, STRAP)
+            pins.append(Pin(rail, x, up, y + (-STRAP // 2 if up else STRAP // 2)))
+    return outer, pins
+
+
+def draw_row(row, devices):
+    """One row in its own drawing, bottom at y = 0 and centred on x = 0."""
+    sizes = []
+    for group in row:
+        outer, _ = draw_group(Drawing(), group, devices, 0, 0)
+        sizes.append((outer[2], outer[3]))
+    total = sum(width for width, _ in sizes) + GROUP_GAP * (len(row) - 1)
+    height = max(height for _, height in sizes)
+    drawing = Drawing()
+    pins = []
+    x = snap(-total // 2)
+    for group, (width, group_height) in zip(row, sizes):
+        _, group_pins = draw_group(drawing, group, devices, x, snap((height - group_height) // 2))
+        pins += group_pins
+        x += width + GROUP_GAP
+    # one well for a row of pfet groups, so that no two wells come closer than their spacing
+    if not drawing.shapes["nwell"].is_empty():
+        drawing.shapes["nwell"] = db.Region(drawing.shapes["nwell"].bbox())
+    return drawing, pins, height
+
+
+# ROUTING
+# Every row has a channel above it for its up straps and one below for its down straps,
+# each with one met2 track for every net that reaches it, so straps from two rows never
+# meet. Nets on more than one track are joined by one vertical met3 trunk.
+class Track:
+    def __init__(self, net, y):
+        self.net, self.y = net, y
+        self.xs = []
+
+
+def build(netlist):
+    ports, devices = read_netlist(netlist)
+    check_placement(devices)
+    top = Drawing()
+    tracks = []
+    cursor = 0
+    for row in ROWS:
+        drawing, pins, height = draw_row(row, devices)
+        up_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if pin.up})]
+        down_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if not pin.up})]
+        for track in up_tracks:
+            track.y = cursor
+            cursor -= TRACK_PITCH
+        row_bottom = cursor + TRACK_PITCH - CHANNEL_MARGIN - height
+        cursor = row_bottom - CHANNEL_MARGIN
+        for track in down_tracks:
+            track.y = cursor
+            cursor -= TRACK_PITCH
+        for layer, region in drawing.shapes.items():
+            top.shapes[layer] += region.moved(0, row_bottom)
+        top.islands += [(name, box.moved(0, row_bottom)) for name, box in drawing.islands]
+
+        # straps
+        by_net = {(track.net, True): track for track in up_tracks}
+        by_net.update({(track.net, False): track for track in down_tracks})
+        for pin in pins:
+            track = by_net[(pin.net, pin.up)]
+            start = pin.y + row_bottom
+            end = track.y + (VIA1 // 2 + 125 if pin.up else -VIA1 // 2 - 125)
+            top.box("met1", pin.x - STRAP // 2, start, pin.x + STRAP // 2, end)
+            top.square("via1", pin.x, track.y, VIA1)
+            track.xs.append(pin.x)
+        tracks += up_tracks + down_tracks
+
+    # trunks
+    trunks = {}
+    nets = {}
+    for track in tracks:
+        nets.setdefault(track.net, []).append(track)
+    spans = []
+    for net in sorted(nets, key=lambda name: -(max(t.y for t in nets[name]) - min(t.y for t in nets[name]))):
+        net_tracks = nets[net]
+        if len(net_tracks) < 2:
+            continue
+        low = min(track.y for track in net_tracks) - TRACK // 2 - 100
+        high = max(track.y for track in net_tracks) + TRACK // 2 + 100
+        xs = [x for track in net_tracks for x in track.xs]
+        x = free_slot(snap(sum(xs) // len(xs)), low, high, spans)
+        spans.append((x, low, high))
+        top.box("met3", x - TRUNK // 2, low, x + TRUNK // 2, high)
+        for track in net_tracks:
+            top.square("via2", x, track.y, VIA2)
+            track.xs.append(x)
+        trunks[net] = (x, high - TRUNK)
+
+    for track in tracks:
+        top.box("met2", min(track.xs) - 300, track.y - TRACK // 2, max(track.xs) + 300, track.y + TRACK // 2)
+
+    # labels on every net, pins on the ports
+    for net, net_tracks in nets.items():
+        if net in trunks:
+            layer, (x, y) = "met3", trunks[net]
+        else:
+            layer, (x, y) = "met2", (net_tracks[0].xs[0], net_tracks[0].y)
+        top.texts.append((net, layer, x, y, net in ports))
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"ports with no device: {missing}")
+    return top
+
+
+def free_slot(x, low, high, spans):
+    """The x nearest the given one where a trunk keeps its spacing to every trunk beside it."""
+    step = 0
+    while True:
+        for candidate in (x + step, x - step):
+            if all(abs(candidate - other) >= TRUNK_PITCH or high + 500 < other_low or low - 500 > other_high
+                   for other, other_low, other_high in spans):
+                return candidate
+        step += 100
+
+
+def write(netlist, output):
+    drawing = build(netlist)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(CELL)
+    for name, (layer, datatype) in LAYERS.items():
+        region = drawing.shapes[name].merged()
+        if not region.is_empty():
+            cell.shapes(layout.layer(layer, datatype)).insert(region)
+    for net, layer, x, y, port in drawing.texts:
+        if port:
+            index = layout.layer(*PINS[layer])
+            cell.shapes(index).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
+        else:
+            index = layout.layer(*LABELS[layer])
+        cell.shapes(index).insert(db.Text(net, db.Trans(x, y)))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = cell.bbox()
+    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", type=pathlib.Path)
+    parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
+    arguments = parser.parse_args()
+    write(arguments.netlist, arguments.output)
+
+
+if __name__ == "__main__":
+    main()

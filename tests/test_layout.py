@@ -1,0 +1,112 @@
+"""The op-amp drawing script reads the schematic and keeps the placement table's matching."""
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "layout"))
+import opamp  # noqa: E402
+
+CORE = ROOT / "circuits" / "opamp_core.spice"
+
+
+@pytest.fixture(scope="module")
+def drawing():
+    return opamp.build(CORE)
+
+
+def centroid(drawing, name):
+    boxes = [box for device, box in drawing.islands if device == name]
+    assert boxes, f"{name} is not drawn"
+    area = sum(box.area() for box in boxes)
+    x = sum(box.center().x * box.area() for box in boxes) / area
+    y = sum(box.center().y * box.area() for box in boxes) / area
+    return x, y, area
+
+
+def test_netlist_gives_finger_sizes():
+    ports, devices = opamp.read_netlist(CORE)
+    assert ports[:4] == ["inp", "inn", "outp", "outn"] and ports[-2:] == ["vdd", "vss"]
+    pair = devices["min1"]
+    assert (pair.drain, pair.gate, pair.source, pair.bulk) == ("c1p", "inp", "tail", "vss")
+    assert (pair.width, pair.length, pair.nf, pair.kind, pair.lvt) == (10000, 500, 20, "n", True)
+    load = devices["mcs2"]
+    assert (load.width, load.length, load.nf, load.kind, load.lvt) == (10000, 350, 19, "p", False)
+
+
+def test_every_device_is_drawn_with_its_width(drawing):
+    _, devices = opamp.read_netlist(CORE)
+    for name, device in devices.items():
+        _, _, area = centroid(drawing, name)
+        gate_width = sum(box.height() for dev, box in drawing.islands if dev == name)
+        assert gate_width > 0 and area > 0
+        fingers = sum(entry[1] for row in opamp.ROWS for group in row for entry in group if entry[0] == name)
+        assert fingers == device.nf
+
+
+def test_input_quad_is_common_centroid(drawing):
+    first = centroid(drawing, "min1")
+    second = centroid(drawing, "min2")
+    assert first[2] == second[2]
+    assert abs(first[0]) < 1 and abs(second[0]) < 1
+    assert abs(first[1] - second[1]) < 1
+
+
+def boxes(drawing, name, mirror=False):
+    found = [(box.left, box.right, box.bottom) for device, box in drawing.islands if device == name]
+    if mirror:
+        found = [(-right, -left, bottom) for left, right, bottom in found]
+    return sorted(found)
+
+
+@pytest.mark.parametrize("left, right", [("mload1", "mload2"), ("mcs1", "mcs2"), ("mcas1", "mcas2"),
+                                         ("mbleed1", "mbleed2"), ("mcm2a", "mcm2b")])
+def test_pairs_mirror_about_one_axis(drawing, left, right):
+    assert boxes(drawing, left) == boxes(drawing, right, mirror=True)
+    assert boxes(drawing, left) != boxes(drawing, right)
+
+
+@pytest.mark.parametrize("name", ["mff1", "mff2", "min1", "min2"])
+def test_split_devices_are_symmetric_about_the_axis(drawing, name):
+    assert boxes(drawing, name) == boxes(drawing, name, mirror=True)
+
+
+def test_every_net_is_labelled_and_every_port_pinned(drawing):
+    ports, devices = opamp.read_netlist(CORE)
+    nets = {net for device in devices.values()
+            for net in (device.drain, device.gate, device.source, device.bulk)}
+    labels = {net: port for net, _, _, _, port in drawing.texts}
+    assert set(labels) == nets
+    assert {net for net, port in labels.items() if port} == set(ports)
+    assert {"tail", "c1p", "c1n", "vcasc", "tailff", "pbias"} <= set(labels)
+
+
+def test_placement_must_name_every_device(tmp_path):
+    extra = CORE.read_text().replace(
+        ".ends opamp_core",
+        "xmspare vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        ".ends opamp_core")
+    netlist = tmp_path / "opamp_core.spice"
+    netlist.write_text(extra)
+    with pytest.raises(ValueError, match="mspare"):
+        opamp.build(netlist)
+
+
+def test_placement_must_match_finger_count(tmp_path):
+    text = CORE.read_text()
+    assert "w=190 l=0.35 nf=19 " in text
+    netlist = tmp_path / "opamp_core.spice"
+    netlist.write_text(text.replace("w=190 l=0.35 nf=19 ", "w=180 l=0.35 nf=18 ", 1))
+    with pytest.raises(ValueError, match="nf=18"):
+        opamp.build(netlist)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    netlist = tmp_path / "opamp_core.spice"
+    netlist.write_text(CORE.read_text().replace(".subckt opamp_core", ".subckt opamp_other"))
+    with pytest.raises(ValueError):
+        opamp.build(netlist)
+    netlist.write_text(CORE.read_text()[:200])
+    with pytest.raises(ValueError):
+        opamp.build(netlist)

@@ -53,3 +53,11 @@ Three attempts on the op-amp's budgets are recorded here, all measured with `sig
 The DC gain is lowest at ss_cold because the standard pfet loads need about 1.18 V there: in the operating point of the replica-load version at ss_cold the first-stage outputs sat at 0.44 V, below the cascode gate at 0.96 V, so the cascode runs in triode.
 
 The filter's noise row is met with this op-amp, since the op-amps give only 21 to 38% of the filter's noise.
+
+## Dummy gates on the finger strips failed LVS
+
+The first layout ended every finger strip with a dummy gate on the strip's own diffusion, its outer source or drain strapped to the inner one and its gate on the guard ring. Each dummy then had its source and drain on one net (outp, tailff, c1p and others) but its gate on the rail, and LVS counted it as a device: 16 nfet groups in the layout against 11 in the schematic. The dummies are now poly lines 75 nm beyond each end of the diffusion, tied to the ring through li, so every end finger still sees a poly neighbour near the gate pitch and no extra device is extracted.
+
+## Output CMFB margin fell on the first extracted op-amp
+
+The first floorplan lowered the output CMFB margin of `opamp_ac` from 61 deg on the schematic to 50 deg at tt, and from 59 to 49 deg at ss_cold. The bench loads the outputs with a differential capacitor only, so the common-mode loop sees just the node capacitance of outp and outn, and the layout adds about 85 fF to each: 30 fF to tailff along the feedforward fingers and 27 fF to vdd along the second-stage fingers. In a copy of the bench's CMFB step, dropping the extracted capacitors of outp and outn brought the margin back to 59 deg, and dropping those of cm2mir alone gained 1.5 deg, since cm2mir then ran 130 um from the CMFB pair to its mirror. The second floorplan puts the CMFB pair beside the feedforward pair, directly under the row of its pfet mirror, and cm2mir falls from 42 to 21 fF. The margin is now 55 deg at tt and 53 deg at ss_cold. The finger coupling of outp and outn is left as drawn, because the source and drain straps of a multi-finger device run side by side by construction.
