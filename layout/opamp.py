@@ -221,7 +221,8 @@ class Island:
             centre = left + REGION // 2
             for y in licons:
                 drawing.square("licon", centre, y0 + y, CUT)
-            drawing.box("li", left, y0 + li_bottom, left + REGION, y0 + li_top)
+            # li needs its 80 nm over the licons on one side only, which keeps short gates apart
+            drawing.box("li", centre - CUT // 2 - 80, y0 + li_bottom, centre + CUT // 2, y0 + li_top)
             for y in mcons:
                 drawing.square("mcon", centre, y0 + y, CUT)
             up = net == up_net
