@@ -16,6 +16,7 @@ CELL = "opamp_core"
 # a device must add up to its nf.
 MIRROR = "mirror"
 FLIP = "flip"
+RAILS = {"n": "vss", "p": "vdd"}
 
 ROWS = [
     # second stage outside, loads inside
@@ -137,6 +138,9 @@ def check_placement(devices):
         if len(kinds) != 1:
             raise ValueError(f"row {row} mixes nfets and pfets")
     for name, device in devices.items():
+        # every group sits in one guard ring on its rail, so a body on any other net is not drawn
+        if device.bulk != RAILS[device.kind]:
+            raise ValueError(f"{name}: body on {device.bulk}, the guard ring is on {RAILS[device.kind]}")
         if fingers.get(name, 0) != device.nf:
             raise ValueError(f"{name}: {fingers.get(name, 0)} fingers placed, nf={device.nf}")
 
@@ -265,7 +269,7 @@ def contact_poly(drawing, x, y):
 def draw_group(drawing, group, devices, x0, y0):
     """Islands of one group in their guard ring, whose outer lower left corner is (x0, y0)."""
     kind = devices[group[0][0]].kind
-    rail = "vdd" if kind == "p" else "vss"
+    rail = RAILS[kind]
     islands = [Island(devices[entry[0]], entry[1], entry[2:]) for entry in group]
     inner_left = x0 + TAP
     inner_bottom = y0 + TAP

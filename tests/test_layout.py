@@ -102,6 +102,15 @@ def test_placement_must_match_finger_count(tmp_path):
         opamp.build(netlist)
 
 
+def test_body_off_the_ring_rail_fails(tmp_path):
+    text = CORE.read_text()
+    assert "xmcs1 outp d1p vdd vdd " in text
+    netlist = tmp_path / "opamp_core.spice"
+    netlist.write_text(text.replace("xmcs1 outp d1p vdd vdd ", "xmcs1 outp d1p vdd outp "))
+    with pytest.raises(ValueError, match="mcs1: body on outp"):
+        opamp.build(netlist)
+
+
 def test_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "opamp_core.spice"
     netlist.write_text(CORE.read_text().replace(".subckt opamp_core", ".subckt opamp_other"))
