@@ -9,8 +9,7 @@ vcmref vcm 0 dc {vdd/2}
 ven en 0 dc {vdd}
 venb enb 0 dc 0
 xbias1 en enb iba ibb ibc ibk ibd ready1 vdd 0 bias
-xbias2 en enb ibe ibx1 ibx2 ibx3 ibx4 ready2 vdd 0 bias
-xdx1 ibx1 ibx1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbias2 en enb ibe ibk2 ibx2 ibx3 ibx4 ready2 vdd 0 bias
 xdx2 ibx2 ibx2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdx3 ibx3 ibx3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdx4 ibx4 ibx4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -67,19 +66,30 @@ iinjk1 0 xk.d1p dc 0 ac 0.5
 iinjk2 0 xk.d1n dc 0 ac 0.5
 cbreakk xk.pl 0 1u
 
-* OUTPUT CMFB, STEPPED AT VCM
-* A 5 mV step of its reference at 1.2 us, and the margin taken from the overshoot of the
-* output common mode. The AC form H / (1 - H) is not used because the reference also
-* reaches the CMFB tail through gate capacitance, which spoils it above 10 MHz.
-vcmd vcmd 0 dc {vdd/2} pwl(0 {vdd/2} 1.2u {vdd/2} 1.2001u {vdd/2+0.005})
-xd inpd innd outpd outnd vcmd ibd en enb vdd 0 opamp
-efbd1 fbd1 vcmd outnd outpd 0.5
-efbd2 fbd2 vcmd outpd outnd 0.5
-rfbd1 fbd1 inpd 1meg
-rfbd2 fbd2 innd 1meg
-cgndd1 inpd 0 1u
-cgndd2 innd 0 1u
-cloadd outpd outnd 2p
+* OUTPUT CMFB LOOP
+* Common-mode current into the outputs: copy g is closed, copy h has its sense node held
+* at AC ground, which breaks the loop there. T = Zopen / Zclosed - 1.
+xg inpg inng outpg outng vcm ibd en enb vdd 0 opamp
+efbg1 fbg1 vcm outng outpg 0.5
+efbg2 fbg2 vcm outpg outng 0.5
+rfbg1 fbg1 inpg 1meg
+rfbg2 fbg2 inng 1meg
+cgndg1 inpg vcm 1u
+cgndg2 inng vcm 1u
+cloadg outpg outng 2p
+iinjg1 0 outpg dc 0 ac 0.5
+iinjg2 0 outng dc 0 ac 0.5
+xh inph innh outph outnh vcm ibk2 en enb vdd 0 opamp
+efbh1 fbh1 vcm outnh outph 0.5
+efbh2 fbh2 vcm outph outnh 0.5
+rfbh1 fbh1 inph 1meg
+rfbh2 fbh2 innh 1meg
+cgndh1 inph vcm 1u
+cgndh2 innh vcm 1u
+cloadh outph outnh 2p
+iinjh1 0 outph dc 0 ac 0.5
+iinjh2 0 outnh dc 0 ac 0.5
+cbreakh xh.vsense 0 1u
 
 * SUPPLY CURRENT AND OUTPUT COMMON MODE
 * An inverting stage on its own supply, woken at 20 ns.
@@ -97,9 +107,18 @@ cloade ope one 2p
 set num_threads=1
 let failed = 0
 
+* INPUT PAIR HEADROOM
+* Node voltages only, so the figure holds on the extracted core.
+op
+let vdspair = v(xb.xcore.f1p) - v(xb.xcore.tail)
+if v(xb.xcore.f1n) < v(xb.xcore.f1p)
+  let vdspair = v(xb.xcore.f1n) - v(xb.xcore.tail)
+end
+set pairvds = "$&vdspair"
+
 * DIFFERENTIAL LOOP AND LOADED GAIN
 save v(inpa) v(inna) v(outpa) v(outna) v(inpb) v(innb) v(outpb) v(outnb)
-save v(xc.d1p) v(xc.d1n) v(xk.d1p) v(xk.d1n)
+save v(xc.d1p) v(xc.d1n) v(xk.d1p) v(xk.d1n) v(outpg) v(outng) v(outph) v(outnh)
 ac dec 40 1 10g
 let loop = (v(outpa) - v(outna)) / (v(inpa) - v(inna))
 let loopdb = db(loop)
@@ -144,6 +163,27 @@ end
 let pm_first = 180 + phfirst
 set pmfirst = "$&pm_first"
 
+* OUTPUT CMFB LOOP
+let zclosedout = (v(outpg) + v(outng)) / 2
+let zopenout = (v(outph) + v(outnh)) / 2
+let tout = zopenout / zclosedout - 1
+let toutdb = db(tout)
+let toutph = 180 / pi * cph(tout)
+let toutmag = mag(tout)
+let uout = -1
+let phout = -1000
+let gainout = -1
+meas ac uout when toutdb=0 fall=last
+meas ac phout find toutph at=uout
+meas ac gainout find toutmag at=1e3
+if uout < 0 | phout < -900 | gainout < 0
+  echo "Error: output common-mode loop not measured"
+  let failed = 1
+end
+let pm_out = 180 + phout
+let cmfb_gain = gainout
+let cmfb2_ugf_mhz = uout / 1e6
+
 * NOISE
 delete all
 noise v(outpa, outna) vdrive lin 2 1meg 2meg
@@ -158,11 +198,11 @@ if vn1m <= 0
 end
 let vn1m_nv = vn1m * 1e9
 
-* SUPPLY CURRENT, OUTPUT COMMON MODE AND OUTPUT CMFB STEP
+* SUPPLY CURRENT AND OUTPUT COMMON MODE
 delete all
-save i(vsupplye) v(ope) v(one) v(outpd) v(outnd)
+save i(vsupplye) v(ope) v(one)
 option method=gear
-tran 0.2n 1.7u 0 0.2n
+tran 0.2n 1.3u 0 0.2n
 let idd = 1
 let ocm = -1
 let vocm = (v(ope) + v(one)) / 2
@@ -174,16 +214,10 @@ if idd >= 0 | ocm < 0
 end
 let idd_ma = -idd * 1e3
 let ocm_err_mv = 1e3 * abs(ocm - @vcmref[dc])
-let ostep = (v(outpd) + v(outnd)) / 2
-let tstep = 1.2e-6
-let tend = 1.7e-6
-.endc
-.include benches/overshoot.inc
-.control
-let pm_out = step_pm_deg
+let pair_vds_mv = 1e3 * $pairvds
 let cmfb_pm_deg = $pmfirst
-if pm_out < cmfb_pm_deg
-  let cmfb_pm_deg = pm_out
+if ac1.pm_out < cmfb_pm_deg
+  let cmfb_pm_deg = ac1.pm_out
 end
 
 if failed = 0
@@ -191,7 +225,10 @@ if failed = 0
   echo "pm_deg = $&ac1.pm_deg"
   echo "cmfb_pm_deg = $&cmfb_pm_deg"
   echo "cmfb1_pm_deg = $pmfirst"
-  echo "cmfb2_pm_deg = $&pm_out"
+  echo "cmfb2_pm_deg = $&ac1.pm_out"
+  echo "cmfb_gain = $&ac1.cmfb_gain"
+  echo "cmfb2_ugf_mhz = $&ac1.cmfb2_ugf_mhz"
+  echo "pair_vds_mv = $&pair_vds_mv"
   echo "a0_db = $&ac1.a0_db"
   echo "a5m = $&ac1.a5m"
   echo "a10m = $&ac1.a10m"

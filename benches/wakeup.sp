@@ -21,7 +21,7 @@ setplot const
 let final = 0.1 * $gaindc
 
 * ENABLE EDGE
-save outp outn vcm
+save outp outn vcm xdut.op1 xdut.on1 xdut.op2 xdut.on2 xdut.op3 xdut.on3 xdut.op4 xdut.on4
 tran 2n 4u 0 2n
 let tstart = 100.5e-9
 let tend = 4e-6
@@ -42,6 +42,30 @@ if vcm0 = 1e9 | vcmmax = 1e9 | vcmmin = 1e9 | ocmend = 1e9
   quit 1
 end
 
+* INTEGRATOR COMMON MODE FROM THE ENABLE EDGE ON
+let ocm1 = (v(xdut.op1) + v(xdut.on1)) / 2 - v(vcm)
+let ocm2 = (v(xdut.op2) + v(xdut.on2)) / 2 - v(vcm)
+let ocm3 = (v(xdut.op3) + v(xdut.on3)) / 2 - v(vcm)
+let ocm4 = (v(xdut.op4) + v(xdut.on4)) / 2 - v(vcm)
+let ocm5 = vocm
+let ocm_peak = -1
+foreach stage 1 2 3 4 5
+  let ocmhigh = 1e9
+  let ocmlow = 1e9
+  meas tran ocmhigh max ocm$stage from=100n to=4u
+  meas tran ocmlow min ocm$stage from=100n to=4u
+  if ocmhigh = 1e9 | ocmlow = 1e9
+    echo "Error: common mode of integrator $stage not measured"
+    quit 1
+  end
+  if ocmhigh > ocm_peak
+    let ocm_peak = ocmhigh
+  end
+  if -ocmlow > ocm_peak
+    let ocm_peak = -ocmlow
+  end
+end
+
 * FIGURES
 let code = best
 let wake_us = settle_us
@@ -51,6 +75,7 @@ if vcm0 - vcmmin > vcmmax - vcm0
 end
 let ocm_err_mv = 1000 * abs(ocmend)
 let final_mv = 1000 * final
-print code final_mv wake_us vcm_dev_mv ocm_err_mv
+let ocm_peak_mv = 1000 * ocm_peak
+print code final_mv wake_us vcm_dev_mv ocm_err_mv ocm_peak_mv
 .endc
 .end

@@ -38,6 +38,9 @@ xmrp sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xmrn sense ngate nready vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of m2
 xrready nready vss vss sky130_fd_pr__res_high_po w=0.69 l=66 $ 30.9 kOhm, threshold at half current
 xmroff sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds sense low
+* The detector's net current charges csense, which holds ready low until the op-amps have
+* charged their ibias and tail gates. Both scale with the reference current.
+xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * READY LOGIC
 xmi1p senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L limits crowbar while sense slews

@@ -53,3 +53,36 @@ Three attempts on the op-amp's budgets are recorded here, all measured with `sig
 The DC gain is lowest at ss_cold because the standard pfet loads need about 1.18 V there: in the operating point of the replica-load version at ss_cold the first-stage outputs sat at 0.44 V, below the cascode gate at 0.96 V, so the cascode runs in triode.
 
 The filter's noise row is met with this op-amp, since the op-amps give only 21 to 38% of the filter's noise.
+
+## Op-amp pair had no headroom under its pfet loads
+
+The pair of the first cut drained into pfet loads through an nfet cascode, so its drain sat at vdd less the loads' Vsg. At ss_cold that left the pair 85 mV against a Vdsat of 63 mV, and A0 was 43 to 46 dB. We first tried pfet_01v8_lvt loads with an lvt second stage at the same sizes. The first-stage output rose to 1.31 V at tt and 0.97 V at ss_cold, but the lvt devices' output resistance took A0 down to 34.0 and 34.2 dB at ss_cold and tt, and the second stage ran at 1.5 times its replica current, so the output common mode sat 160 mV above vcm at tt (`signoff sim signoff/chanfilter.toml opamp_ac` at tt and ss_cold). We reverted it.
+
+The first stage is now a folded cascode. The pair drains into fold nodes held up by pfet sources, an lvt pfet cascode with its gate on pl carries the signal down to d1p and d1n, and long nfet sinks of about 2 units load them. The fold sources are the replica of the second stage, as the loads were before. The pair keeps 0.92 to 0.94 V across it at every corner, A0 is 51.4 to 54.1 dB, and the passband at ss_cold_low moved from -0.946 to -0.30 dB. The bleed devices and the nfet cascode with its reference went.
+
+## Output CMFB step margin read negative after its pole moved
+
+With the dominant pole of the output CMFB moved from ncm2 to the sense node, the step of vcm used by the bench reached the CMFB pair directly while the feedback came through the pole, and the step response overshot far past what a second-order loop gives. The bench read -63 deg at tt. The margin now comes from the ratio of the output common-mode impedance with the loop open and closed, as for the first-stage loop, with the sense node held at AC ground in the open copy. It reads 79 to 82 deg at a loop gain of 14 to 18.
+
+## Output common mode swung rail to rail at wake-up
+
+Every op-amp's output common mode fell about 0.5 V below vcm and then rose about 0.8 V above it within 0.3 us of `en` (839 mV at tt in `signoff sim signoff/chanfilter.toml wakeup --corner tt`). Three things caused it. ncm2 had 12 pF charged by the CMFB mirror current, so the steered part of the feedforward tail came on about 0.3 us late. The pair drew 800 uA from the fold nodes before the fold sources were on, because their gate (pl) could only fall as fast as the sinks discharged d1p and d1n, so d1 then fell through its operating point and turned the second stage on hard. And `ready` rose 40 ns after `en`. Each change below was run with the same command, at tt unless a corner is named.
+
+| Change | Largest deviation |
+|---|---|
+| none (folded first stage) | 855 mV |
+| CMFB dominant pole moved from ncm2 to a 6 pF capacitor on the sense node, which the ties hold at vcm in power-down | 804 mV |
+| 6 pF on ibias, so the bias edge takes about 0.2 us | 824 mV |
+| fixed part of the feedforward tail mirrored from a replica of the second stage | 663 mV |
+| pair tail gate behind 100 kOhm, so the pair comes on after the sinks | 287 mV |
+| whole feedforward tail and CMFB tail on the replica node, CMFB trim added into it | 472 mV, 617 at ss_cold |
+| pair tail resistor 300 kOhm | 355 mV |
+| replica at a quarter of the second stage, its mirror at L = 0.25, CMFB mirror 3:1 | 186 mV, 260 at ss_cold, 197 at ff_hot, 309 at ss_cold_low |
+| sinks halved to about 2 units | 238 mV at ss_cold_low |
+| 1 pF on the ready detector, so `ready` waits about 0.3 us at tt | 137 mV, 220 at ss_cold, 172 at ff_hot, 238 at ss_cold_low |
+
+The row of 150 mV is met at tt only. What remains is a spike of about 20 ns when the fold turns on and d1 falls through the second stage's threshold faster than the replica node can follow. The best figures are those of the last line.
+
+## Output common mode off vcm at the slow cold corners
+
+With the feedforward tail mirrored from the second-stage replica, the output common mode ends within 1 mV of vcm at tt, but 37 to 44 mV off at ss_cold, ff_hot and ss_cold_low in the wake-up bench. At ss_cold_low the feedforward tail node sits at 0.16 V, 42 to 53 mV above the tail's Vdsat, so the tail's ratio to its mirror falls and the CMFB (loop gain 14 there) trims the difference. The row of 50 mV holds at every corner on the schematic, with 6 mV to spare at ss_cold_low.
