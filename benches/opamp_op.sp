@@ -48,6 +48,8 @@ foreach device
 + xmff2.msky130_fd_pr__nfet_01v8_lvt
 + xmrep1.msky130_fd_pr__pfet_01v8
 + xmrep2.msky130_fd_pr__pfet_01v8
++ xmrepc1.msky130_fd_pr__nfet_01v8_lvt
++ xmrepc2.msky130_fd_pr__nfet_01v8_lvt
 + xmrepd.msky130_fd_pr__nfet_01v8
 + xmtailff.msky130_fd_pr__nfet_01v8
 + xmcm2tail.msky130_fd_pr__nfet_01v8

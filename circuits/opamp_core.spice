@@ -32,18 +32,23 @@ xmff2 outp inn tailff vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=20 ad=29 a
 * The whole feedforward tail and the CMFB pair mirror nrep, a replica of the second stage,
 * so the output currents track through every corner and through the wake-up ramp, and the
 * CMFB trims the tail by adding current into nrep.
-xmrep1 nrep d1p vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.35 nf=4 ad=5.51 as=8.27 pd=42.32 ps=63.48 $ a quarter of mcs1, fast enough to charge nrep
-xmrep2 nrep d1n vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.35 nf=4 ad=5.51 as=8.27 pd=42.32 ps=63.48 $ matches mrep1, common mode only at nrep
-xmrepd nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ short, so nrep has little gate to charge
-xmtailff tailff nrep vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ 3.2 times mrepd, about 920 uA
+xmrep1 nrep d1p vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.35 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.2 $ two thirds of mcs1, fast enough to charge nrep
+xmrep2 nrep d1n vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.35 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.2 $ matches mrep1, common mode only at nrep
+* mrepc1 and mrepc2 copy the feedforward pair at its own gates, so mrepd works at the Vds of
+* mtailff and the mirror ratio holds where the tail nears triode (ss_cold_low). A gate on vcm
+* moved vcm by up to 75 mV at wake-up, and a gate on vsense latched the output stage low.
+xmrepc1 nrep inp nrepd vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.25 nf=16 ad=21.75 as=23.11 pd=158.7 ps=168.1 $ density of mff1
+xmrepc2 nrep inn nrepd vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.25 nf=16 ad=21.75 as=23.11 pd=158.7 ps=168.1 $ matches mrepc1, the signal cancels at nrep
+xmrepd nrepd nrep vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=16 ad=13.92 as=15.66 pd=101.2 ps=112.9 $ short, so nrep has little gate to charge
+xmtailff tailff nrep vss vss sky130_fd_pr__nfet_01v8 w=121 l=0.25 nf=22 ad=17.55 as=19.14 pd=129.1 ps=136.9 $ 1.26 times mrepd, twice mcs1
 
 * OUTPUT CMFB
 xmcm2tail cm2tail nrep vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ about 70 uA
-xmcm2a cm2mir vsense cm2tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ sense gm for a loop gain of 14 to 18
+xmcm2a cm2mir vsense cm2tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ sense gm, loop gain near 9
 xmcm2b cm2dump vcm cm2tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches mcm2a
 xmcm2mir cm2mir cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=27.16 ps=40.74 $ wide, so mcm2a keeps its Vds at ss_cold_low
 xmcm2dump cm2dump cm2dump vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=27.16 ps=40.74 $ keeps mcm2b at the Vds of mcm2a
-* The positive loop through mcm2tail and mcm2out has a gain of about 0.3, well below one.
+* The positive loop through mcm2tail and mcm2out has a gain of about 0.2, well below one.
 xmcm2out nrep cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=81.48 ps=95.06 $ 3:1 with mcm2mir
 
 * POWER-DOWN

@@ -86,3 +86,21 @@ The row of 150 mV is met at tt only. What remains is a spike of about 20 ns when
 ## Output common mode off vcm at the slow cold corners
 
 With the feedforward tail mirrored from the second-stage replica, the output common mode ends within 1 mV of vcm at tt, but 37 to 44 mV off at ss_cold, ff_hot and ss_cold_low in the wake-up bench. At ss_cold_low the feedforward tail node sits at 0.16 V, 42 to 53 mV above the tail's Vdsat, so the tail's ratio to its mirror falls and the CMFB (loop gain 14 there) trims the difference. The row of 50 mV holds at every corner on the schematic, with 6 mV to spare at ss_cold_low.
+
+## Replica mirror lost its ratio near triode, and its fixes disturbed vcm
+
+To remove the cold-corner error of the previous note, a cascode copying the feedforward pair (mrepc, an lvt nfet at the pair's current density) now sits above the replica diode, so the diode works at the Vds of the feedforward tail. With its gate on vcm the output common mode ended within 2 mV of vcm at ss_cold and ss_cold_low, but the gate charge of five such devices moved vcm by 38 to 75 mV at wake-up against the 20 mV row. With its gate on vsense the DC operating point of opamp_ac found a second state, with mrepc off, nrep high, the tail at its limit and the outputs low, and the CMFB loop read no gain. The cascode is now split in two halves with their gates on inp and inn, which sit at the feedforward pair's own gate voltage, and the signal cancels at nrep. The inputs carry about 0.3 pF more gate.
+
+## Wake-up common mode met with a larger replica
+
+The spike of the note on wake-up was the replica node following the second stage about 10 ns late. Each change below was run with `signoff sim signoff/chanfilter.toml wakeup` at the corners named.
+
+| Change | tt | ss_cold | ff_hot | ss_cold_low |
+|---|---|---|---|---|
+| mrepc on inp and inn, replica at a quarter of the second stage | 190 mV | | 198 mV | |
+| replica at half of the second stage | 123 mV | 137 mV | 142 mV | 152 mV |
+| sense pair three times wider (reverted, its gate charge moved vcm by 18 mV) | | | 143 mV | 169 mV |
+| replica at two thirds of the second stage | 114 mV | 117 mV | 134 mV | 130 mV |
+| CMFB mirror 5:1 (reverted, the filter did not settle at ss_cold_low) | 150 mV | | | |
+
+The replica at two thirds is kept. The output CMFB loop gain is 7.9 to 8.7 there (`signoff sim signoff/chanfilter.toml opamp_ac`), below the 14 to 22 of the quarter replica, because the CMFB trim is now a smaller share of nrep. The output common mode ends closer to vcm all the same, 0.2 to 17 mV in opamp_ac and 0.8 to 20 mV in the wake-up bench, since the tail now tracks the second stage at every corner.

@@ -22,10 +22,12 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmcs2 | pfet_01v8 | 152 | 0.35 | 16 | outn, d1n, vdd, vdd |
 | xmff1 | nfet_01v8_lvt | 200 | 0.25 | 20 | outn, inp, tailff, vss |
 | xmff2 | nfet_01v8_lvt | 200 | 0.25 | 20 | outp, inn, tailff, vss |
-| xmrep1 | pfet_01v8 | 38 | 0.35 | 4 | nrep, d1p, vdd, vdd |
-| xmrep2 | pfet_01v8 | 38 | 0.35 | 4 | nrep, d1n, vdd, vdd |
-| xmrepd | nfet_01v8 | 50 | 0.25 | 10 | nrep, nrep, vss, vss |
-| xmtailff | nfet_01v8 | 160 | 0.25 | 32 | tailff, nrep, vss, vss |
+| xmrep1 | pfet_01v8 | 100 | 0.35 | 10 | nrep, d1p, vdd, vdd |
+| xmrep2 | pfet_01v8 | 100 | 0.35 | 10 | nrep, d1n, vdd, vdd |
+| xmrepc1 | nfet_01v8_lvt | 150 | 0.25 | 16 | nrep, inp, nrepd, vss |
+| xmrepc2 | nfet_01v8_lvt | 150 | 0.25 | 16 | nrep, inn, nrepd, vss |
+| xmrepd | nfet_01v8 | 96 | 0.25 | 16 | nrepd, nrep, vss, vss |
+| xmtailff | nfet_01v8 | 121 | 0.25 | 22 | tailff, nrep, vss, vss |
 | xmcm2tail | nfet_01v8 | 12 | 0.25 | 2 | cm2tail, nrep, vss, vss |
 | xmcm2a | nfet_01v8_lvt | 16 | 0.5 | 2 | cm2mir, vsense, cm2tail, vss |
 | xmcm2b | nfet_01v8_lvt | 16 | 0.5 | 2 | cm2dump, vcm, cm2tail, vss |
@@ -54,25 +56,27 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmpc2 | 42.85 | 12.6 | 402 |
 | xmsink1 | 42.85 | 10.7 | 533 |
 | xmsink2 | 42.85 | 10.7 | 533 |
-| xmcs1 | 416.8 | 10.5 | 737 |
-| xmcs2 | 416.8 | 10.5 | 737 |
-| xmff1 | 417.6 | 20.1 | 557 |
-| xmff2 | 417.6 | 20.1 | 557 |
-| xmrep1 | 106.5 | 10.5 | 876 |
-| xmrep2 | 106.5 | 10.5 | 876 |
-| xmrepd | 310.9 | 15.2 | 658 |
-| xmtailff | 835.2 | 15.4 | 173 |
-| xmcm2tail | 65.92 | 15.3 | 179 |
-| xmcm2a | 32.77 | 17.5 | 337 |
-| xmcm2b | 33.14 | 17.4 | 335 |
-| xmcm2mir | 32.77 | 12 | 949 |
-| xmcm2dump | 33.14 | 11.9 | 949 |
-| xmcm2out | 97.89 | 12 | 899 |
+| xmcs1 | 417 | 10.5 | 740 |
+| xmcs2 | 417 | 10.5 | 740 |
+| xmff1 | 421.4 | 20 | 554 |
+| xmff2 | 421.4 | 20 | 554 |
+| xmrep1 | 278.7 | 10.5 | 859 |
+| xmrep2 | 278.7 | 10.5 | 859 |
+| xmrepc1 | 340.1 | 19.8 | 438 |
+| xmrepc2 | 340.1 | 19.8 | 438 |
+| xmrepd | 680.3 | 14 | 156 |
+| xmtailff | 842.9 | 14.1 | 162 |
+| xmcm2tail | 84.98 | 14 | 155 |
+| xmcm2a | 41.29 | 16.4 | 323 |
+| xmcm2b | 43.69 | 16.2 | 316 |
+| xmcm2mir | 41.29 | 11.1 | 955 |
+| xmcm2dump | 43.69 | 10.9 | 956 |
+| xmcm2out | 122.9 | 11.1 | 867 |
 | xmoffn1 | 9.858e-08 | 25.9 | 692 |
 | xmoffn3 | 9.858e-08 | 25.9 | 692 |
-| xmoffn2 | 9.918e-08 | 25.9 | 719 |
+| xmoffn2 | 9.958e-08 | 25.9 | 737 |
 | xmoffp2 | 2.712e-11 | 29.6 | 1057 |
-| xmoffp3 | 2.709e-11 | 29.6 | 1048 |
+| xmoffp3 | 2.716e-11 | 29.6 | 1068 |
 | xmoffp4 | 2.712e-11 | 29.6 | 1057 |
 | xmoffp5 | 2.712e-11 | 29.6 | 1057 |
 
@@ -90,25 +94,27 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmpc2 | 32.35 | 16.4 | 622 |
 | xmsink1 | 32.35 | 14 | 307 |
 | xmsink2 | 32.35 | 14 | 307 |
-| xmcs1 | 260.3 | 14.3 | 671 |
-| xmcs2 | 260.3 | 14.3 | 671 |
-| xmff1 | 235.6 | 25 | 627 |
-| xmff2 | 235.6 | 25 | 627 |
-| xmrep1 | 65.59 | 14.3 | 718 |
-| xmrep2 | 65.59 | 14.3 | 718 |
-| xmrepd | 195.4 | 19.4 | 713 |
-| xmtailff | 471.2 | 19.9 | 89 |
-| xmcm2tail | 36.48 | 20.1 | 113 |
-| xmcm2a | 22.14 | 21.8 | 186 |
-| xmcm2b | 14.34 | 23.5 | 221 |
-| xmcm2mir | 22.14 | 15.8 | 1082 |
-| xmcm2dump | 14.34 | 17.7 | 1073 |
-| xmcm2out | 64.21 | 15.9 | 732 |
+| xmcs1 | 261.3 | 14.3 | 691 |
+| xmcs2 | 261.3 | 14.3 | 691 |
+| xmff1 | 261.4 | 24.7 | 610 |
+| xmff2 | 261.4 | 24.7 | 610 |
+| xmrep1 | 171.5 | 14.3 | 699 |
+| xmrep2 | 171.5 | 14.3 | 699 |
+| xmrepc1 | 209.1 | 24.4 | 603 |
+| xmrepc2 | 209.1 | 24.4 | 603 |
+| xmrepd | 418.1 | 18 | 74 |
+| xmtailff | 522.8 | 18 | 77 |
+| xmcm2tail | 52.05 | 18.1 | 81 |
+| xmcm2a | 25.99 | 21 | 196 |
+| xmcm2b | 26.06 | 21 | 196 |
+| xmcm2mir | 25.99 | 15.1 | 1085 |
+| xmcm2dump | 26.05 | 15.1 | 1085 |
+| xmcm2out | 75.22 | 15.2 | 705 |
 | xmoffn1 | 1.297e-10 | 33.4 | 724 |
 | xmoffn3 | 1.297e-10 | 33.4 | 724 |
-| xmoffn2 | 1.306e-10 | 33.4 | 751 |
+| xmoffn2 | 1.313e-10 | 33.4 | 771 |
 | xmoffp2 | 4.786e-16 | 38 | 1160 |
-| xmoffp3 | 4.783e-16 | 38 | 1155 |
+| xmoffp3 | 4.789e-16 | 38 | 1166 |
 | xmoffp4 | 4.786e-16 | 38 | 1160 |
 | xmoffp5 | 4.786e-16 | 38 | 1160 |
 
@@ -126,25 +132,27 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmpc2 | 65.56 | 9 | 127 |
 | xmsink1 | 65.56 | 7.25 | 737 |
 | xmsink2 | 65.56 | 7.25 | 737 |
-| xmcs1 | 764.2 | 7.28 | 777 |
-| xmcs2 | 764.2 | 7.28 | 777 |
-| xmff1 | 798.4 | 14.8 | 463 |
-| xmff2 | 798.4 | 14.8 | 463 |
-| xmrep1 | 196.3 | 7.25 | 988 |
-| xmrep2 | 196.3 | 7.25 | 988 |
-| xmrepd | 555.7 | 10.8 | 594 |
-| xmtailff | 1597 | 10.9 | 229 |
-| xmcm2tail | 127.4 | 10.6 | 208 |
-| xmcm2a | 53.29 | 13 | 508 |
-| xmcm2b | 74.1 | 11.7 | 450 |
-| xmcm2mir | 53.29 | 8.74 | 765 |
-| xmcm2dump | 74.1 | 7.74 | 775 |
-| xmcm2out | 163.2 | 8.72 | 1031 |
+| xmcs1 | 762.3 | 7.29 | 759 |
+| xmcs2 | 762.3 | 7.29 | 759 |
+| xmff1 | 773.6 | 14.9 | 480 |
+| xmff2 | 773.6 | 14.9 | 480 |
+| xmrep1 | 513.9 | 7.26 | 967 |
+| xmrep2 | 513.9 | 7.26 | 967 |
+| xmrepc1 | 627.1 | 14.6 | 276 |
+| xmrepc2 | 627.1 | 14.6 | 276 |
+| xmrepd | 1254 | 9.73 | 204 |
+| xmtailff | 1547 | 9.85 | 216 |
+| xmcm2tail | 156.6 | 9.69 | 187 |
+| xmcm2a | 74.38 | 11.7 | 457 |
+| xmcm2b | 82.26 | 11.2 | 437 |
+| xmcm2mir | 74.38 | 7.73 | 776 |
+| xmcm2dump | 82.26 | 7.42 | 779 |
+| xmcm2out | 226.5 | 7.71 | 980 |
 | xmoffn1 | 2.405e-05 | 19.4 | 681 |
 | xmoffn3 | 2.405e-05 | 19.4 | 681 |
-| xmoffn2 | 2.413e-05 | 19.4 | 698 |
+| xmoffn2 | 2.422e-05 | 19.4 | 719 |
 | xmoffp2 | 3.171e-07 | 22.3 | 930 |
-| xmoffp3 | 3.161e-07 | 22.3 | 906 |
+| xmoffp3 | 3.178e-07 | 22.3 | 947 |
 | xmoffp4 | 3.171e-07 | 22.3 | 930 |
 | xmoffp5 | 3.171e-07 | 22.3 | 930 |
 
@@ -162,24 +170,26 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmpc2 | 47.7 | 15.2 | 636 |
 | xmsink1 | 47.7 | 11.8 | 248 |
 | xmsink2 | 47.7 | 11.8 | 248 |
-| xmcs1 | 417.8 | 12 | 633 |
-| xmcs2 | 417.8 | 12 | 633 |
-| xmff1 | 380.5 | 23.3 | 648 |
-| xmff2 | 380.5 | 23.3 | 648 |
-| xmrep1 | 104.9 | 12 | 664 |
-| xmrep2 | 104.9 | 12 | 664 |
-| xmrepd | 320.6 | 16.9 | 727 |
-| xmtailff | 760.9 | 17.2 | 60 |
-| xmcm2tail | 59.52 | 17.4 | 86 |
-| xmcm2a | 38.32 | 19.1 | 149 |
-| xmcm2b | 21.2 | 22 | 205 |
-| xmcm2mir | 38.31 | 13.2 | 1092 |
-| xmcm2dump | 21.19 | 16 | 1081 |
-| xmcm2out | 110.8 | 13.3 | 678 |
+| xmcs1 | 419.9 | 12 | 662 |
+| xmcs2 | 419.9 | 12 | 662 |
+| xmff1 | 418.9 | 23 | 621 |
+| xmff2 | 418.9 | 23 | 621 |
+| xmrep1 | 274.3 | 12 | 641 |
+| xmrep2 | 274.3 | 12 | 641 |
+| xmrepc1 | 334.8 | 22.7 | 644 |
+| xmrepc2 | 334.8 | 22.7 | 644 |
+| xmrepd | 669.6 | 14.9 | 43 |
+| xmtailff | 837.8 | 15 | 45 |
+| xmcm2tail | 83.27 | 15 | 46 |
+| xmcm2a | 41.93 | 18.6 | 169 |
+| xmcm2b | 41.34 | 18.7 | 170 |
+| xmcm2mir | 41.92 | 12.7 | 1094 |
+| xmcm2dump | 41.33 | 12.8 | 1094 |
+| xmcm2out | 121 | 12.8 | 649 |
 | xmoffn1 | 1.307e-10 | 33.4 | 755 |
 | xmoffn3 | 1.307e-10 | 33.4 | 755 |
-| xmoffn2 | 1.315e-10 | 33.4 | 778 |
+| xmoffn2 | 1.323e-10 | 33.4 | 801 |
 | xmoffp2 | 4.807e-16 | 38 | 1197 |
-| xmoffp3 | 4.805e-16 | 38 | 1193 |
+| xmoffp3 | 4.809e-16 | 38 | 1200 |
 | xmoffp4 | 4.807e-16 | 38 | 1197 |
 | xmoffp5 | 4.807e-16 | 38 | 1197 |
