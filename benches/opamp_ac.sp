@@ -149,40 +149,29 @@ let a10m = gain10m
 * FIRST-STAGE COMMON-MODE LOOP
 let zclosed = (v(xc.d1p) + v(xc.d1n)) / 2
 let zopen = (v(xk.d1p) + v(xk.d1n)) / 2
-let tfirst = zopen / zclosed - 1
-let tfirstdb = db(tfirst)
-let tfirstph = 180 / pi * cph(tfirst)
-let ufirst = -1
-let phfirst = -1000
-meas ac ufirst when tfirstdb=0 fall=last
-meas ac phfirst find tfirstph at=ufirst
-if ufirst < 0 | phfirst < -900
+.endc
+.include benches/loopz.inc
+.control
+if loop_pm_deg < 0
   echo "Error: first-stage common-mode loop not measured"
   let failed = 1
 end
-let pm_first = 180 + phfirst
+let pm_first = loop_pm_deg
 set pmfirst = "$&pm_first"
 
 * OUTPUT CMFB LOOP
-let zclosedout = (v(outpg) + v(outng)) / 2
-let zopenout = (v(outph) + v(outnh)) / 2
-let tout = zopenout / zclosedout - 1
-let toutdb = db(tout)
-let toutph = 180 / pi * cph(tout)
-let toutmag = mag(tout)
-let uout = -1
-let phout = -1000
-let gainout = -1
-meas ac uout when toutdb=0 fall=last
-meas ac phout find toutph at=uout
-meas ac gainout find toutmag at=1e3
-if uout < 0 | phout < -900 | gainout < 0
+let zclosed = (v(outpg) + v(outng)) / 2
+let zopen = (v(outph) + v(outnh)) / 2
+.endc
+.include benches/loopz.inc
+.control
+if loop_pm_deg < 0
   echo "Error: output common-mode loop not measured"
   let failed = 1
 end
-let pm_out = 180 + phout
-let cmfb_gain = gainout
-let cmfb2_ugf_mhz = uout / 1e6
+let pm_out = loop_pm_deg
+let cmfb_gain = loop_gain
+let cmfb2_ugf_mhz = loop_ugf / 1e6
 
 * NOISE
 delete all

@@ -48,23 +48,11 @@ let ocm2 = (v(xdut.op2) + v(xdut.on2)) / 2 - v(vcm)
 let ocm3 = (v(xdut.op3) + v(xdut.on3)) / 2 - v(vcm)
 let ocm4 = (v(xdut.op4) + v(xdut.on4)) / 2 - v(vcm)
 let ocm5 = vocm
-let ocm_peak = -1
-foreach stage 1 2 3 4 5
-  let ocmhigh = 1e9
-  let ocmlow = 1e9
-  meas tran ocmhigh max ocm$stage from=100n to=4u
-  meas tran ocmlow min ocm$stage from=100n to=4u
-  if ocmhigh = 1e9 | ocmlow = 1e9
-    echo "Error: common mode of integrator $stage not measured"
-    quit 1
-  end
-  if ocmhigh > ocm_peak
-    let ocm_peak = ocmhigh
-  end
-  if -ocmlow > ocm_peak
-    let ocm_peak = -ocmlow
-  end
-end
+let tfrom = 100e-9
+let tto = 4e-6
+.endc
+.include benches/ocmpeak.inc
+.control
 
 * FIGURES
 let code = best

@@ -145,3 +145,65 @@ def test_step_margin_of_falling_step(deck):
 def test_step_margin_without_step_fails(deck):
     with pytest.raises(DeckFailed):
         deck("overshoot_rlc.sp", [("100.01n 1)", "100.01n 0)")])
+
+
+# COMMON-MODE PEAK
+
+def test_common_mode_peak_of_known_pulses(deck):
+    # integrator 2 dips by 120 mV, and the 300 mV pulse of integrator 5 ends before tfrom
+    assert deck("ocmpeak_pulses.sp")["ocm_peak"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_common_mode_peak_in_either_sign_and_order(deck):
+    swapped = [("1.1u -0.12", "1.1u 0.12"), ("1.1u 0.08", "1.1u -0.08")]
+    assert deck("ocmpeak_pulses.sp", swapped)["ocm_peak"] == pytest.approx(0.12, abs=1e-3)
+    later = [("1.1u 0.1 1.2u", "1.1u -0.15 1.2u")]
+    assert deck("ocmpeak_pulses.sp", later)["ocm_peak"] == pytest.approx(0.15, abs=1e-3)
+
+
+def test_common_mode_peak_counts_from_tfrom(deck):
+    early = [("let tfrom = 100e-9", "let tfrom = 0")]
+    assert deck("ocmpeak_pulses.sp", early)["ocm_peak"] == pytest.approx(0.3, abs=1e-2)
+
+
+def test_common_mode_peak_without_a_stage_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("ocmpeak_pulses.sp", [("let ocm4 = v(c4)\n", "")])
+
+
+# LOOP GAIN FROM TWO IMPEDANCES
+
+def two_pole_crossing(gain, first, second):
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = (low * high) ** 0.5
+        magnitude = gain / math.hypot(1, middle / first) / math.hypot(1, middle / second)
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    return low
+
+
+def test_loop_gain_of_known_two_pole_loop(deck):
+    figures = deck("loopz_twopole.sp")
+    crossing = two_pole_crossing(10, 1e6, 20e6)
+    margin = 180 - math.degrees(math.atan(crossing / 1e6) + math.atan(crossing / 20e6))
+    assert figures["loop_gain"] == pytest.approx(10, rel=0.01)
+    assert figures["loop_ugf"] == pytest.approx(crossing, rel=0.01)
+    assert figures["loop_pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_loop_gain_follows_the_second_pole(deck):
+    # the second pole at 5 MHz instead of 20 MHz takes the margin from about 70 to 40 deg
+    figures = deck("loopz_twopole.sp", [("cpc qc 0 7.9577p", "cpc qc 0 31.831p")])
+    crossing = two_pole_crossing(10, 1e6, 5e6)
+    margin = 180 - math.degrees(math.atan(crossing / 1e6) + math.atan(crossing / 5e6))
+    assert figures["loop_pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_loop_without_a_crossing_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("loopz_twopole.sp", [("gfc nc 0 qc 0 10m", "gfc nc 0 qc 0 0.5m")])
+
+
+def test_loop_with_a_missing_copy_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("loopz_twopole.sp", [("let zopen = v(no)\n", "")])

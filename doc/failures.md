@@ -104,3 +104,7 @@ The spike of the note on wake-up was the replica node following the second stage
 | CMFB mirror 5:1 (reverted, the filter did not settle at ss_cold_low) | 150 mV | | | |
 
 The replica at two thirds is kept. The output CMFB loop gain is 7.9 to 8.7 there (`signoff sim signoff/chanfilter.toml opamp_ac`), below the 14 to 22 of the quarter replica, because the CMFB trim is now a smaller share of nrep. The output common mode ends closer to vcm all the same, 0.2 to 17 mV in opamp_ac and 0.8 to 20 mV in the wake-up bench, since the tail now tracks the second stage at every corner.
+
+## Band-edge peaking with the folded op-amp
+
+With the folded op-amp the ripple at ss_cold rose from 0.90 to 1.42 dB, a peak of 1.2 dB at 4.5 MHz (`signoff sim signoff/chanfilter.toml ac --corner ss_cold`). The first-stage pole of the old op-amp sat at 2.9 to 6 MHz, so in the band its finite gain damped each integrator and hid part of the lead resistors' work. The folded stage has its pole below 1 MHz, and in the band its error is the phase lag of a finite GBW, which adds Q. A sweep of the lead resistors at ss_cold gave 1.54 dB at half the old value, 1.30 dB at 1.5 times, 1.03 dB at 2.9 times and 0.79 dB at 4 times. The leads are now 4 times the old value (40 to 76 Ohm), and the ripple is 0.49 to 0.79 dB at the four corners.
