@@ -15,8 +15,8 @@ xrtail ibias tailg vss sky130_fd_pr__res_high_po w=0.35 l=324 $ about 300 kOhm
 
 * FIRST-STAGE COMMON MODE
 * ccm keeps the sense divider flat against the fold gates and is the first-stage compensation.
-xrcm1 d1p pl vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kOhm, sets first-stage gain
-xrcm2 d1n pl vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matches xrcm1
+xrcm1 d1p pl vss sky130_fd_pr__res_high_po w=0.35 l=86 $ 80 kOhm, sets first-stage gain
+xrcm2 d1n pl vss sky130_fd_pr__res_high_po w=0.35 l=86 $ matches xrcm1
 xccm1 d1p pl sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 xccm2 d1n pl sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches xccm1
 * The caps to vdd slow the common-mode loop of the fold below the pl pole.

@@ -108,3 +108,16 @@ The replica at two thirds is kept. The output CMFB loop gain is 7.9 to 8.7 there
 ## Band-edge peaking with the folded op-amp
 
 With the folded op-amp the ripple at ss_cold rose from 0.90 to 1.42 dB, a peak of 1.2 dB at 4.5 MHz (`signoff sim signoff/chanfilter.toml ac --corner ss_cold`). The first-stage pole of the old op-amp sat at 2.9 to 6 MHz, so in the band its finite gain damped each integrator and hid part of the lead resistors' work. The folded stage has its pole below 1 MHz, and in the band its error is the phase lag of a finite GBW, which adds Q. A sweep of the lead resistors at ss_cold gave 1.54 dB at half the old value, 1.30 dB at 1.5 times, 1.03 dB at 2.9 times and 0.79 dB at 4 times. The leads are now 4 times the old value (40 to 76 Ohm), and the ripple is 0.49 to 0.79 dB at the four corners.
+
+## First-stage gain set by rcm
+
+With the folded stage the first-stage output resistance is set by rcm, since the cascode and the long sinks sit far above it. A sweep of rcm with `signoff sim signoff/chanfilter.toml opamp_ac` and `wakeup` gave:
+
+| rcm | A0 at tt | A0, lowest corner | Largest wake-up deviation |
+|---|---|---|---|
+| 40 kOhm | 53.1 dB | 51.3 dB (ss_cold) | 130 mV (ss_cold_low) |
+| 80 kOhm | 56.4 dB | 55.1 dB (ss_cold) | 141 mV (ss_cold_low) |
+| 100 kOhm | | | 145 mV (ss_cold_low) |
+| 160 kOhm | 58.8 dB | 57.7 dB (ff_hot) | 152 mV (ss_cold_low) |
+
+The gain at 5 MHz does not move with rcm, because above the first-stage pole it is set by gm and the capacitance at d1. The slower pl node delays the fold at wake-up, and at 160 kOhm the wake-up row failed at ss_cold_low, so rcm is 80 kOhm. Each doubling also took some damping from the integrators, and at 160 kOhm the ripple at ss_cold rose to 0.97 dB with the leads of the previous note, so the leads went up to 5 times their old value. With rcm at 80 kOhm the ripple is 0.52 to 0.70 dB.
