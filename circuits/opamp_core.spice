@@ -25,7 +25,7 @@ xmsink2 d1n ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd
 * OUTPUT STAGE
 * Above the first-stage pole the feedforward pair carries the gain, and the zero of the two
 * paths keeps the phase near -110 deg at the UGF with no Miller capacitor.
-xmcs1 outp d1p vdd vdd sky130_fd_pr__pfet_01v8 w=152 l=0.35 nf=16 ad=22.04 as=23.42 pd=161.3 ps=171.4 $ 0.95 of mfold1, balances the feedforward tail
+xmcs1 outp d1p vdd vdd sky130_fd_pr__pfet_01v8 w=152 l=0.35 nf=16 ad=22.04 as=23.42 pd=161.3 ps=171.4 $ 0.95 of mfold1
 xmcs2 outn d1n vdd vdd sky130_fd_pr__pfet_01v8 w=152 l=0.35 nf=16 ad=22.04 as=23.42 pd=161.3 ps=171.4 $ matches mcs1
 xmff1 outn inp tailff vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ feedforward gm sets the UGF
 xmff2 outp inn tailff vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ matches mff1
