@@ -67,3 +67,71 @@ The first layout ended every finger strip with a dummy gate on the strip's own d
 ## Output CMFB margin fell on the first extracted op-amp
 
 The first floorplan lowered the output CMFB margin of `opamp_ac` from 61 deg on the schematic to 50 deg at tt, and from 59 to 49 deg at ss_cold. The bench loads the outputs with a differential capacitor only, so the common-mode loop sees just the node capacitance of outp and outn, and the layout adds about 85 fF to each: 30 fF to tailff along the feedforward fingers and 27 fF to vdd along the second-stage fingers. In a copy of the bench's CMFB step, dropping the extracted capacitors of outp and outn brought the margin back to 59 deg, and dropping those of cm2mir alone gained 1.5 deg, since cm2mir then ran 130 um from the CMFB pair to its mirror. The second floorplan puts the CMFB pair beside the feedforward pair, directly under the row of its pfet mirror, and cm2mir falls from 42 to 21 fF. The margin is now 55 deg at tt and 53 deg at ss_cold. The finger coupling of outp and outn is left as drawn, because the source and drain straps of a multi-finger device run side by side by construction.
+
+## Op-amp pair had no headroom under its pfet loads
+
+The pair of the first cut drained into pfet loads through an nfet cascode, so its drain sat at vdd less the loads' Vsg. At ss_cold that left the pair 85 mV against a Vdsat of 63 mV, and A0 was 43 to 46 dB. We first tried pfet_01v8_lvt loads with an lvt second stage at the same sizes. The first-stage output rose to 1.31 V at tt and 0.97 V at ss_cold, but the lvt devices' output resistance took A0 down to 34.0 and 34.2 dB at ss_cold and tt, and the second stage ran at 1.5 times its replica current, so the output common mode sat 160 mV above vcm at tt (`signoff sim signoff/chanfilter.toml opamp_ac` at tt and ss_cold). We reverted it.
+
+The first stage is now a folded cascode. The pair drains into fold nodes held up by pfet sources, an lvt pfet cascode with its gate on pl carries the signal down to d1p and d1n, and long nfet sinks of about 2 units load them. The fold sources are the replica of the second stage, as the loads were before. The pair keeps 0.92 to 0.94 V across it at every corner, A0 is 51.4 to 54.1 dB, and the passband at ss_cold_low moved from -0.946 to -0.30 dB. The bleed devices and the nfet cascode with its reference went.
+
+## Output CMFB step margin read negative after its pole moved
+
+With the dominant pole of the output CMFB moved from ncm2 to the sense node, the step of vcm used by the bench reached the CMFB pair directly while the feedback came through the pole, and the step response overshot far past what a second-order loop gives. The bench read -63 deg at tt. The margin now comes from the ratio of the output common-mode impedance with the loop open and closed, as for the first-stage loop, with the sense node held at AC ground in the open copy. It reads 79 to 82 deg at a loop gain of 14 to 18.
+
+## Output common mode swung rail to rail at wake-up
+
+Every op-amp's output common mode fell about 0.5 V below vcm and then rose about 0.8 V above it within 0.3 us of `en` (839 mV at tt in `signoff sim signoff/chanfilter.toml wakeup --corner tt`). Three things caused it. ncm2 had 12 pF charged by the CMFB mirror current, so the steered part of the feedforward tail came on about 0.3 us late. The pair drew 800 uA from the fold nodes before the fold sources were on, because their gate (pl) could only fall as fast as the sinks discharged d1p and d1n, so d1 then fell through its operating point and turned the second stage on hard. And `ready` rose 40 ns after `en`. Each change below was run with the same command, at tt unless a corner is named.
+
+| Change | Largest deviation |
+|---|---|
+| none (folded first stage) | 855 mV |
+| CMFB dominant pole moved from ncm2 to a 6 pF capacitor on the sense node, which the ties hold at vcm in power-down | 804 mV |
+| 6 pF on ibias, so the bias edge takes about 0.2 us | 824 mV |
+| fixed part of the feedforward tail mirrored from a replica of the second stage | 663 mV |
+| pair tail gate behind 100 kOhm, so the pair comes on after the sinks | 287 mV |
+| whole feedforward tail and CMFB tail on the replica node, CMFB trim added into it | 472 mV, 617 at ss_cold |
+| pair tail resistor 300 kOhm | 355 mV |
+| replica at a quarter of the second stage, its mirror at L = 0.25, CMFB mirror 3:1 | 186 mV, 260 at ss_cold, 197 at ff_hot, 309 at ss_cold_low |
+| sinks halved to about 2 units | 238 mV at ss_cold_low |
+| 1 pF on the ready detector, so `ready` waits about 0.3 us at tt | 137 mV, 220 at ss_cold, 172 at ff_hot, 238 at ss_cold_low |
+
+The row of 150 mV is met at tt only. What remains is a spike of about 20 ns when the fold turns on and d1 falls through the second stage's threshold faster than the replica node can follow. The best figures are those of the last line.
+
+## Output common mode off vcm at the slow cold corners
+
+With the feedforward tail mirrored from the second-stage replica, the output common mode ends within 1 mV of vcm at tt, but 37 to 44 mV off at ss_cold, ff_hot and ss_cold_low in the wake-up bench. At ss_cold_low the feedforward tail node sits at 0.16 V, 42 to 53 mV above the tail's Vdsat, so the tail's ratio to its mirror falls and the CMFB (loop gain 14 there) trims the difference. The row of 50 mV holds at every corner on the schematic, with 6 mV to spare at ss_cold_low.
+
+## Replica mirror lost its ratio near triode, and its fixes disturbed vcm
+
+To remove the cold-corner error of the previous note, a cascode copying the feedforward pair (mrepc, an lvt nfet at the pair's current density) now sits above the replica diode, so the diode works at the Vds of the feedforward tail. With its gate on vcm the output common mode ended within 2 mV of vcm at ss_cold and ss_cold_low, but the gate charge of five such devices moved vcm by 38 to 75 mV at wake-up against the 20 mV row. With its gate on vsense the DC operating point of opamp_ac found a second state, with mrepc off, nrep high, the tail at its limit and the outputs low, and the CMFB loop read no gain. The cascode is now split in two halves with their gates on inp and inn, which sit at the feedforward pair's own gate voltage, and the signal cancels at nrep. The inputs carry about 0.3 pF more gate.
+
+## Wake-up common mode met with a larger replica
+
+The spike of the note on wake-up was the replica node following the second stage about 10 ns late. Each change below was run with `signoff sim signoff/chanfilter.toml wakeup` at the corners named.
+
+| Change | tt | ss_cold | ff_hot | ss_cold_low |
+|---|---|---|---|---|
+| mrepc on inp and inn, replica at a quarter of the second stage | 190 mV | | 198 mV | |
+| replica at half of the second stage | 123 mV | 137 mV | 142 mV | 152 mV |
+| sense pair three times wider (reverted, its gate charge moved vcm by 18 mV) | | | 143 mV | 169 mV |
+| replica at two thirds of the second stage | 114 mV | 117 mV | 134 mV | 130 mV |
+| CMFB mirror 5:1 (reverted, the filter did not settle at ss_cold_low) | 150 mV | | | |
+
+The replica at two thirds is kept. The output CMFB loop gain is 7.9 to 8.7 there (`signoff sim signoff/chanfilter.toml opamp_ac`), below the 14 to 22 of the quarter replica, because the CMFB trim is now a smaller share of nrep. The output common mode ends closer to vcm all the same, 0.2 to 17 mV in opamp_ac and 0.8 to 20 mV in the wake-up bench, since the tail now tracks the second stage at every corner.
+
+## Band-edge peaking with the folded op-amp
+
+With the folded op-amp the ripple at ss_cold rose from 0.90 to 1.42 dB, a peak of 1.2 dB at 4.5 MHz (`signoff sim signoff/chanfilter.toml ac --corner ss_cold`). The first-stage pole of the old op-amp sat at 2.9 to 6 MHz, so in the band its finite gain damped each integrator and hid part of the lead resistors' work. The folded stage has its pole below 1 MHz, and in the band its error is the phase lag of a finite GBW, which adds Q. A sweep of the lead resistors at ss_cold gave 1.54 dB at half the old value, 1.30 dB at 1.5 times, 1.03 dB at 2.9 times and 0.79 dB at 4 times. The leads are now 4 times the old value (40 to 76 Ohm), and the ripple is 0.49 to 0.79 dB at the four corners.
+
+## First-stage gain set by rcm
+
+With the folded stage the first-stage output resistance is set by rcm, since the cascode and the long sinks sit far above it. A sweep of rcm with `signoff sim signoff/chanfilter.toml opamp_ac` and `wakeup` gave:
+
+| rcm | A0 at tt | A0, lowest corner | Largest wake-up deviation |
+|---|---|---|---|
+| 40 kOhm | 53.1 dB | 51.3 dB (ss_cold) | 130 mV (ss_cold_low) |
+| 80 kOhm | 56.4 dB | 55.1 dB (ss_cold) | 141 mV (ss_cold_low) |
+| 100 kOhm | | | 145 mV (ss_cold_low) |
+| 160 kOhm | 58.8 dB | 57.7 dB (ff_hot) | 152 mV (ss_cold_low) |
+
+The gain at 5 MHz does not move with rcm, because above the first-stage pole it is set by gm and the capacitance at d1. The slower pl node delays the fold at wake-up, and at 160 kOhm the wake-up row failed at ss_cold_low, so rcm is 80 kOhm. Each doubling also took some damping from the integrators, and at 160 kOhm the ripple at ss_cold rose to 0.97 dB with the leads of the previous note, so the leads went up to 5 times their old value. With rcm at 80 kOhm the ripple is 0.52 to 0.70 dB.
