@@ -19,25 +19,29 @@ FLIP = "flip"
 RAILS = {"n": "vss", "p": "vdd"}
 
 ROWS = [
-    # second stage outside, loads inside
-    [[("mcs1", 19), ("mload1", 16), ("mload2", 16, MIRROR), ("mcs2", 19, MIRROR)]],
-    # pfet references, output CMFB mirror and power-down
-    [[("moffp4", 1), ("mcm2dump", 2), ("mcm2mir", 2), ("mcm2out", 2), ("moffp3", 1)],
-     [("mpbias", 4), ("moffp1", 1), ("mcassrc", 4), ("moffp2", 1), ("moffp5", 1, MIRROR)]],
+    # second stage outside, fold sources inside
+    [[("mcs1", 16), ("mfold1", 16), ("mfold2", 16, MIRROR), ("mcs2", 16, MIRROR)]],
+    # folding cascodes outside the second-stage replica
+    [[("mpc1", 4)], [("mrep1", 5), ("mrep2", 5), ("mrep2", 5, MIRROR), ("mrep1", 5, MIRROR)], [("mpc2", 4, MIRROR)]],
+    # output CMFB mirror, its output into nrep, power-down
+    [[("moffp4", 1), ("mcm2dump", 4), ("mcm2mir", 4), ("moffp3", 1)],
+     [("mcm2out", 12), ("moffp2", 1), ("moffp5", 1, MIRROR)]],
     # feedforward pair between the output CMFB pair
-    [[("mcm2a", 1)],
+    [[("mcm2a", 2)],
      [("mff1", 10), ("mff2", 10), ("mff2", 10, MIRROR), ("mff1", 10, MIRROR)],
-     [("mcm2b", 1, MIRROR)]],
-    # cascodes with their reference, bleed devices outside
-    [[("mbleed1", 1)], [("mcas1", 10), ("mcasref", 1), ("mcas2", 10, MIRROR)], [("mbleed2", 1, MIRROR)]],
+     [("mcm2b", 2, MIRROR)]],
+    # replica of the feedforward pair, first-stage sinks outside
+    [[("msink1", 2)],
+     [("mrepc1", 8), ("mrepc2", 8), ("mrepc2", 8, MIRROR), ("mrepc1", 8, MIRROR)],
+     [("msink2", 2, MIRROR)]],
     # input pair, common-centroid quad
     [[("min1", 5), ("min2", 5), ("min2", 5, MIRROR), ("min1", 5, MIRROR)]],
     [[("min2", 5), ("min1", 5), ("min1", 5, MIRROR), ("min2", 5, MIRROR)]],
-    # tails and the ibias mirror
-    [[("mtailff", 17), ("mbias", 1), ("mtail", 20)],
-     [("mtail", 20, MIRROR), ("mpref", 2), ("mtailff", 18, MIRROR)]],
-    # output CMFB tail and diode, power-down
-    [[("moffn1", 1), ("mcm2tail", 2), ("mtailctl", 15), ("mcm2diode", 1), ("moffn2", 1)]],
+    # tails and the ibias diode
+    [[("mtailff", 11), ("mbias", 1), ("mtail", 20)],
+     [("mtail", 20, MIRROR), ("mcm2tail", 2), ("mtailff", 11, MIRROR)]],
+    # replica diode and power-down
+    [[("moffn1", 1), ("mrepd", 16), ("moffn3", 1), ("moffn2", 1)]],
 ]
 
 # LAYERS
@@ -117,6 +121,8 @@ def read_netlist(path):
                     plain.append(word)
             if len(plain) != 5 or "fet" not in plain[4]:
                 raise ValueError(f"{path}: not a MOSFET: {line}")
+            if "w" not in params or "l" not in params:
+                raise ValueError(f"{path}: no w or l: {line}")
             name = words[0][1:].lower()
             devices[name] = Device(name, plain[:4], plain[4], params)
     if ports is None:

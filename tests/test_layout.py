@@ -29,10 +29,10 @@ def test_netlist_gives_finger_sizes():
     ports, devices = opamp.read_netlist(CORE)
     assert ports[:4] == ["inp", "inn", "outp", "outn"] and ports[-2:] == ["vdd", "vss"]
     pair = devices["min1"]
-    assert (pair.drain, pair.gate, pair.source, pair.bulk) == ("c1p", "inp", "tail", "vss")
+    assert (pair.drain, pair.gate, pair.source, pair.bulk) == ("f1p", "inp", "tail", "vss")
     assert (pair.width, pair.length, pair.nf, pair.kind, pair.lvt) == (10000, 500, 20, "n", True)
     load = devices["mcs2"]
-    assert (load.width, load.length, load.nf, load.kind, load.lvt) == (10000, 350, 19, "p", False)
+    assert (load.width, load.length, load.nf, load.kind, load.lvt) == (9500, 350, 16, "p", False)
 
 
 def test_every_device_is_drawn_with_its_width(drawing):
@@ -60,14 +60,14 @@ def boxes(drawing, name, mirror=False):
     return sorted(found)
 
 
-@pytest.mark.parametrize("left, right", [("mload1", "mload2"), ("mcs1", "mcs2"), ("mcas1", "mcas2"),
-                                         ("mbleed1", "mbleed2"), ("mcm2a", "mcm2b")])
+@pytest.mark.parametrize("left, right", [("mfold1", "mfold2"), ("mcs1", "mcs2"), ("mpc1", "mpc2"),
+                                         ("msink1", "msink2"), ("mcm2a", "mcm2b")])
 def test_pairs_mirror_about_one_axis(drawing, left, right):
     assert boxes(drawing, left) == boxes(drawing, right, mirror=True)
     assert boxes(drawing, left) != boxes(drawing, right)
 
 
-@pytest.mark.parametrize("name", ["mff1", "mff2", "min1", "min2"])
+@pytest.mark.parametrize("name", ["mff1", "mff2", "min1", "min2", "mrep1", "mrep2", "mrepc1", "mrepc2"])
 def test_split_devices_are_symmetric_about_the_axis(drawing, name):
     assert boxes(drawing, name) == boxes(drawing, name, mirror=True)
 
@@ -79,7 +79,7 @@ def test_every_net_is_labelled_and_every_port_pinned(drawing):
     labels = {net: port for net, _, _, _, port in drawing.texts}
     assert set(labels) == nets
     assert {net for net, port in labels.items() if port} == set(ports)
-    assert {"tail", "c1p", "c1n", "vcasc", "tailff", "pbias"} <= set(labels)
+    assert {"tail", "f1p", "f1n", "nrep", "tailff", "cm2mir"} <= set(labels)
 
 
 def test_placement_must_name_every_device(tmp_path):
@@ -95,10 +95,10 @@ def test_placement_must_name_every_device(tmp_path):
 
 def test_placement_must_match_finger_count(tmp_path):
     text = CORE.read_text()
-    assert "w=190 l=0.35 nf=19 " in text
+    assert "w=152 l=0.35 nf=16 " in text
     netlist = tmp_path / "opamp_core.spice"
-    netlist.write_text(text.replace("w=190 l=0.35 nf=19 ", "w=180 l=0.35 nf=18 ", 1))
-    with pytest.raises(ValueError, match="nf=18"):
+    netlist.write_text(text.replace("w=152 l=0.35 nf=16 ", "w=142.5 l=0.35 nf=15 ", 1))
+    with pytest.raises(ValueError, match="nf=15"):
         opamp.build(netlist)
 
 
