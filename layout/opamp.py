@@ -34,14 +34,14 @@ ROWS = [
     [[("msink1", 2)],
      [("mrepc1", 8), ("mrepc2", 8), ("mrepc2", 8, MIRROR), ("mrepc1", 8, MIRROR)],
      [("msink2", 2, MIRROR)]],
+    # feedforward tail with the replica diode and the CMFB tail, all on nrep
+    [[("moffn2", 1), ("mtailff", 11), ("mcm2tail", 2), ("mrepd", 16), ("mtailff", 11, MIRROR)]],
     # input pair, common-centroid quad
     [[("min1", 5), ("min2", 5), ("min2", 5, MIRROR), ("min1", 5, MIRROR)]],
     [[("min2", 5), ("min1", 5), ("min1", 5, MIRROR), ("min2", 5, MIRROR)]],
-    # tails and the ibias diode
-    [[("mtailff", 11), ("mbias", 1), ("mtail", 20)],
-     [("mtail", 20, MIRROR), ("mcm2tail", 2), ("mtailff", 11, MIRROR)]],
-    # replica diode and power-down
-    [[("moffn1", 1), ("mrepd", 16), ("moffn3", 1), ("moffn2", 1)]],
+    # pair tail, the ibias diode and power-down
+    [[("moffn1", 1), ("mbias", 1), ("mtail", 20)],
+     [("mtail", 20, MIRROR), ("moffn3", 1)]],
 ]
 
 # LAYERS
