@@ -10,22 +10,25 @@ let target = 5e6
 .include benches/search.inc
 .control
 
-* OUTPUT OFFSET
+* OUTPUT OFFSET AND COMMON MODE
 * Untrimmed, from the operating point at the code just found with the input at rest.
-save outp outn
+save outp outn vcm
 op
 let vodc = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
 if abs(vodc) > 0.5
   echo "Error: output offset of $&vodc V, the filter is not in its linear range"
   quit 1
 end
 set offset = "$&vodc"
+set ocmdc = "$&vocm"
 setplot const
 let vos_out_mv = 1000 * $offset
+let ocm_err_mv = 1000 * abs($ocmdc)
 .endc
 .include benches/response.inc
 .control
 let code = best
-print code fc_mhz gain1m_db ripple_db rej2fc_db vos_out_mv
+print code fc_mhz gain1m_db ripple_db rej2fc_db vos_out_mv ocm_err_mv
 .endc
 .end
