@@ -58,6 +58,8 @@ foreach device
 + xmcm2mir.msky130_fd_pr__pfet_01v8
 + xmcm2dump.msky130_fd_pr__pfet_01v8
 + xmcm2out.msky130_fd_pr__pfet_01v8
++ xmrepstart.msky130_fd_pr__pfet_01v8
++ xmrepstop.msky130_fd_pr__nfet_01v8_lvt
 + xmoffn1.msky130_fd_pr__nfet_01v8
 + xmoffn3.msky130_fd_pr__nfet_01v8
 + xmoffn2.msky130_fd_pr__nfet_01v8

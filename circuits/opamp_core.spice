@@ -51,6 +51,15 @@ xmcm2dump cm2dump cm2dump vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.4
 * The positive loop through mcm2tail and mcm2out has a gain of about 0.2, well below one.
 xmcm2out nrep cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=81.48 ps=95.06 $ 3:1 with mcm2mir
 
+* WAKE-UP
+* A few uA into nrep from the enable edge on, so nrep waits just under the tail's threshold
+* while the fold is still off. Charged from vss, nrep let the second stage turn on about
+* 15 ns before the feedforward tail and lifted the output common mode at the slow corners.
+* mrepstop opens once pl has fallen to the operating point, so the current leaves no
+* common-mode offset there.
+xmrepstart nstart enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, 4 to 12 uA over the corners
+xmrepstop nrep pl nstart vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so it opens late in the fall of pl
+
 * POWER-DOWN
 * With en low every current-source gate goes to its rail and the fold and second stage turn off.
 xmoffn1 ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the node carries no current when off

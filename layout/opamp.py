@@ -23,9 +23,9 @@ ROWS = [
     [[("mcs1", 16), ("mfold1", 16), ("mfold2", 16, MIRROR), ("mcs2", 16, MIRROR)]],
     # folding cascodes outside the second-stage replica
     [[("mpc1", 4)], [("mrep1", 5), ("mrep2", 5), ("mrep2", 5, MIRROR), ("mrep1", 5, MIRROR)], [("mpc2", 4, MIRROR)]],
-    # output CMFB mirror, its output into nrep, power-down
+    # output CMFB mirror, its output and the start-up current into nrep, power-down
     [[("moffp4", 1), ("mcm2dump", 4), ("mcm2mir", 4), ("moffp3", 1)],
-     [("mcm2out", 12), ("moffp2", 1), ("moffp5", 1, MIRROR)]],
+     [("mcm2out", 12), ("mrepstart", 1), ("moffp2", 1), ("moffp5", 1, MIRROR)]],
     # feedforward pair between the output CMFB pair
     [[("mcm2a", 2)],
      [("mff1", 10), ("mff2", 10), ("mff2", 10, MIRROR), ("mff1", 10, MIRROR)],
@@ -34,8 +34,8 @@ ROWS = [
     [[("msink1", 2)],
      [("mrepc1", 8), ("mrepc2", 8), ("mrepc2", 8, MIRROR), ("mrepc1", 8, MIRROR)],
      [("msink2", 2, MIRROR)]],
-    # feedforward tail with the replica diode and the CMFB tail, all on nrep
-    [[("moffn2", 1), ("mtailff", 11), ("mcm2tail", 2), ("mrepd", 16), ("mtailff", 11, MIRROR)]],
+    # feedforward tail with the replica diode, the CMFB tail and the start-up switch, all on nrep
+    [[("moffn2", 1), ("mrepstop", 1), ("mtailff", 11), ("mcm2tail", 2), ("mrepd", 16), ("mtailff", 11, MIRROR)]],
     # input pair, common-centroid quad
     [[("min1", 5), ("min2", 5), ("min2", 5, MIRROR), ("min1", 5, MIRROR)]],
     [[("min2", 5), ("min1", 5), ("min1", 5, MIRROR), ("min2", 5, MIRROR)]],

@@ -135,3 +135,32 @@ With the folded stage the first-stage output resistance is set by rcm, since the
 | 160 kOhm | 58.8 dB | 57.7 dB (ff_hot) | 152 mV (ss_cold_low) |
 
 The gain at 5 MHz does not move with rcm, because above the first-stage pole it is set by gm and the capacitance at d1. The slower pl node delays the fold at wake-up, and at 160 kOhm the wake-up row failed at ss_cold_low, so rcm is 80 kOhm. Each doubling also took some damping from the integrators, and at 160 kOhm the ripple at ss_cold rose to 0.97 dB with the leads of the previous note, so the leads went up to 5 times their old value. With rcm at 80 kOhm the ripple is 0.52 to 0.70 dB.
+
+## Wake-up common mode missed with the extracted op-amp
+
+With the extracted op-amp core the wake-up peak read 134 mV at tt, 183 at ss_cold, 157 at ff_hot and 204 at ss_cold_low (`signoff sim signoff/chanfilter.toml wakeup --corner C --samples 0`). We saved the internal nodes of the extracted ss_cold and ss_cold_low decks and found two parts in the spike.
+
+- nrep started from vss. When d1 fell through the second stage's threshold, mcs and mrep turned on together, but mrep first had to charge nrep to about 0.75 V before the feedforward tail conducted. For about 15 ns the second stage drove the outputs with nothing to pull them down, which gave the first 120 mV. The wiring and the separate fingers on nrep make this node slower in the extracted core.
+- The fold caught d1 late. Until the fold sources carry the pair current, the pair holds f1p and f1n at the tail voltage, so f1 must then rise by about 0.9 V before the cascode stops d1. With the extracted wiring on f1, d1 fell 35 to 45 mV past its operating point and the second stage ran above its current for a few ns. This gave the last 60 mV at ss_cold and sets the figure that remains at ss_cold_low.
+
+A long pfet (mrepstart, gate on enb) now feeds 4 to 12 uA into nrep from the enable edge, through an lvt nfet (mrepstop) with its gate on pl. nrep settles about 0.2 V under its operating point while the fold is still off, so the tail follows the second stage at once. The switch opens as pl falls toward its operating point, and at ff_hot it passes 2.7 nA there, so the current leaves no common-mode offset.
+
+We tried each change below on the extracted wake-up deck, with the new devices added to the extracted netlist, and the last line with the devices drawn and extracted.
+
+| Change | tt | ss_cold | ff_hot | ss_cold_low |
+|---|---|---|---|---|
+| none | 134 mV | 183 mV | 157 mV | 204 mV |
+| pair tail resistor 600 kOhm (rejected, wake-up took 2.06 us) | | 166 mV | | |
+| pfet w=0.42 l=16 from vdd into nrep, gate on enb | | 162 mV | | |
+| the same pfet at l=4 | | 102 mV | | 150 mV |
+| the same pfet at l=2 (rejected, see below) | 53 mV | 69 mV | 98 mV | 109 mV |
+| l=2 with matched pfets into outp and outn to cancel its offset | | | 95 mV | 128 mV |
+| nfet w=1 l=1.5 on ibias pulling cm2mir down, so mcm2out precharges nrep | | 143 mV | | |
+| l=4 and the cm2mir nfet together (rejected, 4.6 mV of offset) | | | | 111 mV |
+| l=2 through mrepstop, w=0.42 | 37 mV | 92 mV | 65 mV | 124 mV |
+| mrepstop at w=4 | 38 mV | 91 mV | 97 mV | 126 mV |
+| l=1 through mrepstop | | | 101 mV | 102 mV |
+| l=1.25 through mrepstop | | | 71 mV | 110 mV |
+| l=1.5 through mrepstop, drawn and extracted | 58 mV | 100 mV | 59 mV | 117 mV |
+
+Without the switch, the start-up current stays in nrep, and the output CMFB must trim it away. In `signoff sim signoff/chanfilter.toml opamp_ac --corner ff_hot` that moved the output common mode from 16.8 to 21.8 mV off vcm, against the row of 25 mV. A larger current lifts nrep over the tail's threshold at ff_hot before the second stage is on, and the outputs then fall by up to 100 mV. A wider switch passes more of the current at ff_hot with the same result. At the slow corners every figure above is a rise above vcm. At tt and ff_hot the figures with the switch are dips below vcm.
