@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import opamp_op  # noqa: E402
 
 CORE = """.subckt opamp_core inp inn outp vdd vss

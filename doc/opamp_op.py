@@ -12,7 +12,7 @@ CORE = ROOT / "circuits" / "opamp_core.spice"
 DECK = ROOT / "benches" / "opamp_op.sp"
 CONFIG = "benches/design.toml"
 TABLE = ROOT / "doc" / "opamp_op.md"
-COMMAND = "python3 benches/opamp_op.py"
+COMMAND = "python3 doc/opamp_op.py"
 FAILED_READ = 1e90
 
 
