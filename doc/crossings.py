@@ -142,8 +142,9 @@ def render(corners, specs, figures, rows):
         "Edit the generator, not this file.",
         "",
         "Each block's shortest bench and the filter benches of this record ran once with "
-        "`signoff sim benches/crossings.toml BENCH --corner CROSSING`, on the schematic "
-        "unless a row says otherwise. The figures are as signoff printed them. "
+        "`signoff sim benches/crossings.toml BENCH --corner CROSSING`, with the op-amp core "
+        "extracted from its layout and every other block as a schematic. signoff words each "
+        "row status as on the schematic all the same. The figures are as signoff printed them. "
         "A run at one crossing judges every row of its bench there, including rows that "
         "the project configuration holds at fewer corners.",
         "",

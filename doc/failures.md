@@ -164,3 +164,7 @@ We tried each change below on the extracted wake-up deck, with the new devices a
 | l=1.5 through mrepstop, drawn and extracted | 58 mV | 100 mV | 59 mV | 117 mV |
 
 Without the switch, the start-up current stays in nrep, and the output CMFB must trim it away. In `signoff sim signoff/chanfilter.toml opamp_ac --corner ff_hot` that moved the output common mode from 16.8 to 21.8 mV off vcm, against the row of 25 mV. A larger current lifts nrep over the tail's threshold at ff_hot before the second stage is on, and the outputs then fall by up to 100 mV. A wider switch passes more of the current at ff_hot with the same result. At the slow corners every figure above is a rise above vcm. At tt and ff_hot the figures with the switch are dips below vcm.
+
+## Wake-up common mode at the fast cold crossing
+
+The rerun of `make crossings` on the extracted op-amp with the start-up current into nrep met every row at the four crossings but one. At ff, 1.98 V, -40 C with passives high the wake-up common-mode peak is 168.3 mV against the project's 150 mV, where the four corners of the configuration give 58 to 117 mV. The output common mode still ends 23.6 mV off vcm there (limit 50) and vcm moves 15.6 mV (limit 20). The cause has not been traced yet and no repair has been tried, so the crossing stands in `signoff/pending` with its figure and is not yet a corner of the configuration.
