@@ -18,37 +18,37 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Node 2 alone scaled down by 1.198, op-amp input pair at 800 uA
      - noise row at every corner, ``noise.opamp_share_pct``
-     - met, 92.2 nV/rtHz at ff_hot with an op-amp share of 28%; the op-amp budget of 3.5 nV/rtHz is missed (4.10) and pending; the crossing run is not built
+     - met, 89.5 nV/rtHz at ff_hot with the extracted op-amp; the op-amp budget of 3.5 nV/rtHz is missed (3.99 at ff_hot) and pending; 90.7 nV/rtHz at the crossing ff, 1.62 V, 125 C
    * - DR2
      - The code map is not monotonic, so bisection alone stops on a poor code
      - high
      - Search bisects, then scans eight codes each side and keeps the least error; every measure is checked
      - cutoff_5mhz and cutoff_10mhz rows, the code map of ``make typ``, ``tests/test_measures.py`` (a bump and a dip in the map, where the scan beats the bisection)
-     - met, 0.70% and 0.40% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255 and falls by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 is 3.3%; the model's two-port test is not built
+     - met, 0.71% and 0.32% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255 and falls by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 is 3.3%; the model's two-port test is not built
    * - DR3
      - Passband gain at 1 MHz falls under -1.0 dB with 50 dB of op-amp gain
      - high
      - Input ladder scaled by 0.918 to make up the source and the finite-gain loss; A0 budget of 60 dB into 0.8 kOhm a side
      - passband row at every corner, tone_typ, opamp_dc_gain row
-     - passband met (-0.62 dB worst), tone met (-0.39 dB); A0 budget missed at 43.3 dB and pending
+     - passband met (-0.19 dB worst), tone met (-0.063 dB); A0 budget missed at 54.9 dB and pending
    * - DR4
      - Outputs clamped to vcm blind the output CMFB and drag vcm at wake-up
      - high
      - Outputs and summing nodes shorted P to N, 1 MOhm ties to vcm, both released by ready; vcm drives gates only
      - wakeup row and the project's wakeup_vcm and wakeup_ocm rows at every corner
-     - met, 1.83 us worst, vcm moves at most 6.1 mV, output common mode within 23 mV
+     - met, 1.56 us worst, vcm moves at most 9.5 mV, output common mode within 20.4 mV
    * - DR5
      - A pfet feedforward pair has no headroom at ss_cold
      - high
      - nfet_01v8_lvt feedforward pair as the load of a pfet second stage
      - opamp_ugf, opamp_pm and cmfb_pm rows at ss_cold
-     - met, 239 MHz, 68 deg and 59 deg at ss_cold; the crossing run is not built
+     - met, 208 MHz, 69.5 deg and 63.7 deg at ss_cold with the extracted op-amp; met at the four crossings
    * - DR6
      - The UGF budget has no margin at ss_cold and misses at the slow hot crossing
      - medium
      - UGF budget of 200 MHz at tt and 150 MHz at every corner, bias from the constant-gm block in the bench
      - opamp_ugf row at every corner
-     - met on the schematic (239 to 464 MHz); extraction and the crossing run are not built
+     - met with the extracted op-amp (208 MHz worst), and 218.9 MHz at the slowest crossing
    * - DR7
      - Start-up injector and a 400 kOhm divider break the power-down budget
      - high
@@ -66,19 +66,68 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Loaded gain budgets of 30 at 5 MHz and 15 at 10 MHz into 0.8 kOhm a side and 2 pF differential
      - the project's opamp_gain_5mhz and opamp_gain_10mhz rows at every corner
-     - met, 74 and 41 worst at ss_cold; the model's GBW from this run is not built
+     - met, 73.5 and 36.6 worst at ss_cold; the model's GBW from this run is not built
    * - R2
      - Code 0 lands no ladder leg on any summing node, so the summing nodes have no DC path and the op-amps latch after a code register resets
      - high
      - The terminating leg of every ladder lands on the summing node, so code D passes (D + 1) / 256 and every code has a DC path
      - the project's code0_ocm row at every corner (output common mode within 50 mV of vcm after wake-up at code 0), ``tests/test_measures.py`` (a given code 0 and the map over codes 0 to 255)
      - met, 21.6 mV worst over the four corners and 48.1 mV at the crossing ff_hot_low_vdd; 470 mV at tt before the fix
+   * - R1
+     - Every op-amp's output common mode swings 0.3 to 0.9 V off vcm at wake-up, because ready rises 50 ns after en while the op-amps are still biasing
+     - high
+     - CMFB pole moved to the sense node, which the ties hold at vcm; slower ibias edge and a delayed pair tail; feedforward tail mirrored from a replica of the second stage; a switched start-up current into that replica node; ready waits for a capacitor on the bias block's detector
+     - the project's wakeup_ocm_peak row (at most 150 mV from the enable edge on) at every corner
+     - met, 117 mV worst with the extracted op-amp; 168 mV at the crossing ff, 1.98 V, -40 C, passives high, pending
+   * - R3
+     - The pair's drain sits at vdd less the load's Vsg, 85 mV across it at ss_cold, A0 43 to 46 dB, and the passband is -0.946 dB at ss, -40 C, passives low
+     - high
+     - Folded first stage with pfet fold sources and lvt pfet cascodes; the crossing is the corner ss_cold_low of the configuration
+     - the project's opamp_pair_vds row (at least 350 mV, from node voltages), the passband row at ss_cold_low, ``doc/opamp_op.md``
+     - met, pair Vds 916 mV worst, passband -0.19 dB at ss_cold_low; A0 rose to 54.9 to 57.5 dB and stays pending against 60
+   * - R4
+     - The output CMFB loop gain is near 5 and the output common mode ends 13 to 39 mV off vcm
+     - medium
+     - Feedforward tail on the second-stage replica, so the CMFB trims only a remainder; loop gain 7.9 to 8.7
+     - the project's opamp_ocm_err row (at most 25 mV), wakeup_ocm and code0_ocm rows at every corner, ocm_mismatch at 8 samples, ``make crossings``
+     - met, op-amp 16.8 mV and filter 20.4 mV worst at the corners, 23.6 mV at the crossings, 18.4 mV over the mismatch samples
+   * - M1
+     - A model that takes the UGF as its op-amp's GBW reads the cutoff 3.5 to 4.2% low
+     - high
+     - Fit the pole to the in-band points of the loaded run
+     - the model_cutoff row and a model test
+     - open, the model is not built
+   * - M2
+     - The prototype test cannot pass with the project's input ladder
+     - medium
+     - The prototype test uses the prototype's input resistor; the project's values are tested against their own computed answer
+     - model tests
+     - open, the model is not built
+   * - L1
+     - The drawn op-amp core must keep its rows once extracted
+     - high
+     - Core drawn by ``layout/opamp.py`` with a common-centroid input quad and mirrored pairs; every filter bench simulates the extracted core
+     - ``signoff/opamp.toml`` (DRC, LVS and the UGF row on the drawn op-amp), the layout key in ``signoff/chanfilter.toml``, the pair_short fault, ``tests/test_layout.py``
+     - DRC and LVS clean, UGF 208 MHz worst extracted; the wake-up peak needed the start-up current of R1 once extracted
+   * - X1
+     - Blocks may stop working at the crossings of the supply, temperature and passive ranges
+     - medium
+     - ``make crossings`` runs each block's shortest bench and the filter benches at the four crossings and writes ``doc/crossings.md``
+     - ``doc/crossings.md``, ss_cold_low kept as a corner
+     - every row holds at the crossings except the wake-up peak at ff, 1.98 V, -40 C, passives high (168 mV), pending
+   * - X2
+     - Mismatch of the eleven ladders and five op-amps may move the filter off its rows
+     - medium
+     - Whole-filter ac bench at 8 fixed-seed samples at tt, each with its own code search
+     - the project's passband_mismatch, ripple_mismatch, rejection_mismatch, cutoff_mismatch and ocm_mismatch rows; output offset printed as a sigma
+     - met in every sample: gain at 1 MHz -0.14 to +0.02 dB, cutoff 4.995 to 5.009 MHz, output offset 7.6 mV sigma
 
 Checks made outside signoff
 ---------------------------
 
-Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
+The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on both configurations, 1780 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
 
 - Every row has a value at each of its corners in ``build/signoff/chanfilter/spec/values.csv`` of the run, read row by row.
+- signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core is simulated from its extracted netlist there (each ``signoff sim`` of a filter bench lists only bias and r2r as schematics). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.
 - ``tests/test_netlists.py`` holds every block to the kit's MOSFETs, res_high_po and cap_mim_m3_1 and the project's own subcircuits, with junction areas on every MOSFET and no ``m=``. The only other elements are the estimated wire loads of the top level.
 - Every figure is printed by its deck from a measure of its own simulation, read deck by deck. The op-amp supply current of ``opamp_ac`` is an average over a transient after an enable edge.

@@ -2,7 +2,7 @@
 
 A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz (or 10 MHz) by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
 
-This revision is the first cut on transistors. Every block is a hand-written SPICE subcircuit, and every figure below comes from the schematic. The layout of the op-amp, the Python model and the datasheet are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. The Python model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -17,13 +17,13 @@ This revision is the first cut on transistors. Every block is a hand-written SPI
             every arrow is an R-2R ladder: forward couplings, back couplings, two dampings
 ```
 
-Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor on each side. Node 2 is scaled down by 1.198 for noise. While `ready` is low the outputs and the summing nodes of every integrator are shorted P to N and tied to `vcm` through 1 MOhm, so wake-up starts from empty capacitors. `vcm` is VDD/2 from a 1.2 MOhm res_high_po divider with 10 pF of MIM decoupling.
+Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor on each side. Node 2 is scaled down by 1.198 for noise. While `ready` is low the outputs and the summing nodes of every integrator are shorted P to N and tied to `vcm` through 1 MOhm, so wake-up starts from empty capacitors. `ready` rises 0.2 to 0.8 us after `en`, once the op-amps are biased. `vcm` is VDD/2 from a 1.2 MOhm res_high_po divider with 10 pF of MIM decoupling.
 
 | Block | File | Contents |
 |---|---|---|
 | chanfilter | circuits/chanfilter.spice | five integrators, eleven ladders, clamps and ties, code and enable inverters, vcm divider, estimated wire loads |
-| opamp | circuits/opamp.spice, circuits/opamp_core.spice | the drawn core (every MOSFET) below a level that holds its resistors and MIM capacitors: lvt input pair with cascode, replica pfet loads, pfet second stage, lvt feedforward pair on the outputs, output CMFB, power-down devices |
-| bias | circuits/bias.spice | beta multiplier on res_high_po, start-up behind an en-controlled device, five 20 uA outputs, ready detector |
+| opamp | circuits/opamp.spice, circuits/opamp_core.spice | the drawn core (every MOSFET) below a level that holds its resistors and MIM capacitors: folded first stage (lvt nfet pair, pfet fold sources that replicate the second stage, lvt pfet cascodes, long nfet sinks), pfet second stage, lvt feedforward pair on the outputs with its tail mirrored from a two-thirds replica of the second stage, output CMFB, wake-up and power-down devices |
+| bias | circuits/bias.spice | beta multiplier on res_high_po, start-up behind an en-controlled device, five 20 uA outputs, ready detector that waits for the op-amps |
 | r2r | circuits/r2r.spice | one differential 8-bit R-2R ladder, two lvt switches a leg, terminating leg on the summing node |
 
 ## Pins
@@ -41,46 +41,58 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 
 The terminating leg of every ladder lands on the summing node, so code D passes (D + 1) / 256 of the ladder's full-scale current and the cutoff is close to proportional to D + 1. Every code leaves each summing node a DC path, so a code register that resets to 0 keeps the op-amps in their linear range (the `code0` bench). Code 0 is safe but not useful: its summing-node conductance is 85 times the signal conductance, so at tt the DC gain is -14.6 dB and the cutoff 52 kHz.
 
-The summing-node conductance follows the bit pattern, so the map is not monotonic. At tt it falls by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step between codes 45 and 180 is 3.3%. The decks therefore search it (bisection over codes 0 to 255, then eight codes each side).
+The summing-node conductance follows the bit pattern, so the map is not monotonic. On the schematic of the first op-amp it fell by up to 1.25% at tt at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step between codes 45 and 180 was 3.3%. The decks therefore search it (bisection over codes 0 to 255, then eight codes each side).
 
-The codes below come from `signoff sim signoff/chanfilter.toml tune --corner C` on the schematic.
+The codes below come from the tune bench of the `signoff run signoff/chanfilter.toml` named under Results, with the extracted op-amp.
 
 | Corner | 5 MHz code | 10 MHz code |
 |---|---|---|
-| tt | 65 | 129 |
-| ss_cold | 81 | 160 |
-| ff_hot | 53 | 105 |
-| ss_cold_low | 48 | 96 |
+| tt | 65 | 127 |
+| ss_cold | 81 | 161 |
+| ff_hot | 53 | 106 |
+| ss_cold_low | 47 | 96 |
 
 The crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md` by `make crossings`.
 
+## Op-amp
+
+The op-amp is a fully differential two-stage amplifier with current-reusing feedforward compensation and no Miller capacitor. Its nfet_01v8_lvt input pair drains into fold nodes held up by pfet sources, and lvt pfet cascodes carry the signal down to the first-stage outputs d1p and d1n, so the pair keeps about 0.9 V across it at every corner. The fold sources are diode-connected for common mode through 80 kOhm and are the same device as the pfet second stage, which therefore runs at a fixed multiple of their current. The lvt feedforward pair, driven from the inputs, loads the second stage and carries its current. Its tail mirrors a two-thirds replica of the second stage, so the two track at every corner and through the wake-up, and the output CMFB trims that tail through the same node. The left-half-plane zero of the two paths sits on the first-stage pole.
+
+The core is drawn by `layout/opamp.py` (`make layout`): rows of guard-ringed devices mirrored about one axis, the input pair as a common-centroid quad (ABBA over BAAB) with dummy poly, and one met2 track for each net in the channel of each row. It is 52 by 170 um. `doc/opamp_layout.png` is rendered from the GDS by `make layout_png`, and `doc/opamp_op.md` gives every device's current, gm/Id and Vds less Vdsat at each corner (generated by `doc/opamp_op.py` on the schematic).
+
+![op-amp core layout](doc/opamp_layout.png)
+
 ## Results
 
-All figures come from the schematic, in the `signoff run signoff/chanfilter.toml` of this revision, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 125 C, passives low). The worst value is given with its corner.
+The figures come from `.ci/run` in a clean clone of this revision, which ran `signoff run signoff/chanfilter.toml` and `signoff run signoff/opamp.toml`, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low). Every filter bench and the op-amp bench simulate the op-amp core extracted from its layout, with the rest of the circuit as a schematic. signoff words these rows as met on the schematic all the same. The worst value is given with its corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.83 us | ss_cold |
-| cutoff error of the best 5 MHz code | at most 3% | 0.51% | ff_hot |
-| cutoff error of the best 10 MHz code | at most 3% | 0.11% | ff_hot |
-| rejection at 2 fc | at least 38 dB | 43.9 dB | ff_hot |
-| op-amp UGF into 2 pF differential | at least 120 MHz | 239 MHz | ss_cold |
-| input-referred noise at 1 MHz | at most 110 nV/rtHz | 92.2 nV/rtHz | ff_hot |
+| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.56 us | ss_cold |
+| cutoff error of the best 5 MHz code | at most 3% | 0.71% | ff_hot |
+| cutoff error of the best 10 MHz code | at most 3% | 0.32% | tt |
+| rejection at 2 fc | at least 38 dB | 44.6 dB | ff_hot |
+| op-amp UGF into 2 pF differential | at least 120 MHz | 208 MHz | ss_cold |
+| input-referred noise at 1 MHz | at most 110 nV/rtHz | 89.5 nV/rtHz | ff_hot |
 | power-down supply current | at most 20 uA | 2.74 uA | ff_hot |
-| active power | at most 24 mW | 16.8 mW | tt |
-| 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.39 dB | tt |
-| gain at 1 MHz | -1.0 to +0.5 dB | -0.62 dB | ff_hot |
-| op-amp phase margin | at least 45 deg | 68.1 deg | tt |
-| CMFB phase margin, each loop | at least 45 deg | 59.4 deg | ss_cold |
-| bias start after enable or supply ramp | at most 1 us | 0.052 us | ss_cold |
-| out-of-band IIP3 (stretch) | at least 10 dBV | 33.2 dBV | tt |
-| passband ripple (stretch) | at most 1 dB | 0.82 dB | ff_hot |
-| op-amp offset, 16 mismatch samples (stretch) | none | 1.36 mV sigma | tt |
+| active power | at most 24 mW | 22.0 mW | tt |
+| 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.063 dB | tt |
+| gain at 1 MHz | -1.0 to +0.5 dB | -0.19 dB | ss_cold_low |
+| op-amp phase margin | at least 45 deg | 67.4 deg | ss_cold_low |
+| CMFB phase margin, each loop | at least 45 deg | 63.7 deg | ss_cold |
+| bias start after enable or supply ramp | at most 1 us | 0.052 us | ss_cold_low |
+| out-of-band IIP3 (stretch) | at least 10 dBV | 30.3 dBV | tt |
+| passband ripple (stretch) | at most 1 dB | 0.89 dB | ss_cold |
+| op-amp offset, 16 mismatch samples (stretch) | none | 1.16 mV sigma | tt |
 | model cutoff against the transistors | at most 3% | not built | |
 
-The project adds rows of its own for the cases of the design review: vcm moves at most 6.1 mV at wake-up (limit 20), the output common mode ends within 23 mV of vcm (limit 50), and the op-amp keeps a gain of 74 at 5 MHz and 41 at 10 MHz into its ladder load (limits 30 and 15). Two op-amp budgets are missed and listed as pending: DC gain 43.3 dB into 0.8 kOhm a side against 60, and input noise 4.10 nV/rtHz at ff_hot against 3.5.
+The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS.
 
-The whole filter also runs at 8 fixed-seed mismatch samples at tt, each with its own code search, and every sample must hold the limits of the passband, ripple and rejection rows and a cutoff within 3% of 5 MHz. In `signoff sim signoff/chanfilter.toml ac --corner tt --samples 8` every sample picked code 65 and held them, with the gain at 1 MHz from -0.68 to -0.30 dB and the cutoff from 4.993 to 5.011 MHz. The untrimmed output offset is printed as a sigma with no limit (12.0 mV). With the code pins at 0 the output common mode ends within 22 mV of vcm at the four corners (limit 50).
+The project adds rows of its own for the cases of the design review, all met at every corner: vcm moves at most 9.5 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 117 mV from the enable edge on (limit 150), the output common mode ends within 20.4 mV of vcm after wake-up and within 19.7 mV at code 0 (limit 50), the op-amp's own output common mode is within 16.8 mV (limit 25), its pair keeps at least 916 mV across it (limit 350), and it keeps a gain of 73 at 5 MHz and 37 at 10 MHz into its ladder load (limits 30 and 15). Two op-amp budgets are missed and listed as pending: DC gain 54.9 dB into 0.8 kOhm a side against 60, and input noise 3.99 nV/rtHz at ff_hot against 3.5.
+
+The whole filter also runs at 8 fixed-seed mismatch samples at tt, each with its own code search, and every sample held the limits of the passband, ripple and rejection rows, a cutoff within 3% of 5 MHz and an output common mode within 50 mV of vcm. The gain at 1 MHz ran from -0.14 to +0.02 dB, the cutoff from 4.995 to 5.009 MHz and the output common mode up to 18.4 mV. The untrimmed output offset is 7.6 mV sigma.
+
+The crossings of the specification's ranges are recorded in `doc/crossings.md` by `make crossings`, with the extracted op-amp. Every row holds there but the wake-up common-mode peak at ff, 1.98 V, -40 C with passives high, 168 mV against 150, which stands in `signoff/pending`.
 
 ## Sign-off
 
@@ -95,7 +107,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make typ test
 ```
 
-The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the noise-share script, and a check that the blocks contain only kit devices with junction areas.
+The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the noise-share, crossings and operating-point scripts, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
 
 | Target | Runs |
 |---|---|
@@ -105,16 +117,20 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make tune BW=10` | the code search for that bandwidth at each corner |
 | `make check` | `signoff run` on each configuration, then `make test` |
 | `make crossings` | each block's shortest bench and the filter benches at the four crossings, two runs at once, then `doc/crossings.md` |
-| `make layout`, `extract`, `model`, `datasheet` | not built yet, they stop with an error |
+| `make layout` | draws the op-amp core to build/layout/opamp_core.gds |
+| `make extract` | `signoff extract` of the drawn core to build/extracted/opamp_core.spice |
+| `make layout_png` | renders doc/opamp_layout.png from the GDS |
+| `make model`, `datasheet` | not built yet, they stop with an error |
 
-`.ci/run` installs what it uses, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 148 s in a clean clone, most of it in `signoff run`.
+`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 1780 s in a clean clone, most of it in the filter benches with five extracted op-amps.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
 | circuits/ | one block a file |
+| layout/ | the op-amp core layout script and its renderer |
 | benches/ | ngspice decks, one a figure group, and their shared fragments |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | the project's own tests and their cases |
-| doc/ | the design review table and the failure notes |
+| doc/ | the design review table, the failure notes, the crossings record and the op-amp operating points with their generators, the layout picture |
