@@ -24,7 +24,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Search bisects, then scans eight codes each side and keeps the least error; every measure is checked
      - cutoff_5mhz and cutoff_10mhz rows, the code map of ``make typ``, ``tests/test_measures.py`` (a bump and a dip in the map, where the scan beats the bisection)
-     - met, 0.71% and 0.32% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255 and falls by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 is 3.3%; the model's two-port test is not built
+     - met, 0.71% and 0.32% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255; on the schematic of the first op-amp it fell by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 was 3.3%, and it has not been rerun with the folded op-amp; the model's two-port test is not built
    * - DR3
      - Passband gain at 1 MHz falls under -1.0 dB with 50 dB of op-amp gain
      - high
@@ -42,7 +42,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - nfet_01v8_lvt feedforward pair as the load of a pfet second stage
      - opamp_ugf, opamp_pm and cmfb_pm rows at ss_cold
-     - met, 208 MHz, 69.5 deg and 63.7 deg at ss_cold with the extracted op-amp; met at the four crossings
+     - met, 208 MHz and 63.7 deg at ss_cold with the extracted op-amp, phase margin 67.4 deg worst (ss_cold_low); met at the four crossings
    * - DR6
      - The UGF budget has no margin at ss_cold and misses at the slow hot crossing
      - medium
