@@ -3,7 +3,11 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-spice_sym_def="tcleval(.include [abs_sym_path chanfilter.spice])"
+spice_sym_def="tcleval(.include [abs_sym_path opamp_core.spice]
+.include [abs_sym_path opamp.spice]
+.include [abs_sym_path bias.spice]
+.include [abs_sym_path r2r.spice]
+.include [abs_sym_path chanfilter.spice])"
 }
 V {}
 S {}
