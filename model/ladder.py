@@ -1,0 +1,81 @@
+import numpy as np
+
+BITS = 8
+RON_FRACTION = 0.00774  # switch share taken off each 2R leg in circuits/r2r.spice
+ROFF = 1e12             # an open switch
+
+
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 255:
+        raise ValueError(f"code {code!r} is outside 0 to 255")
+    return int(code)
+
+
+def terminal_conductance(code, runit, res_scale=1.0, ron=0.0, ron_nominal=None):
+    """Conductance matrix of one ladder half seen at its terminals (in, out, dump).
+
+    Series resistors are R, each leg is 2R less the nominal switch plus the switch
+    actually on, and the terminating leg always lands on out. Internal nodes are
+    folded in by a Schur complement, so the result is exact for the resistive network.
+    """
+    code = check_code(code)
+    if runit <= 0 or res_scale <= 0 or ron < 0:
+        raise ValueError(f"ladder values must be positive (runit {runit}, scale {res_scale}, ron {ron})")
+    if ron_nominal is None:
+        ron_nominal = RON_FRACTION * runit
+    series = runit * res_scale
+    leg = (2 * runit - ron_nominal) * res_scale
+
+    # NODES
+    # 0 in, 1 out, 2 dump, then ladder nodes 6..0, legs 7..0 and the terminating leg.
+    IN, OUT, DUMP = 0, 1, 2
+    node = {7: IN}
+    for bit in range(BITS - 2, -1, -1):
+        node[bit] = 3 + (BITS - 2 - bit)
+    legnode = {bit: 3 + (BITS - 1) + (BITS - 1 - bit) for bit in range(BITS)}
+    term = 3 + (BITS - 1) + BITS
+    size = term + 1
+    g = np.zeros((size, size))
+
+    def stamp(a, b, resistance):
+        conductance = 1.0 / resistance
+        g[a, a] += conductance
+        g[b, b] += conductance
+        g[a, b] -= conductance
+        g[b, a] -= conductance
+
+    # SERIES CHAIN
+    for bit in range(BITS - 1, 0, -1):
+        stamp(node[bit], node[bit - 1], series)
+
+    # LEGS AND SWITCHES
+    # A switch of zero resistance merges its leg node into out or dump. The off switch
+    # keeps the dump defined at code 255, where no leg reaches it.
+    on = max(ron, 1e-9 * runit)
+    for bit in range(BITS):
+        stamp(node[bit], legnode[bit], leg)
+        closed, opened = (OUT, DUMP) if code >> bit & 1 else (DUMP, OUT)
+        stamp(legnode[bit], closed, on)
+        stamp(legnode[bit], opened, ROFF)
+    stamp(node[0], term, leg)
+    stamp(term, OUT, on)
+
+    # SCHUR COMPLEMENT ONTO THE TERMINALS
+    outer = slice(0, 3)
+    inner = slice(3, size)
+    return g[outer, outer] - g[outer, inner] @ np.linalg.solve(g[inner, inner], g[inner, outer])
+
+
+def transfer_conductance(code, runit, **values):
+    """Current into a grounded out per volt at in, with dump grounded."""
+    return -terminal_conductance(code, runit, **values)[1, 0]
+
+
+def summing_conductance(code, runit, **values):
+    """Conductance seen at out with in and dump grounded."""
+    return terminal_conductance(code, runit, **values)[1, 1]
+
+
+def input_conductance(code, runit, **values):
+    """Conductance seen at in with out and dump grounded."""
+    return terminal_conductance(code, runit, **values)[0, 0]

@@ -1,0 +1,67 @@
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+FIGURES = (("fc", "cutoff", "MHz"), ("gain1m", "gain at 1 MHz", "dB"),
+           ("ripple", "ripple", "dB"), ("rej2fc", "rejection at 2 fc", "dB"))
+KEYS = ("corner", "code", "params", "figures", "noise", "codemap", "cutoff_err_pct")
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no model record, run the model bench first")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as problem:
+        raise ValueError(f"{path}: not a model record ({problem})") from None
+    missing = [key for key in KEYS if key not in record]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)} in the model record")
+    return record
+
+
+def text(record):
+    figures = record["figures"]
+    lines = [f"Model at {record['corner']}, code {record['code']} (the model's 5 MHz code)", ""]
+    lines.append(f"{'figure':<20}{'model':>10}{'transistors':>13}")
+    for key, name, unit in FIGURES:
+        model = figures[f"{key}_model_{'mhz' if key == 'fc' else 'db'}"]
+        transistor = figures[f"{key}_transistor_{'mhz' if key == 'fc' else 'db'}"]
+        lines.append(f"{name + ' (' + unit + ')':<20}{model:>10.4f}{transistor:>13.4f}")
+    lines.append(f"cutoff error of the model: {record['cutoff_err_pct']:.3f}%")
+
+    lines += ["", "Parameters from the block runs"]
+    lines += [f"  {name} = {value:.5g}" for name, value in record["params"].items()]
+
+    noise = record["noise"]
+    lines += ["", "Input-referred noise of the model (nV/rtHz)"]
+    for freq in (1e5, 1e6, 3e6, 5e6):
+        value = np.interp(np.log(freq), np.log(noise["freq_hz"]), noise["model_nv"])
+        lines.append(f"  {freq / 1e6:5.1f} MHz  {value:7.2f}")
+
+    codes = record["codemap"]["code"]
+    cutoffs = record["codemap"]["fc_mhz"]
+    lines += ["", "Code map of the model, cutoff in MHz, eight codes a line"]
+    for start in range(16, len(codes), 8):
+        row = " ".join(f"{value:6.3f}" for value in cutoffs[start:start + 8])
+        lines.append(f"  {codes[start]:3d}  {row}")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python3 -m model.report MODEL_JSON", file=sys.stderr)
+        return 2
+    try:
+        print(text(load(arguments[0])))
+    except (ValueError, KeyError) as problem:
+        print(f"model report: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
