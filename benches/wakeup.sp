@@ -54,6 +54,12 @@ let tto = 4e-6
 .include benches/ocmpeak.inc
 .control
 
+* WAVEFORM FOR THE DATASHEET
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt vod
+
 * FIGURES
 let code = best
 let wake_us = settle_us
