@@ -49,7 +49,10 @@ layout_png: layout
 extract: layout
 	signoff extract signoff/opamp.toml opamp_core
 
+datasheet:
+	python3 doc/datasheet.py build/signoff/chanfilter doc
+
 # Parts not built yet. Each stands in signoff/pending.
-model datasheet:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 2

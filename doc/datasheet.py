@@ -1,0 +1,621 @@
+import argparse
+import csv
+import fnmatch
+import io
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+import tomllib
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "chanfilter.toml"
+PENDING = ROOT / "signoff" / "pending"
+LAYOUT_PNG = ROOT / "doc" / "opamp_layout.png"
+MODEL_BENCH = "model"
+OPAMP_CELL = "opamp_core"
+TYPICAL = "tt"
+FIELDS = ["row", "where", "value", "unit", "netlist"]
+SIZE = (6.4, 4.0)
+DPI = 100
+BAND = (1e5, 30e6)
+ENABLE_EDGE = 100e-9
+
+DESIGN = (
+    "The macro is the I-channel channel-select filter of a 5.9 GHz V2X receive baseband on SKY130. "
+    "It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB "
+    "passband gain, tuned to a -3 dB cutoff of 5.0 MHz (or 10 MHz) by one static 8-bit code that "
+    "sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with "
+    "current-reusing feedforward compensation and no Miller capacitor do the integration, and a "
+    "constant-gm reference on res_high_po biases them. Between frames the whole filter is "
+    "power-gated with every integrator clamped to common mode, and `ready` rises 0.2 to 0.8 us "
+    "after `en` once the op-amps are biased. The macro runs from 1.62 to 1.98 V over -40 to 125 C."
+)
+
+# Pin, direction, function
+PINS = [
+    ("inp, inn", "in", "differential input at a common mode of VDD/2"),
+    ("outp, outn", "out", "differential output, drives 10 kOhm differential and 1 pF a side"),
+    ("en", "in", "high: filter on; low: power-down"),
+    ("code0 to code7", "in", "static cutoff code, code7 the MSB; every code from 0 to 255 is valid"),
+    ("vcm", "out", "VDD/2 reference of the macro, gates only"),
+    ("vdd, vss", "supply", "1.62 to 1.98 V"),
+]
+
+WHERE = re.compile(r"^(?P<corner>\w+)(?:(?: sample |#)(?P<sample>\d+)"
+                   r"|, (?P<statistic>\S+) of (?P<count>\d+) samples)?$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+OPAMP_DECK = re.compile(r"^\.include\s+\S*circuits/(chanfilter|opamp)\.spice\s*$", re.M | re.I)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def number(text, where):
+    if not NUMBER.match(text.strip()):
+        raise DatasheetError(f"{where}: {text!r} is not a number")
+    return float(text)
+
+
+def short(value):
+    return f"{value:.4g}"
+
+
+def with_unit(text, unit):
+    if unit == "%":
+        return text + "%"
+    return f"{text} {unit}" if unit else text
+
+
+def listed(words):
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
+def shown(path):
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# CONFIGURATION
+
+def read_toml(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_config(path):
+    """Corners, rows, benches and cells of a configuration and the files it includes."""
+    config = {"path": path, "name": path.stem, "corners": {}, "specs": {}, "benches": {}, "cells": {}}
+    merge_config(config, path)
+    return config
+
+
+def merge_config(config, path):
+    data = read_toml(path)
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        merge_config(config, ROOT / include)
+    if path == config["path"] and "name" in data:
+        config["name"] = data["name"]
+    for group, key in (("corners", "corner"), ("specs", "spec"), ("benches", "bench"), ("cells", "cell")):
+        for entry in data.get(key, []):
+            if "name" not in entry:
+                raise DatasheetError(f"{path}: a [[{key}]] has no name")
+            config[group][entry["name"]] = entry
+    for name, corner in config["corners"].items():
+        if not {"process", "vdd", "temp"} <= set(corner):
+            raise DatasheetError(f"{path}: corner {name} needs process, vdd and temp")
+    for name, spec in config["specs"].items():
+        if "." not in spec.get("figure", ""):
+            raise DatasheetError(f"{path}: row {name} has no figure BENCH.NAME")
+
+
+def read_pending(path, config_name):
+    """Row names, as patterns, that the pending list holds open for this configuration."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    patterns = []
+    for line in path.read_text().splitlines():
+        parts = line.split()[0].split(":") if line.strip() else []
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(config_name, parts[0]):
+            patterns.append(parts[2])
+    return patterns
+
+
+def is_pending(name, patterns):
+    return any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns)
+
+
+def source(name, spec, config):
+    """What a row's figure was simulated on: the model, the extracted op-amp or schematics."""
+    bench = spec["figure"].split(".")[0]
+    if bench == MODEL_BENCH:
+        return "model"
+    entry = config["benches"].get(bench)
+    if entry is None or "deck" not in entry:
+        raise DatasheetError(f"{config['path']}: row {name} needs bench {bench}, which has no deck")
+    deck = ROOT / entry["deck"]
+    if not deck.is_file():
+        raise DatasheetError(f"{deck}: missing")
+    if not OPAMP_DECK.search(deck.read_text()):
+        return "schematic"
+    return "extracted op-amp" if "layout" in config["cells"].get(OPAMP_CELL, {}) else "schematic"
+
+
+# VALUES OF THE RUN
+
+def read_values(path, config):
+    """Every line of values.csv as a figure of its row, checked against the configuration."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    figures = {}
+    seen = set()
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != FIELDS:
+            raise DatasheetError(f"{path}:1: header {header}, expected {','.join(FIELDS)}")
+        for fields in reader:
+            where = f"{path}:{reader.line_num}"
+            if len(fields) != len(FIELDS):
+                raise DatasheetError(f"{where}: {len(fields)} fields, expected {len(FIELDS)}")
+            row, place, text, unit, _ = fields
+            spec = config["specs"].get(row)
+            if spec is None:
+                raise DatasheetError(f"{where}: unknown row {row!r}")
+            match = WHERE.match(place)
+            if not match:
+                raise DatasheetError(f"{where}: unparsed place {place!r}")
+            corner = match.group("corner")
+            if corner not in config["corners"]:
+                raise DatasheetError(f"{where}: unknown corner {corner!r}")
+            if corner not in expected_corners(spec, config):
+                raise DatasheetError(f"{where}: row {row} is not held at {corner}")
+            value = number(text, where)
+            if not math.isfinite(value):
+                raise DatasheetError(f"{where}: {text!r} is not finite")
+            if unit != spec.get("unit", unit):
+                raise DatasheetError(f"{where}: unit {unit!r}, the row has {spec['unit']!r}")
+
+            figure = {"row": row, "corner": corner, "value": value, "where": where,
+                      "sample": None, "statistic": None, "count": None}
+            if match.group("sample"):
+                figure["sample"] = int(match.group("sample"))
+            if match.group("statistic"):
+                figure["statistic"] = match.group("statistic")
+                figure["count"] = int(match.group("count"))
+            check_place(figure, spec)
+            key = (row, corner, figure["sample"], figure["statistic"])
+            if key in seen:
+                raise DatasheetError(f"{where}: row {row} at {place!r} is listed twice")
+            seen.add(key)
+            figures.setdefault(row, []).append(figure)
+    return figures
+
+
+def check_place(figure, spec):
+    where, samples = figure["where"], spec.get("samples")
+    listed_sample = figure["sample"] is not None or figure["statistic"] is not None
+    if not samples and listed_sample:
+        raise DatasheetError(f"{where}: row {figure['row']} has no mismatch samples")
+    if samples and not listed_sample:
+        raise DatasheetError(f"{where}: row {figure['row']} needs a sample or a statistic")
+    if figure["sample"] is not None and not 1 <= figure["sample"] <= samples:
+        raise DatasheetError(f"{where}: sample {figure['sample']} of a row with {samples}")
+    if figure["statistic"] is not None:
+        if figure["statistic"] != spec.get("statistic"):
+            raise DatasheetError(f"{where}: statistic {figure['statistic']}, the row has "
+                                 f"{spec.get('statistic', 'none')}")
+        if figure["count"] != samples:
+            raise DatasheetError(f"{where}: {figure['count']} samples, the row has {samples}")
+
+
+def expected_corners(spec, config):
+    if "corners" in spec:
+        return list(spec["corners"])
+    return [TYPICAL] if spec.get("samples") else list(config["corners"])
+
+
+def sample_sigma(values):
+    """Sample standard deviation, n - 1 in the denominator, as signoff reports it."""
+    return float(np.std(values, ddof=1))
+
+
+def row_figures(name, spec, figures, config, path, complete=True):
+    """One figure for each corner, or for each sample, of a row; a statistic row's samples
+    are reduced to their sigma. A pending row need not hold every corner."""
+    figures = figures.get(name, [])
+    statistic = spec.get("statistic")
+    result = []
+    for corner in expected_corners(spec, config):
+        here = [figure for figure in figures if figure["corner"] == corner]
+        reduced = [figure for figure in here if figure["statistic"]]
+        samples = [figure for figure in here if figure["sample"] is not None]
+        if reduced and samples:
+            raise DatasheetError(f"{path}: row {name} at {corner} has samples and a {statistic}")
+        if spec.get("samples") and samples and len(samples) != spec["samples"]:
+            raise DatasheetError(f"{path}: row {name} at {corner} has {len(samples)} of "
+                                 f"{spec['samples']} samples")
+        if not here and complete:
+            raise DatasheetError(f"{path}: row {name} has no value at {corner}")
+        if statistic and samples:
+            if statistic != "sigma":
+                raise DatasheetError(f"{path}: row {name}: statistic {statistic} is not handled")
+            reduced = [dict(samples[0], sample=None, statistic="sigma", count=len(samples),
+                            value=sample_sigma([figure["value"] for figure in samples]))]
+        result += reduced or here
+    return result
+
+
+# Worst figure: the least value for a row with a lower limit alone, the greatest for an upper
+# limit alone or no limit, and with both limits the least margin to either bound (negative past it).
+def worst(spec, figures):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return min(figures, key=lambda figure: min(figure["value"] - low, high - figure["value"]))
+    if low is not None:
+        return min(figures, key=lambda figure: figure["value"])
+    return max(figures, key=lambda figure: figure["value"])
+
+
+def verdict(spec, value):
+    low, high = spec.get("min"), spec.get("max")
+    if low is None and high is None:
+        return "measured"
+    held = (low is None or value >= low) and (high is None or value <= high)
+    return "met" if held else "missed"
+
+
+def limit_text(spec):
+    low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+    if low is not None and high is not None:
+        return with_unit(f"{low:g} to {high:g}", unit)
+    if low is not None:
+        return "at least " + with_unit(f"{low:g}", unit)
+    if high is not None:
+        return "at most " + with_unit(f"{high:g}", unit)
+    return "none"
+
+
+def place_text(figure, spec):
+    if figure["statistic"]:
+        return f"{figure['corner']}, {figure['statistic']} of {figure['count']} samples"
+    if figure["sample"] is not None:
+        return f"{figure['corner']} sample {figure['sample']} of {spec['samples']}"
+    return figure["corner"]
+
+
+def table_rows(config, figures, pending, values_path):
+    rows = []
+    for name, spec in config["specs"].items():
+        held_open = is_pending(name, pending)
+        notes = [note for note, flag in (("stretch", spec.get("stretch")), ("pending", held_open)) if flag]
+        kind = source(name, spec, config)
+        found = row_figures(name, spec, figures, config, values_path, complete=not held_open)
+        if not found:
+            value, place, status = "", "", "not measured"
+        else:
+            found = worst(spec, found)
+            value = with_unit(short(found["value"]), spec.get("unit", ""))
+            place = place_text(found, spec)
+            status = verdict(spec, found["value"])
+        if notes:
+            status += f" ({', '.join(notes)})"
+        rows.append({"name": name, "about": spec.get("about", ""), "limit": limit_text(spec),
+                     "worst": value, "place": place, "source": kind, "status": status,
+                     "figure": found or None})
+    return rows
+
+
+# MODEL AND WAVE FILES
+
+def read_json(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}:{error.lineno}: {error.msg}") from None
+
+
+def json_number(value, key, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{path}: {key} is {value!r}, not a number")
+    return float(value)
+
+
+def model_number(data, key, path):
+    if key not in data:
+        raise DatasheetError(f"{path}: no {key}")
+    return json_number(data[key], key, path)
+
+
+def model_series(data, keys, path):
+    """Arrays of one group of model.json, of equal length and all finite numbers."""
+    arrays = {}
+    for key in keys:
+        group, name = key.split(".")
+        value = data.get(group, {}).get(name) if isinstance(data.get(group), dict) else None
+        if not isinstance(value, list) or len(value) < 2:
+            raise DatasheetError(f"{path}: {key} is not a list of at least two numbers")
+        arrays[name] = np.array([json_number(item, f"{key}[{index}]", path)
+                                 for index, item in enumerate(value)])
+    if len({len(array) for array in arrays.values()}) != 1:
+        raise DatasheetError(f"{path}: {', '.join(keys)} differ in length")
+    return arrays
+
+
+def read_model(path, corner, config):
+    data = read_json(path)
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path}: not an object")
+    if data.get("corner") != corner:
+        raise DatasheetError(f"{path}: corner {data.get('corner')!r}, expected {corner}")
+    entry = config["corners"][corner]
+    if data.get("process") != entry["process"]:
+        raise DatasheetError(f"{path}: process {data.get('process')!r}, the corner has {entry['process']}")
+    model = {name: model_number(data, name, path)
+             for name in ("vdd", "temp", "code", "fc_model_mhz", "fc_transistor_mhz",
+                          "cutoff_err_pct", "noise_1mhz_nv")}
+    if abs(model["vdd"] - entry["vdd"]) > 1e-6 or abs(model["temp"] - entry["temp"]) > 1e-6:
+        raise DatasheetError(f"{path}: {model['vdd']} V, {model['temp']} C differ from corner {corner}")
+    params = data.get("params")
+    if not isinstance(params, dict):
+        raise DatasheetError(f"{path}: no params")
+    model["params"] = {name: json_number(value, f"params.{name}", path) for name, value in params.items()}
+    model["response"] = model_series(data, ["response.freq_hz", "response.model_db",
+                                            "response.transistor_db"], path)
+    model["noise"] = model_series(data, ["noise.freq_hz", "noise.model_nv"], path)
+    model["codemap"] = model_series(data, ["codemap.code", "codemap.fc_mhz"], path)
+    freq = model["response"]["freq_hz"]
+    if not np.any((freq >= BAND[0]) & (freq <= BAND[1])):
+        raise DatasheetError(f"{path}: response has no point from 100 kHz to 30 MHz")
+    return model
+
+
+def read_wave(path):
+    """Time and differential output of a wrdata file with a time vod header."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["time", "vod"]:
+        raise DatasheetError(f"{path}:1: header {lines[0].strip() if lines else ''!r}, expected 'time vod'")
+    points = []
+    for index, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise DatasheetError(f"{path}:{index}: {len(words)} columns, expected 2")
+        pair = [number(word, f"{path}:{index}") for word in words]
+        if points and pair[0] < points[-1][0]:
+            raise DatasheetError(f"{path}:{index}: time runs backwards")
+        points.append(pair)
+    if len(points) < 2 or not points[0][0] <= ENABLE_EDGE < points[-1][0]:
+        raise DatasheetError(f"{path}: the wave does not span the enable edge at 100 ns")
+    return np.array(points)
+
+
+# PLOTS
+
+def png(figure):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI, metadata={"Software": None})
+    return buffer.getvalue()
+
+
+def new_axes():
+    figure = Figure(figsize=SIZE, dpi=DPI, layout="constrained")
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.grid(True, which="both", alpha=0.3)
+    return figure, axes
+
+
+def plot_response(models):
+    figure, axes = new_axes()
+    for index, (corner, model) in enumerate(models.items()):
+        response = model["response"]
+        keep = (response["freq_hz"] >= BAND[0]) & (response["freq_hz"] <= BAND[1])
+        freq = response["freq_hz"][keep]
+        axes.semilogx(freq, response["transistor_db"][keep], color=f"C{index}",
+                      label=f"{corner}, transistors")
+        axes.semilogx(freq, response["model_db"][keep], "--", color=f"C{index}", label=f"{corner}, model")
+    axes.set_xlim(*BAND)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(fontsize="small", ncol=2)
+    return png(figure)
+
+
+def plot_codemap(models):
+    figure, axes = new_axes()
+    for index, (corner, model) in enumerate(models.items()):
+        axes.plot(model["codemap"]["code"], model["codemap"]["fc_mhz"], color=f"C{index}",
+                  label=f"{corner}, model")
+        axes.plot([model["code"]], [model["fc_transistor_mhz"]], "o", color=f"C{index}",
+                  label=f"{corner}, transistors at code {model['code']:.0f}")
+    axes.set_xlim(0, 255)
+    axes.set_xlabel("code")
+    axes.set_ylabel("cutoff (MHz)")
+    axes.legend(fontsize="small", ncol=2)
+    return png(figure)
+
+
+def plot_noise(models):
+    figure, axes = new_axes()
+    for index, (corner, model) in enumerate(models.items()):
+        axes.semilogx(model["noise"]["freq_hz"], model["noise"]["model_nv"], color=f"C{index}", label=corner)
+        axes.semilogx([1e6], [model["noise_1mhz_nv"]], "o", color=f"C{index}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.legend(fontsize="small")
+    return png(figure)
+
+
+def plot_wakeup(waves):
+    figure, axes = new_axes()
+    for index, (corner, wave) in enumerate(waves.items()):
+        axes.plot(wave[:, 0] * 1e6, wave[:, 1] * 1e3, color=f"C{index}", label=corner)
+    axes.axvline(ENABLE_EDGE * 1e6, color="gray", linestyle=":", label="enable edge")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("differential output (mV)")
+    axes.legend(fontsize="small")
+    return png(figure)
+
+
+# DATASHEET
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def render(config, build, out_dir, rows, models, waves):
+    run = f"signoff run {shown(config['path'])}"
+    corners = list(config["corners"])
+    extracted = "layout" in config["cells"].get(OPAMP_CELL, {})
+    transistors = ("the transistor filter with the extracted op-amp" if extracted
+                   else "the transistor filter as a schematic")
+    codes = listed(f"{model['code']:.0f} at {corner}" for corner, model in models.items())
+    layout = os.path.relpath(LAYOUT_PNG, out_dir.resolve())
+
+    lines = [
+        "# gusty-chanfilter datasheet",
+        "",
+        f"This file is generated by `doc/datasheet.py` from the run folder `{shown(build)}`. "
+        "Edit the generator, not this file.",
+        "",
+        DESIGN,
+        "",
+    ]
+    lines += table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"],
+                   [(name, entry["process"], entry["vdd"], entry["temp"], entry.get("res", "typical"))
+                    for name, entry in config["corners"].items()])
+
+    lines += ["", "## Pins", ""]
+    lines += table(["Pin", "Direction", "Function"], PINS)
+
+    lines += [
+        "", "## Specification", "",
+        f"Every row was judged by `{run}` at the corners above, or at those that the row names. "
+        "A row with mismatch samples is run at the typical corner. The worst figure is the least "
+        "value for a row with a lower limit alone, the greatest for an upper limit or none, and for "
+        "a row with both limits the value with the least margin to either bound. A row judged by its "
+        "sigma gives the sample standard deviation (n - 1 in the denominator) of its mismatch samples, "
+        "and every other sampled row gives its worst sample.",
+        "",
+        "The source says what the row's bench simulated. "
+        + ("The filter benches and the op-amp benches simulate the op-amp core extracted from its "
+           "layout (capacitance only) with the rest of the circuit as a schematic. " if extracted else
+           "The filter benches and the op-amp benches simulate schematics, as the op-amp core has no "
+           "layout in the configuration. ")
+        + "The bias and ladder benches simulate their schematics, and the model row compares the "
+        "Python model with the transistor filter. Rows on the pending list are marked pending.",
+        "",
+    ]
+    lines += table(["Row", "About", "Limit", "Worst", "Corner", "Source", "Status"],
+                   [(f"`{row['name']}`", row["about"], row["limit"], row["worst"], row["place"],
+                     row["source"], row["status"]) for row in rows])
+
+    lines += ["", "## Model", "",
+              "The model bench runs the Python model and the transistor filter at each corner at "
+              "the code below. The parameters are listed by the names that the bench wrote.", ""]
+    summary = [
+        ("code", "", "code"),
+        ("model cutoff", "MHz", "fc_model_mhz"),
+        ("transistor cutoff", "MHz", "fc_transistor_mhz"),
+        ("cutoff error", "%", "cutoff_err_pct"),
+        ("model noise at 1 MHz", "nV/rtHz", "noise_1mhz_nv"),
+    ]
+    cells = [(label, unit, *(short(models[corner][key]) for corner in corners)) for label, unit, key in summary]
+    names = list(dict.fromkeys(name for model in models.values() for name in model["params"]))
+    cells += [(f"`{name}`", "", *(short(models[corner]["params"][name]) if name in models[corner]["params"]
+                                  else "" for corner in corners)) for name in names]
+    lines += table(["Figure", "Unit", *corners], cells)
+
+    lines += [
+        "", "## Plots", "",
+        "### Response", "",
+        "![response at each corner](datasheet_response.png)", "",
+        f"Gain against frequency from `{run}`, model bench at {listed(corners)}. Solid lines are "
+        f"{transistors} and dashed lines the model, both at the corner's 5 MHz code ({codes}).",
+        "",
+        "### Code map", "",
+        "![cutoff against code](datasheet_codemap.png)", "",
+        f"Model cutoff against code from `{run}`, model bench at {listed(corners)}. Each dot is "
+        f"{transistors} at the code that the bench ran.",
+        "",
+        "### Noise", "",
+        "![input-referred noise](datasheet_noise.png)", "",
+        f"Input-referred noise spectrum of the model from `{run}`, model bench at {listed(corners)}, "
+        "with the 1 MHz figure marked.",
+        "",
+        "### Wake-up", "",
+        "![wake-up transient](datasheet_wakeup.png)", "",
+        f"Differential output after the enable edge at 100 ns with 100 mV DC held at the input, from "
+        f"`{run}`, wakeup bench at {listed(waves)}, on {transistors}.",
+        "",
+        "### Op-amp layout", "",
+        f"![op-amp core layout]({layout})", "",
+        "The drawn op-amp core, rendered from the GDS of `make layout` by `make layout_png`.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def build_datasheet(build, out_dir, config_path=CONFIG, pending_path=PENDING):
+    """Text and plots of the datasheet, all read and checked before anything is written."""
+    config = read_config(config_path)
+    pending = read_pending(pending_path, config["name"])
+    values_path = build / "spec" / "values.csv"
+    figures = read_values(values_path, config)
+    rows = table_rows(config, figures, pending, values_path)
+    corners = list(config["corners"])
+    models = {corner: read_model(build / "spec" / "model" / corner / "model.json", corner, config)
+              for corner in corners}
+    waves = {corner: read_wave(build / "spec" / "wakeup" / corner / "wakeup_wave.txt") for corner in corners}
+    if not LAYOUT_PNG.is_file():
+        raise DatasheetError(f"{LAYOUT_PNG}: missing")
+    files = {
+        "datasheet.md": render(config, build, out_dir, rows, models, waves).encode(),
+        "datasheet_response.png": plot_response(models),
+        "datasheet_codemap.png": plot_codemap(models),
+        "datasheet_noise.png": plot_noise(models),
+        "datasheet_wakeup.png": plot_wakeup(waves),
+    }
+    return files, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet from a signoff run folder.")
+    parser.add_argument("build", type=pathlib.Path, help="run folder, build/signoff/chanfilter")
+    parser.add_argument("out", type=pathlib.Path, help="folder for datasheet.md and its plots")
+    parser.add_argument("--config", type=pathlib.Path, default=CONFIG, help="configuration of the run")
+    parser.add_argument("--pending", type=pathlib.Path, default=PENDING, help="pending list of the project")
+    args = parser.parse_args(argv)
+    try:
+        files, _ = build_datasheet(args.build, args.out, args.config, args.pending)
+    except (DatasheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+    for name, content in files.items():
+        (args.out / name).write_bytes(content)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz (or 10 MHz) by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
 
-Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. The Python model and the datasheet are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. The Python model is not built yet, so the datasheet generator has no run to read (see `signoff/pending`).
 
 ## Block diagram
 
@@ -107,7 +107,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make typ test
 ```
 
-The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the noise-share, crossings and operating-point scripts, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
+The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the noise-share, crossings, operating-point and datasheet scripts, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
 
 | Target | Runs |
 |---|---|
@@ -120,7 +120,8 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make layout` | draws the op-amp core to build/layout/opamp_core.gds |
 | `make extract` | `signoff extract` of the drawn core to build/extracted/opamp_core.spice |
 | `make layout_png` | renders doc/opamp_layout.png from the GDS |
-| `make model`, `datasheet` | not built yet, they stop with an error |
+| `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
+| `make model` | not built yet, it stops with an error |
 
 `.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 1780 s in a clean clone, most of it in the filter benches with five extracted op-amps.
 
@@ -133,4 +134,4 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | benches/ | ngspice decks, one a figure group, and their shared fragments |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | the project's own tests and their cases |
-| doc/ | the design review table, the failure notes, the crossings record and the op-amp operating points with their generators, the layout picture |
+| doc/ | the design review table, the failure notes, the crossings record and the op-amp operating points with their generators, the datasheet generator, the layout picture |
