@@ -52,7 +52,11 @@ extract: layout
 datasheet:
 	python3 doc/datasheet.py build/signoff/chanfilter doc
 
-# Parts not built yet. Each stands in signoff/pending.
+# ss, tt and ff name the slow, typical and fast corners of the configuration; any other
+# corner is taken by its own name. The report is printed even when the row is missed.
+CORNER ?= tt
+MODEL_CORNER := $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 2
+	rm -rf build/model/$(MODEL_CORNER)
+	$(SIM) model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER); status=$$?; \
+	  python3 -m model.report build/model/$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/model.json && exit $$status
