@@ -62,6 +62,22 @@ The core is drawn by `layout/opamp.py` (`make layout`): rows of guard-ringed dev
 
 ![op-amp core layout](doc/opamp_layout.png)
 
+## Model
+
+The Python model (`model/`, numpy and scipy) solves the nodal equations of the whole differential filter, with the specification's capacitors, the node scaling, the lead resistors, the estimated wire loads and the bench's 50 Ohm source and 10 kOhm load. Each ladder half is its exact three-terminal network at the code (in, summing node, dump), reduced from its series resistors, legs, terminating leg and switches, so the summing-node conductance and the input resistance follow the bit pattern. Each op-amp is a Norton stage, Gm(s) = gm0 / (1 + s / 2 pi fp) into go + s co, which drives its own ladders and capacitor. The resistor noise of every ladder half enters as 4kT times its terminal conductance matrix, and each op-amp's input noise enters its Norton stage.
+
+The op-amp is fitted from two loaded runs (0.8 and 1.6 kOhm a side, 2 pF differential), whose complex gains give go + s co and Gm(s) at each frequency. gm0 is taken at 1 kHz and the pole is fitted to Gm over 1 to 12 MHz. The in-band GBW into 0.8 kOhm is therefore 376 to 963 MHz where the UGF of the open loop is 208 to 360 MHz, and a model on the UGF would read the cutoff several percent low.
+
+The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at each corner, through the corner's models and the listed cells (the extracted op-amp core, the bias block and the ladder):
+
+- the op-amp into the two loads, for gm0, fp, go, co, its offset and its noise spectrum;
+- one runit=2500 ladder at code 128 and one C1 capacitor, for the resistor spread, the switch resistance and the capacitor spread;
+- the whole filter on transistors at the code that the model picks for 5 MHz.
+
+It prints `model.cutoff_err_pct`, the model's cutoff against the transistors' at that code, beside the model's parameters and its gain, ripple, rejection and noise, and writes the response, noise spectrum and code map to `model.json` in its run folder. `make model CORNER=ss` runs it at ss_cold (tt and ff name tt and ff_hot) and prints a report. With ideal op-amps and ladders at the prototype's values (input resistor Rs / 2) the model gives -0.388 dB at 1 MHz, 0.500 dB of ripple, 44.89 dB at 2 fc and a cutoff of 5.002 MHz.
+
+MODEL_RESULTS
+
 ## Results
 
 The figures come from `.ci/run` in a clean clone of this revision, which ran `signoff run signoff/chanfilter.toml` and `signoff run signoff/opamp.toml`, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low). Every filter bench and the op-amp bench simulate the op-amp core extracted from its layout, with the rest of the circuit as a schematic. signoff words these rows as met on the schematic all the same. The worst value is given with its corner.
