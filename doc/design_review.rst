@@ -24,7 +24,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Search bisects, then scans eight codes each side and keeps the least error; every measure is checked
      - cutoff_5mhz and cutoff_10mhz rows, the code map of ``make typ``, ``tests/test_measures.py`` (a bump and a dip in the map, where the scan beats the bisection)
-     - met, 0.71% and 0.32% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255; on the schematic of the first op-amp it fell by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 was 3.3%, and it has not been rerun with the folded op-amp; the model's two-port test is not built
+     - met, 0.71% and 0.32% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255; on the schematic of the first op-amp it fell by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 was 3.3%, and it has not been rerun on transistors with the folded op-amp; the model's code map at tt moves by 3.1% from 46 to 47 and 0.23% from 223 to 224, and the ladder two-port is tested against hand reductions (``tests/test_model.py``)
    * - DR3
      - Passband gain at 1 MHz falls under -1.0 dB with 50 dB of op-amp gain
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Loaded gain budgets of 30 at 5 MHz and 15 at 10 MHz into 0.8 kOhm a side and 2 pF differential
      - the project's opamp_gain_5mhz and opamp_gain_10mhz rows at every corner
-     - met, 73.5 and 36.6 worst at ss_cold; the model's GBW from this run is not built
+     - met, 73.5 and 36.6 worst at ss_cold; the model bench fits its own in-band GBW from two loads (M1)
    * - R2
      - Code 0 lands no ladder leg on any summing node, so the summing nodes have no DC path and the op-amps latch after a code register resets
      - high
@@ -95,14 +95,14 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - A model that takes the UGF as its op-amp's GBW reads the cutoff 3.5 to 4.2% low
      - high
      - Fit the pole to the in-band points of the loaded run
-     - the model_cutoff row and a model test
-     - open, the model is not built
+     - the model_cutoff row at every corner, ``tests/test_model.py`` (a known op-amp recovered from two loads in both orders, and the in-band pole kept under a second pole)
+     - met, the model's cutoff is within 0.07 to 0.42% of the transistors' at the four corners; the fitted in-band GBW into 0.8 kOhm is 376 to 963 MHz against a UGF of 208 to 360 MHz
    * - M2
      - The prototype test cannot pass with the project's input ladder
      - medium
      - The prototype test uses the prototype's input resistor; the project's values are tested against their own computed answer
-     - model tests
-     - open, the model is not built
+     - ``tests/test_model.py``: the prototype test, and the project's input ladder against the prototype lifted by 20 log10(1250 / 1136)
+     - met, the prototype gives -0.388 dB at 1 MHz, 0.500 dB ripple, 44.89 dB at 2 fc and 5.002 MHz; the project's input ladder gives +0.44 dB at 1 MHz with ideal op-amps
    * - L1
      - The drawn op-amp core must keep its rows once extracted
      - high
@@ -121,6 +121,18 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - Whole-filter ac bench at 8 fixed-seed samples at tt, each with its own code search
      - the project's passband_mismatch, ripple_mismatch, rejection_mismatch, cutoff_mismatch and ocm_mismatch rows; output offset printed as a sigma
      - met in every sample: gain at 1 MHz -0.14 to +0.02 dB, cutoff 4.995 to 5.009 MHz, output offset 7.6 mV sigma
+   * - F1
+     - A planted op-amp slip must fail a row and move a figure of the model
+     - medium
+     - The narrow_tail fault enters the pair tail at w=20 for w=200 and redraws the core
+     - the narrow_tail [[fault]] of ``signoff/chanfilter.toml`` (fails opamp_gain_5mhz), one ``signoff sim`` of the model bench on a patched copy at tt
+     - caught, the gain at 5 MHz falls to 2.65 to 14.4 against 30; on the model bench at tt the fitted A0 falls from 56.4 to 33.2 dB, the GBW from 602 to 34 MHz and the 5 MHz code moves from 65 to 79, and model_cutoff reads 8.07%
+   * - S1
+     - An xschem top level must place the macro with its pins in the subcircuit's order
+     - low
+     - ``circuits/chanfilter.sym`` lists the pins of README in the subcircuit's order and includes every block file when netlisted
+     - ``tests/test_symbol.py`` (pins, directions and an xschem netlist of a placed instance)
+     - met
 
 Checks made outside signoff
 ---------------------------

@@ -2,7 +2,7 @@
 
 A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz (or 10 MHz) by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
 
-Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. The Python model is not built yet, so the datasheet generator has no run to read (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.42%. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
 
 ## Block diagram
 
@@ -27,6 +27,8 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 | r2r | circuits/r2r.spice | one differential 8-bit R-2R ladder, two lvt switches a leg, terminating leg on the summing node |
 
 ## Pins
+
+`circuits/chanfilter.sym` is the xschem symbol of the macro, with these pins in the subcircuit's order. When netlisted it includes every block file, so an xschem top level gets the whole macro.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -76,7 +78,16 @@ The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at 
 
 It prints `model.cutoff_err_pct`, the model's cutoff against the transistors' at that code, beside the model's parameters and its gain, ripple, rejection and noise, and writes the response, noise spectrum and code map to `model.json` in its run folder. `make model CORNER=ss` runs it at ss_cold (tt and ff name tt and ff_hot) and prints a report. With ideal op-amps and ladders at the prototype's values (input resistor Rs / 2) the model gives -0.388 dB at 1 MHz, 0.500 dB of ripple, 44.89 dB at 2 fc and a cutoff of 5.002 MHz.
 
-MODEL_RESULTS
+The figures below come from one `signoff sim signoff/chanfilter.toml model` run at each corner of this revision, with the op-amp core extracted. The transistor cutoff is from the whole filter at the model's code.
+
+| Corner | Code | Model fc (MHz) | Transistor fc (MHz) | Error (%) | A0 into 0.8 kOhm (dB) | In-band GBW (MHz) | Resistor scale | Capacitor scale | Switch (Ohm) | Model noise at 1 MHz (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 65 | 5.018 | 5.004 | 0.29 | 56.4 | 602 | 1.000 | 1.000 | 19.2 | 59.9 |
+| ss_cold | 81 | 5.017 | 5.020 | 0.07 | 54.8 | 376 | 1.098 | 1.119 | 80.7 | 54.7 |
+| ff_hot | 52 | 4.954 | 4.933 | 0.42 | 56.0 | 963 | 0.910 | 0.887 | 14.6 | 99.5 |
+| ss_cold_low | 47 | 5.018 | 4.997 | 0.42 | 57.4 | 865 | 0.824 | 0.887 | 80.7 | 55.7 |
+
+The model's noise agrees with `.noise` on the transistors at the same code: 59.9 against 59.95 nV/rtHz at tt (code 65), and 99.5 against 99.1 at ff_hot (code 52, `signoff sim ... noise --at code=52`). The noise follows the bit pattern as the code map does, so at ff_hot the code that the search picks, 53, gives 89.5 nV/rtHz while its neighbour 52 gives 99.1, both under the 110 of the specification. The model's ripple differs from the transistors' by up to 0.3 dB (0.58 against 0.89 dB at ss_cold, 0.75 against 0.56 dB at ff_hot), because a single pole fitted over 1 to 12 MHz does not follow the op-amp's phase exactly near the band edge.
 
 ## Results
 
@@ -100,9 +111,11 @@ The figures come from `.ci/run` in a clean clone of this revision, which ran `si
 | out-of-band IIP3 (stretch) | at least 10 dBV | 30.3 dBV | tt |
 | passband ripple (stretch) | at most 1 dB | 0.89 dB | ss_cold |
 | op-amp offset, 16 mismatch samples (stretch) | none | 1.16 mV sigma | tt |
-| model cutoff against the transistors | at most 3% | not built | |
+| model cutoff against the transistors | at most 3% | 0.42% | ff_hot |
 
 The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS.
+
+Three planted faults, each a patch that signoff applies to a copy, are caught in CI. Crossed inputs on the ladder from node 3 back into node 2 fail the passband row. The pair tail of the op-amp entered at a tenth of its width fails the op-amp's gain at 5 MHz (2.65 to 14.4 against 30), and on the model bench at tt it moves the fitted A0 from 56.4 to 33.2 dB, the in-band GBW from 602 to 34 MHz and the model's 5 MHz code from 65 to 79. A short between the fold nodes of the drawn core fails LVS.
 
 The project adds rows of its own for the cases of the design review, all met at every corner: vcm moves at most 9.5 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 117 mV from the enable edge on (limit 150), the output common mode ends within 20.4 mV of vcm after wake-up and within 19.7 mV at code 0 (limit 50), the op-amp's own output common mode is within 16.8 mV (limit 25), its pair keeps at least 916 mV across it (limit 350), and it keeps a gain of 73 at 5 MHz and 37 at 10 MHz into its ladder load (limits 30 and 15). Two op-amp budgets are missed and listed as pending: DC gain 54.9 dB into 0.8 kOhm a side against 60, and input noise 3.99 nV/rtHz at ff_hot against 3.5.
 
@@ -123,7 +136,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make typ test
 ```
 
-The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the noise-share, crossings, operating-point and datasheet scripts, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
+The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the model (ladder two-port, op-amp fit, prototype, cutoff extraction and its files), the noise-share, crossings, operating-point and datasheet scripts, the xschem symbol, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
 
 | Target | Runs |
 |---|---|
@@ -137,7 +150,7 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make extract` | `signoff extract` of the drawn core to build/extracted/opamp_core.spice |
 | `make layout_png` | renders doc/opamp_layout.png from the GDS |
 | `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
-| `make model` | not built yet, it stops with an error |
+| `make model CORNER=ss` | the model bench at ss_cold (tt, ff for ff_hot, or a corner's own name) and the model's report beside the transistor figures |
 
 `.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 1780 s in a clean clone, most of it in the filter benches with five extracted op-amps.
 
@@ -145,9 +158,10 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 
 | Path | Holds |
 |---|---|
-| circuits/ | one block a file |
+| circuits/ | one block a file, and the xschem symbol of the macro |
 | layout/ | the op-amp core layout script and its renderer |
 | benches/ | ngspice decks, one a figure group, and their shared fragments |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
-| tests/ | the project's own tests and their cases |
+| model/ | the Python model, its bench driver and its report |
+| tests/ | the project's own tests and their cases, and the planted-fault patches |
 | doc/ | the design review table, the failure notes, the crossings record and the op-amp operating points with their generators, the datasheet generator, the layout picture |
