@@ -57,7 +57,11 @@ xmcm2out nrep cm2mir vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 a
 * 15 ns before the feedforward tail and lifted the output common mode at the slow corners.
 * mrepstop opens once pl has fallen to the operating point, so the current leaves no
 * common-mode offset there.
-xmrepstart nstart enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, 4 to 12 uA over the corners
+* The feedforward tail mirrors this current while the second stage is still off, so it
+* pulls every output down until the fold comes on. The pull is largest at ff, 1.98 V,
+* -40 C with passives high, where the current is highest and the slow ibias edge delays
+* the fold by about 0.4 us. The length balances that dip against the rise at ss_cold_low.
+xmrepstart nstart enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 3 to 10 uA over the corners
 xmrepstop nrep pl nstart vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so it opens late in the fall of pl
 
 * POWER-DOWN

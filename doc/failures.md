@@ -167,4 +167,24 @@ Without the switch, the start-up current stays in nrep, and the output CMFB must
 
 ## Wake-up common mode at the fast cold crossing
 
-The rerun of `make crossings` on the extracted op-amp with the start-up current into nrep met every row at the four crossings but one. At ff, 1.98 V, -40 C with passives high the wake-up common-mode peak is 168.3 mV against the project's 150 mV, where the four corners of the configuration give 58 to 117 mV. The output common mode still ends 23.6 mV off vcm there (limit 50) and vcm moves 15.6 mV (limit 20). The cause has not been traced yet and no repair has been tried, so the crossing stands in `signoff/pending` with its figure and is not yet a corner of the configuration.
+The rerun of `make crossings` on the extracted op-amp with the start-up current into nrep met every row at the four crossings but one. At ff, 1.98 V, -40 C with passives high the wake-up common-mode peak was 168.3 mV against the project's 150 mV, where the four corners of the configuration gave 58 to 117 mV.
+
+We saved the inner nodes of the extracted wake-up deck at that crossing (code 82). The peak is a dip and it is deepest at the last integrator: -168 mV at int5, -152 mV at int3 and int4 and -93 mV at int1. It is reached 390 ns after `en` and 270 ns before `ready` (at 760 ns), so the clamps are still closed.
+
+- From 60 ns after `en` mrepstart feeds 12.8 uA into nrep. The fold and the second stage are still off, so mrepd carries all of it and the feedforward tail draws 16 uA from the outputs of every op-amp.
+- Nothing sources current into the outputs until the fold comes on at about 500 ns. The output CMFB can only add current into nrep, and its pfet mirror (cm2mir) is still below threshold at -40 C.
+- The common mode of the whole filter therefore falls at about 0.5 mV/ns. It falls least at int1, which the input ladder holds near the source common mode.
+
+The crossing combines the largest start-up current with the latest fold. The long pfet has vdd across its gate, so its current is highest at ff and 1.98 V. The beta multiplier gives its lowest current with ff mobility at -40 C and res_high_po high, so ibias reaches the threshold of the sinks late and pl starts to fall only about 0.25 us after `en`. At ff_hot the current is 11.8 uA but pl falls about 0.1 us after `en`, and at ss_cold_low pl waits about 0.22 us but the current is 4.2 uA.
+
+The start-up current cannot simply be cut, because the slow corners need nrep precharged to avoid the rise of the earlier note. With mrepstart edited in the extracted deck, l = 2 gave 125 mV at the crossing and 130 mV at ss_cold_low, and l = 2.5 gave 98 and 139 mV. mrepstart is now 2 um long (3.2 to 9.9 uA), which leaves about the same margin at both ends. With the device drawn and extracted (`signoff sim signoff/chanfilter.toml wakeup` at the corners, `signoff sim benches/crossings.toml wakeup --corner ff_cold_high`):
+
+| Corner | l = 1.5 | l = 2 |
+|---|---|---|
+| tt | 58 mV | 39.6 mV |
+| ss_cold | 100 mV | 97.6 mV |
+| ff_hot | 58.6 mV | 65.6 mV |
+| ss_cold_low | 117.3 mV | 131.6 mV |
+| ff_cold_high | 168.3 mV | 125.2 mV |
+
+At the crossing the move of vcm fell from 15.6 to 12.3 mV. The output common mode still ends 23.7 mV off vcm there (limit 50), as it ends 20.4 mV off at ff_hot, because that error is set by the output CMFB at the fast corners and not by the wake-up. Every row of `opamp_ac` held at the four corners with the same figures as before (output common mode 16.8 mV off at ff_hot, CMFB margin 63.7 deg at the lowest), since mrepstop keeps the current out of nrep once the op-amp is biased.

@@ -34,7 +34,7 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmcm2mir | pfet_01v8 | 24 | 0.5 | 4 | cm2mir, cm2mir, vdd, vdd |
 | xmcm2dump | pfet_01v8 | 24 | 0.5 | 4 | cm2dump, cm2dump, vdd, vdd |
 | xmcm2out | pfet_01v8 | 72 | 0.5 | 12 | nrep, cm2mir, vdd, vdd |
-| xmrepstart | pfet_01v8 | 0.42 | 1.5 | 1 | nstart, enb, vdd, vdd |
+| xmrepstart | pfet_01v8 | 0.42 | 2 | 1 | nstart, enb, vdd, vdd |
 | xmrepstop | nfet_01v8_lvt | 0.42 | 0.15 | 1 | nrep, pl, nstart, vss |
 | xmoffn1 | nfet_01v8 | 1 | 0.5 | 1 | ibias, enb, vss, vss |
 | xmoffn3 | nfet_01v8 | 1 | 0.5 | 1 | tailg, enb, vss, vss |
@@ -74,7 +74,7 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmcm2mir | 41.29 | 11.1 | 955 |
 | xmcm2dump | 43.69 | 10.9 | 956 |
 | xmcm2out | 122.9 | 11.1 | 867 |
-| xmrepstart | 1.804e-06 | 1.13 | -756 |
+| xmrepstart | 1.804e-06 | 1.18 | -745 |
 | xmrepstop | 3.075e-09 | 26.3 | 971 |
 | xmoffn1 | 9.858e-08 | 25.9 | 692 |
 | xmoffn3 | 9.858e-08 | 25.9 | 692 |
@@ -114,7 +114,7 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmcm2mir | 25.99 | 15.1 | 1085 |
 | xmcm2dump | 26.05 | 15.1 | 1085 |
 | xmcm2out | 75.22 | 15.2 | 705 |
-| xmrepstart | 1.62e-06 | 1.83 | -515 |
+| xmrepstart | 1.62e-06 | 1.92 | -502 |
 | xmrepstop | 1.525e-18 | 35.1 | 779 |
 | xmoffn1 | 1.297e-10 | 33.4 | 724 |
 | xmoffn3 | 1.297e-10 | 33.4 | 724 |
@@ -154,7 +154,7 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmcm2mir | 74.38 | 7.73 | 776 |
 | xmcm2dump | 82.26 | 7.42 | 779 |
 | xmcm2out | 226.5 | 7.71 | 980 |
-| xmrepstart | 0.002624 | 0.706 | -1029 |
+| xmrepstart | 0.002624 | 0.733 | -1026 |
 | xmrepstop | 0.002615 | 18.8 | 1137 |
 | xmoffn1 | 2.405e-05 | 19.4 | 681 |
 | xmoffn3 | 2.405e-05 | 19.4 | 681 |
@@ -194,7 +194,7 @@ The op-amp is loaded with 0.8 kOhm a side and 2 pF differential, biased from the
 | xmcm2mir | 41.92 | 12.7 | 1094 |
 | xmcm2dump | 41.33 | 12.8 | 1094 |
 | xmcm2out | 121 | 12.8 | 649 |
-| xmrepstart | 1.62e-06 | 1.83 | -515 |
+| xmrepstart | 1.62e-06 | 1.92 | -502 |
 | xmrepstop | 1.278e-19 | 35.1 | 749 |
 | xmoffn1 | 1.307e-10 | 33.4 | 755 |
 | xmoffn3 | 1.307e-10 | 33.4 | 755 |
