@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision, on the schematic at tt, ss_cold and ff_hot.
+The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision at its four corners, with the op-amp core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Outputs and summing nodes shorted P to N, 1 MOhm ties to vcm, both released by ready; vcm drives gates only
      - wakeup row and the project's wakeup_vcm and wakeup_ocm rows at every corner
-     - met, 1.56 us worst, vcm moves at most 9.5 mV, output common mode within 20.4 mV
+     - met, 1.57 us worst, vcm moves at most 8.5 mV, output common mode within 20.4 mV
    * - DR5
      - A pfet feedforward pair has no headroom at ss_cold
      - high
@@ -78,7 +78,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - CMFB pole moved to the sense node, which the ties hold at vcm; slower ibias edge and a delayed pair tail; feedforward tail mirrored from a replica of the second stage; a switched start-up current into that replica node; ready waits for a capacitor on the bias block's detector
      - the project's wakeup_ocm_peak row (at most 150 mV from the enable edge on) at every corner
-     - met, 117 mV worst with the extracted op-amp; 168 mV at the crossing ff, 1.98 V, -40 C, passives high, pending
+     - met, 132 mV worst with the extracted op-amp (ss_cold_low); the crossing ff, 1.98 V, -40 C, passives high read 168 mV until the start-up device was lengthened (see the failure notes), and reads 125 mV since
    * - R3
      - The pair's drain sits at vdd less the load's Vsg, 85 mV across it at ss_cold, A0 43 to 46 dB, and the passband is -0.946 dB at ss, -40 C, passives low
      - high
@@ -90,7 +90,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - Feedforward tail on the second-stage replica, so the CMFB trims only a remainder; loop gain 7.9 to 8.7
      - the project's opamp_ocm_err row (at most 25 mV), wakeup_ocm and code0_ocm rows at every corner, ocm_mismatch at 8 samples, ``make crossings``
-     - met, op-amp 16.8 mV and filter 20.4 mV worst at the corners, 23.6 mV at the crossings, 18.4 mV over the mismatch samples
+     - met, op-amp 16.8 mV and filter 20.4 mV worst at the corners, 23.7 mV at the crossings, 15.8 mV over the mismatch samples
    * - M1
      - A model that takes the UGF as its op-amp's GBW reads the cutoff 3.5 to 4.2% low
      - high
@@ -114,13 +114,13 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - ``make crossings`` runs each block's shortest bench and the filter benches at the four crossings and writes ``doc/crossings.md``
      - ``doc/crossings.md``, ss_cold_low kept as a corner
-     - every row holds at the crossings except the wake-up peak at ff, 1.98 V, -40 C, passives high (168 mV), pending
+     - the wake-up peak at ff, 1.98 V, -40 C, passives high read 168 mV in the last record and 125 mV in a ``signoff sim`` after the start-up device was lengthened; every other row held at the crossings
    * - X2
      - Mismatch of the eleven ladders and five op-amps may move the filter off its rows
      - medium
      - Whole-filter ac bench at 8 fixed-seed samples at tt, each with its own code search
      - the project's passband_mismatch, ripple_mismatch, rejection_mismatch, cutoff_mismatch and ocm_mismatch rows; output offset printed as a sigma
-     - met in every sample: gain at 1 MHz -0.14 to +0.02 dB, cutoff 4.995 to 5.009 MHz, output offset 7.6 mV sigma
+     - met in every sample: gain at 1 MHz -0.14 to +0.02 dB, cutoff 4.994 to 5.011 MHz, output offset 10.5 mV sigma
    * - F1
      - A planted op-amp slip must fail a row and move a figure of the model
      - medium
@@ -137,7 +137,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
 Checks made outside signoff
 ---------------------------
 
-The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on both configurations, 1780 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
+The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on both configurations, 1753 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
 
 - Every row has a value at each of its corners in ``build/signoff/chanfilter/spec/values.csv`` of the run, read row by row.
 - signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core is simulated from its extracted netlist there (each ``signoff sim`` of a filter bench lists only bias and r2r as schematics). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.

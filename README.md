@@ -95,7 +95,7 @@ The figures come from `.ci/run` in a clean clone of this revision, which ran `si
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.56 us | ss_cold |
+| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.57 us | ss_cold |
 | cutoff error of the best 5 MHz code | at most 3% | 0.71% | ff_hot |
 | cutoff error of the best 10 MHz code | at most 3% | 0.32% | tt |
 | rejection at 2 fc | at least 38 dB | 44.6 dB | ff_hot |
@@ -110,18 +110,18 @@ The figures come from `.ci/run` in a clean clone of this revision, which ran `si
 | bias start after enable or supply ramp | at most 1 us | 0.052 us | ss_cold_low |
 | out-of-band IIP3 (stretch) | at least 10 dBV | 30.3 dBV | tt |
 | passband ripple (stretch) | at most 1 dB | 0.89 dB | ss_cold |
-| op-amp offset, 16 mismatch samples (stretch) | none | 1.16 mV sigma | tt |
+| op-amp offset, 16 mismatch samples (stretch) | none | 1.05 mV sigma | tt |
 | model cutoff against the transistors | at most 3% | 0.42% | ff_hot |
 
 The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS.
 
 Three planted faults, each a patch that signoff applies to a copy, are caught in CI. Crossed inputs on the ladder from node 3 back into node 2 fail the passband row. The pair tail of the op-amp entered at a tenth of its width fails the op-amp's gain at 5 MHz (2.65 to 14.4 against 30), and on the model bench at tt it moves the fitted A0 from 56.4 to 33.2 dB, the in-band GBW from 602 to 34 MHz and the model's 5 MHz code from 65 to 79. A short between the fold nodes of the drawn core fails LVS.
 
-The project adds rows of its own for the cases of the design review, all met at every corner: vcm moves at most 9.5 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 117 mV from the enable edge on (limit 150), the output common mode ends within 20.4 mV of vcm after wake-up and within 19.7 mV at code 0 (limit 50), the op-amp's own output common mode is within 16.8 mV (limit 25), its pair keeps at least 916 mV across it (limit 350), and it keeps a gain of 73 at 5 MHz and 37 at 10 MHz into its ladder load (limits 30 and 15). Two op-amp budgets are missed and listed as pending: DC gain 54.9 dB into 0.8 kOhm a side against 60, and input noise 3.99 nV/rtHz at ff_hot against 3.5.
+The project adds rows of its own for the cases of the design review, all met at every corner: vcm moves at most 8.5 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 132 mV from the enable edge on (limit 150), the output common mode ends within 20.4 mV of vcm after wake-up and within 19.8 mV at code 0 (limit 50), the op-amp's own output common mode is within 16.8 mV (limit 25), its pair keeps at least 916 mV across it (limit 350), and it keeps a gain of 73 at 5 MHz and 37 at 10 MHz into its ladder load (limits 30 and 15). Two op-amp budgets are missed and listed as pending: DC gain 54.9 dB into 0.8 kOhm a side against 60, and input noise 3.99 nV/rtHz at ff_hot against 3.5.
 
-The whole filter also runs at 8 fixed-seed mismatch samples at tt, each with its own code search, and every sample held the limits of the passband, ripple and rejection rows, a cutoff within 3% of 5 MHz and an output common mode within 50 mV of vcm. The gain at 1 MHz ran from -0.14 to +0.02 dB, the cutoff from 4.995 to 5.009 MHz and the output common mode up to 18.4 mV. The untrimmed output offset is 7.6 mV sigma.
+The whole filter also runs at 8 fixed-seed mismatch samples at tt, each with its own code search, and every sample held the limits of the passband, ripple and rejection rows, a cutoff within 3% of 5 MHz and an output common mode within 50 mV of vcm. The gain at 1 MHz ran from -0.14 to +0.02 dB, the cutoff from 4.994 to 5.011 MHz and the output common mode up to 15.8 mV. The untrimmed output offset is 10.5 mV sigma.
 
-The crossings of the specification's ranges are recorded in `doc/crossings.md` by `make crossings`, with the extracted op-amp. Every row holds there but the wake-up common-mode peak at ff, 1.98 V, -40 C with passives high, 168 mV against 150, which stands in `signoff/pending`.
+The crossings of the specification's ranges are recorded in `doc/crossings.md` by `make crossings`, with the extracted op-amp. In that record every row held but the wake-up common-mode peak at ff, 1.98 V, -40 C with passives high, 168 mV against 150. The start-up device of the op-amp was then lengthened (see `doc/failures.md`), and a `signoff sim` of the wake-up bench at that crossing reads 125 mV.
 
 ## Sign-off
 
@@ -152,7 +152,7 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
 | `make model CORNER=ss` | the model bench at ss_cold (tt, ff for ff_hot, or a corner's own name) and the model's report beside the transistor figures |
 
-`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 1780 s in a clean clone, most of it in the filter benches with five extracted op-amps.
+`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 1753 s in a clean clone, most of it in the filter benches with five extracted op-amps.
 
 ## Layout of the repository
 
