@@ -114,7 +114,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - ``make crossings`` runs each block's shortest bench and the filter benches at the four crossings and writes ``doc/crossings.md``
      - ``doc/crossings.md``, ss_cold_low kept as a corner
-     - the wake-up peak at ff, 1.98 V, -40 C, passives high read 168 mV in the last record and 125 mV in a ``signoff sim`` after the start-up device was lengthened; every other row held at the crossings
+     - the wake-up peak at ff, 1.98 V, -40 C, passives high read 168 mV before the start-up device was lengthened and 125 mV in the rerun of ``make crossings``
    * - X2
      - Mismatch of the eleven ladders and five op-amps may move the filter off its rows
      - medium

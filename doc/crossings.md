@@ -16,19 +16,19 @@ Each block's shortest bench and the filter benches of this record ran once with 
 | Figure | Unit | ss_hot_high | ff_hot_low_vdd | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|---|
 | 5 MHz code (`tune.code5`) |  | 87 | 53 | 47 | 82 |
-| cutoff error of the 5 MHz code (`tune.err5_pct`) | % | 0.2181 | 0.5472 | 0.1596 | 0.04824 |
+| cutoff error of the 5 MHz code (`tune.err5_pct`) | % | 0.2184 | 0.5474 | 0.1595 | 0.04786 |
 | 10 MHz code (`tune.code10`) |  | 173 | 106 | 96 | 159 |
-| cutoff error of the 10 MHz code (`tune.err10_pct`) | % | 0.2179 | 0.0578 | 0.1789 | 0.2211 |
+| cutoff error of the 10 MHz code (`tune.err10_pct`) | % | 0.2171 | 0.0584 | 0.1784 | 0.2203 |
 | gain at 1 MHz (`ac.gain1m_db`) | dB | 0.06439 | -0.2001 | -0.1926 | -0.07336 |
-| passband ripple (`ac.ripple_db`) | dB | 0.8037 | 0.526 | 0.6983 | 0.8116 |
+| passband ripple (`ac.ripple_db`) | dB | 0.8038 | 0.526 | 0.6983 | 0.8118 |
 | rejection at 2 fc (`ac.rej2fc_db`) | dB | 44.68 | 44.6 | 44.83 | 44.81 |
 | input noise at 1 MHz (`noise.vn1m_nv`) | nV/rtHz | 60.31 | 90.65 | 56.11 | 59.51 |
 | op-amp share of the noise (`noise.opamp_share_pct`) | % | 28.57 | 28.66 | 21.8 | 36.71 |
-| wake-up to 1% (`wakeup.wake_us`) | us | 1.552 | 1.27 | 1.239 | 1.731 |
-| output common mode off vcm after wake-up (`wakeup.ocm_err_mv`) | mV | 0.1616 | 0.9297 | 1.695 | 23.59 |
-| largest move of vcm at wake-up (`wakeup.vcm_dev_mv`) | mV | 5.486 | 7.098 | 7.139 | 15.63 |
-| output common mode off vcm at code 0 (`code0.ocm_err_mv`) | mV | 0.6581 | 1.76 | 2.396 | 22.76 |
-| op-amp UGF into 2 pF differential (`opamp_ac.ugf_mhz`) | MHz | 220.3 | 318.9 | 305.6 | 218.9 |
+| wake-up to 1% (`wakeup.wake_us`) | us | 1.552 | 1.27 | 1.241 | 1.733 |
+| output common mode off vcm after wake-up (`wakeup.ocm_err_mv`) | mV | 0.2024 | 0.8978 | 1.696 | 23.71 |
+| largest move of vcm at wake-up (`wakeup.vcm_dev_mv`) | mV | 4.92 | 6.499 | 7.039 | 12.27 |
+| output common mode off vcm at code 0 (`code0.ocm_err_mv`) | mV | 0.5972 | 1.708 | 2.398 | 22.98 |
+| op-amp UGF into 2 pF differential (`opamp_ac.ugf_mhz`) | MHz | 220.2 | 318.9 | 305.5 | 218.8 |
 | op-amp phase margin (`opamp_ac.pm_deg`) | deg | 72 | 71.36 | 67.36 | 70.88 |
 | op-amp DC gain (`opamp_ac.a0_db`) | dB | 54.47 | 54.74 | 57.46 | 55.08 |
 | bias start (`bias.start_us`) | us | 0.0579 | 0.04758 | 0.05221 | 0.02336 |
@@ -42,22 +42,22 @@ Each block's shortest bench and the filter benches of this record ran once with 
 | bias_start | every corner | ff_hot_low_vdd | 0.04758 | us | met on the schematic |
 | bias_start | every corner | ss_cold_low | 0.05221 | us | met on the schematic |
 | bias_start | every corner | ff_cold_high | 0.02336 | us | met on the schematic |
-| cmfb_pm | every corner | ss_hot_high | 63.58 | deg | met on the schematic |
-| cmfb_pm | every corner | ff_hot_low_vdd | 65.11 | deg | met on the schematic |
-| cmfb_pm | every corner | ss_cold_low | 64.61 | deg | met on the schematic |
+| cmfb_pm | every corner | ss_hot_high | 63.57 | deg | met on the schematic |
+| cmfb_pm | every corner | ff_hot_low_vdd | 65.1 | deg | met on the schematic |
+| cmfb_pm | every corner | ss_cold_low | 64.6 | deg | met on the schematic |
 | cmfb_pm | every corner | ff_cold_high | 63.86 | deg | met on the schematic |
-| code0_ocm | every corner | ss_hot_high | 0.6581 | mV | met on the schematic |
-| code0_ocm | every corner | ff_hot_low_vdd | 1.76 | mV | met on the schematic |
-| code0_ocm | every corner | ss_cold_low | 2.396 | mV | met on the schematic |
-| code0_ocm | every corner | ff_cold_high | 22.76 | mV | met on the schematic |
-| cutoff_10mhz | every corner | ss_hot_high | 0.2179 | % | met on the schematic |
-| cutoff_10mhz | every corner | ff_hot_low_vdd | 0.0578 | % | met on the schematic |
-| cutoff_10mhz | every corner | ss_cold_low | 0.1789 | % | met on the schematic |
-| cutoff_10mhz | every corner | ff_cold_high | 0.2211 | % | met on the schematic |
-| cutoff_5mhz | every corner | ss_hot_high | 0.2181 | % | met on the schematic |
-| cutoff_5mhz | every corner | ff_hot_low_vdd | 0.5472 | % | met on the schematic |
-| cutoff_5mhz | every corner | ss_cold_low | 0.1596 | % | met on the schematic |
-| cutoff_5mhz | every corner | ff_cold_high | 0.04824 | % | met on the schematic |
+| code0_ocm | every corner | ss_hot_high | 0.5972 | mV | met on the schematic |
+| code0_ocm | every corner | ff_hot_low_vdd | 1.708 | mV | met on the schematic |
+| code0_ocm | every corner | ss_cold_low | 2.398 | mV | met on the schematic |
+| code0_ocm | every corner | ff_cold_high | 22.98 | mV | met on the schematic |
+| cutoff_10mhz | every corner | ss_hot_high | 0.2171 | % | met on the schematic |
+| cutoff_10mhz | every corner | ff_hot_low_vdd | 0.0584 | % | met on the schematic |
+| cutoff_10mhz | every corner | ss_cold_low | 0.1784 | % | met on the schematic |
+| cutoff_10mhz | every corner | ff_cold_high | 0.2203 | % | met on the schematic |
+| cutoff_5mhz | every corner | ss_hot_high | 0.2184 | % | met on the schematic |
+| cutoff_5mhz | every corner | ff_hot_low_vdd | 0.5474 | % | met on the schematic |
+| cutoff_5mhz | every corner | ss_cold_low | 0.1595 | % | met on the schematic |
+| cutoff_5mhz | every corner | ff_cold_high | 0.04786 | % | met on the schematic |
 | noise | every corner | ss_hot_high | 60.31 | nV/rtHz | met on the schematic |
 | noise | every corner | ff_hot_low_vdd | 90.65 | nV/rtHz | met on the schematic |
 | noise | every corner | ss_cold_low | 56.11 | nV/rtHz | met on the schematic |
@@ -67,10 +67,10 @@ Each block's shortest bench and the filter benches of this record ran once with 
 | opamp_dc_gain | every corner | ss_cold_low | 57.46 | dB | missed on the schematic |
 | opamp_dc_gain | every corner | ff_cold_high | 55.08 | dB | missed on the schematic |
 | opamp_gain_10mhz | every corner | ss_hot_high | 38.96 | V/V | met on the schematic |
-| opamp_gain_10mhz | every corner | ff_hot_low_vdd | 80.13 | V/V | met on the schematic |
-| opamp_gain_10mhz | every corner | ss_cold_low | 83.82 | V/V | met on the schematic |
+| opamp_gain_10mhz | every corner | ff_hot_low_vdd | 80.14 | V/V | met on the schematic |
+| opamp_gain_10mhz | every corner | ss_cold_low | 83.83 | V/V | met on the schematic |
 | opamp_gain_10mhz | every corner | ff_cold_high | 37.42 | V/V | met on the schematic |
-| opamp_gain_5mhz | every corner | ss_hot_high | 78.04 | V/V | met on the schematic |
+| opamp_gain_5mhz | every corner | ss_hot_high | 78.05 | V/V | met on the schematic |
 | opamp_gain_5mhz | every corner | ff_hot_low_vdd | 156.6 | V/V | met on the schematic |
 | opamp_gain_5mhz | every corner | ss_cold_low | 166.2 | V/V | met on the schematic |
 | opamp_gain_5mhz | every corner | ff_cold_high | 74.99 | V/V | met on the schematic |
@@ -78,10 +78,10 @@ Each block's shortest bench and the filter benches of this record ran once with 
 | opamp_noise | ff_hot | ff_hot_low_vdd | 4.174 | nV/rtHz | missed on the schematic |
 | opamp_noise | ff_hot | ss_cold_low | 3.207 | nV/rtHz | met on the schematic |
 | opamp_noise | ff_hot | ff_cold_high | 3.745 | nV/rtHz | missed on the schematic |
-| opamp_ocm_err | every corner | ss_hot_high | 0.0629 | mV | met on the schematic |
+| opamp_ocm_err | every corner | ss_hot_high | 0.0623 | mV | met on the schematic |
 | opamp_ocm_err | every corner | ff_hot_low_vdd | 0.8521 | mV | met on the schematic |
 | opamp_ocm_err | every corner | ss_cold_low | 1.554 | mV | met on the schematic |
-| opamp_ocm_err | every corner | ff_cold_high | 18.1 | mV | met on the schematic |
+| opamp_ocm_err | every corner | ff_cold_high | 18.11 | mV | met on the schematic |
 | opamp_pair_vds | every corner | ss_hot_high | 871.9 | mV | met on the schematic |
 | opamp_pair_vds | every corner | ff_hot_low_vdd | 714.7 | mV | met on the schematic |
 | opamp_pair_vds | every corner | ss_cold_low | 941.7 | mV | met on the schematic |
@@ -90,10 +90,10 @@ Each block's shortest bench and the filter benches of this record ran once with 
 | opamp_pm | every corner | ff_hot_low_vdd | 71.36 | deg | met on the schematic |
 | opamp_pm | every corner | ss_cold_low | 67.36 | deg | met on the schematic |
 | opamp_pm | every corner | ff_cold_high | 70.88 | deg | met on the schematic |
-| opamp_ugf | every corner | ss_hot_high | 220.3 | MHz | met on the schematic |
+| opamp_ugf | every corner | ss_hot_high | 220.2 | MHz | met on the schematic |
 | opamp_ugf | every corner | ff_hot_low_vdd | 318.9 | MHz | met on the schematic |
-| opamp_ugf | every corner | ss_cold_low | 305.6 | MHz | met on the schematic |
-| opamp_ugf | every corner | ff_cold_high | 218.9 | MHz | met on the schematic |
+| opamp_ugf | every corner | ss_cold_low | 305.5 | MHz | met on the schematic |
+| opamp_ugf | every corner | ff_cold_high | 218.8 | MHz | met on the schematic |
 | passband | every corner | ss_hot_high | 0.06439 | dB | met on the schematic |
 | passband | every corner | ff_hot_low_vdd | -0.2001 | dB | met on the schematic |
 | passband | every corner | ss_cold_low | -0.1926 | dB | met on the schematic |
@@ -102,23 +102,23 @@ Each block's shortest bench and the filter benches of this record ran once with 
 | rejection | every corner | ff_hot_low_vdd | 44.6 | dB | met on the schematic |
 | rejection | every corner | ss_cold_low | 44.83 | dB | met on the schematic |
 | rejection | every corner | ff_cold_high | 44.81 | dB | met on the schematic |
-| ripple | every corner | ss_hot_high | 0.8037 | dB | met on the schematic (stretch) |
+| ripple | every corner | ss_hot_high | 0.8038 | dB | met on the schematic (stretch) |
 | ripple | every corner | ff_hot_low_vdd | 0.526 | dB | met on the schematic (stretch) |
-| ripple | every corner | ss_cold_low | 0.6982 | dB | met on the schematic (stretch) |
-| ripple | every corner | ff_cold_high | 0.8116 | dB | met on the schematic (stretch) |
+| ripple | every corner | ss_cold_low | 0.6983 | dB | met on the schematic (stretch) |
+| ripple | every corner | ff_cold_high | 0.8118 | dB | met on the schematic (stretch) |
 | wakeup | every corner | ss_hot_high | 1.552 | us | met on the schematic |
 | wakeup | every corner | ff_hot_low_vdd | 1.27 | us | met on the schematic |
-| wakeup | every corner | ss_cold_low | 1.239 | us | met on the schematic |
-| wakeup | every corner | ff_cold_high | 1.731 | us | met on the schematic |
-| wakeup_ocm | every corner | ss_hot_high | 0.1616 | mV | met on the schematic |
-| wakeup_ocm | every corner | ff_hot_low_vdd | 0.9297 | mV | met on the schematic |
-| wakeup_ocm | every corner | ss_cold_low | 1.695 | mV | met on the schematic |
-| wakeup_ocm | every corner | ff_cold_high | 23.59 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ss_hot_high | 34.46 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ff_hot_low_vdd | 49.74 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ss_cold_low | 117.3 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ff_cold_high | 168.3 | mV | missed on the schematic |
-| wakeup_vcm | every corner | ss_hot_high | 5.486 | mV | met on the schematic |
-| wakeup_vcm | every corner | ff_hot_low_vdd | 7.098 | mV | met on the schematic |
-| wakeup_vcm | every corner | ss_cold_low | 7.139 | mV | met on the schematic |
-| wakeup_vcm | every corner | ff_cold_high | 15.63 | mV | met on the schematic |
+| wakeup | every corner | ss_cold_low | 1.241 | us | met on the schematic |
+| wakeup | every corner | ff_cold_high | 1.733 | us | met on the schematic |
+| wakeup_ocm | every corner | ss_hot_high | 0.2024 | mV | met on the schematic |
+| wakeup_ocm | every corner | ff_hot_low_vdd | 0.8978 | mV | met on the schematic |
+| wakeup_ocm | every corner | ss_cold_low | 1.696 | mV | met on the schematic |
+| wakeup_ocm | every corner | ff_cold_high | 23.71 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ss_hot_high | 49.39 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ff_hot_low_vdd | 68.39 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ss_cold_low | 131.6 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ff_cold_high | 125.2 | mV | met on the schematic |
+| wakeup_vcm | every corner | ss_hot_high | 4.92 | mV | met on the schematic |
+| wakeup_vcm | every corner | ff_hot_low_vdd | 6.499 | mV | met on the schematic |
+| wakeup_vcm | every corner | ss_cold_low | 7.039 | mV | met on the schematic |
+| wakeup_vcm | every corner | ff_cold_high | 12.27 | mV | met on the schematic |
