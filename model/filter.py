@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import ladder
+from model.ladder import stamp
 from model.opamp import OpAmp
 
 BOLTZMANN = 1.380649e-23
@@ -118,60 +119,49 @@ class Filter:
                 code, runit, res_scale=self.passives.res_scale, ron=ron, ron_nominal=nominal)
         return self._ladders[key]
 
+    def ladder_halves(self, code):
+        """Node numbers (in, summing node, dump) and terminal matrix of each ladder half."""
+        node = self.index
+        for name, source, target, runit in self.ladders:
+            terminals = self.ladder_matrix(code, runit)
+            dump = node["dump" + name]
+            for start, end in ((source, target), (mirror(source), mirror(target))):
+                yield [node[start], node[end], dump], terminals
+
     def conductance(self, code):
         """Frequency-independent part: ladders, leads, source and load."""
         ladder.check_code(code)
         size = len(self.index)
         g = np.zeros((size, size))
         node = self.index
-
-        def stamp(a, b, value):
-            g[a, a] += value
-            if b is not None:
-                g[b, b] += value
-                g[a, b] -= value
-                g[b, a] -= value
-
-        for name, source, target, runit in self.ladders:
-            terminals = self.ladder_matrix(code, runit)
-            dump = node["dump" + name]
-            for start, end in ((source, target), (mirror(source), mirror(target))):
-                ports = [node[start], node[end], dump]
-                g[np.ix_(ports, ports)] += terminals
+        for ports, terminals in self.ladder_halves(code):
+            g[np.ix_(ports, ports)] += terminals
         for stage, lead in enumerate(self.leads, start=1):
             for side in "pn":
                 if lead > 0:
-                    stamp(node[f"o{side}{stage}"], node[f"l{side}{stage}"], 1 / (lead * self.passives.res_scale))
+                    stamp(g, node[f"o{side}{stage}"], node[f"l{side}{stage}"], 1 / (lead * self.passives.res_scale))
                 else:
-                    stamp(node[f"o{side}{stage}"], node[f"l{side}{stage}"], 1e6)
+                    stamp(g, node[f"o{side}{stage}"], node[f"l{side}{stage}"], 1e6)
         for side in "pn":
             if self.source > 0:
-                stamp(node[f"in{side}"], None, 1 / self.source)
+                stamp(g, node[f"in{side}"], None, 1 / self.source)
         if self.load > 0:
-            stamp(node["op5"], node["on5"], 1 / self.load)
+            stamp(g, node["op5"], node["on5"], 1 / self.load)
         return g
 
     def capacitance(self):
         size = len(self.index)
         c = np.zeros((size, size))
         node = self.index
-
-        def stamp(a, b, value):
-            c[a, a] += value
-            if b is not None:
-                c[b, b] += value
-                c[a, b] -= value
-                c[b, a] -= value
-
         for stage, cap in enumerate(self.caps, start=1):
             cap *= self.passives.cap_scale
-            stamp(node[f"sn{stage}"], node[f"lp{stage}"], cap)
-            stamp(node[f"sp{stage}"], node[f"ln{stage}"], cap)
+            stamp(c, node[f"sn{stage}"], node[f"lp{stage}"], cap)
+            stamp(c, node[f"sp{stage}"], node[f"ln{stage}"], cap)
             for side in "pn":
-                stamp(node[f"o{side}{stage}"], None, self.wire_output)
-                stamp(node[f"s{side}{stage}"], None, self.wire_summing)
+                stamp(c, node[f"o{side}{stage}"], None, self.wire_output)
+                stamp(c, node[f"s{side}{stage}"], None, self.wire_summing)
         for side in "pn":
-            stamp(node[f"o{side}5"], None, self.load_cap)
+            stamp(c, node[f"o{side}5"], None, self.load_cap)
         return c
 
     def system(self, code, freq):
@@ -226,13 +216,9 @@ class Filter:
         # The noise currents of a resistive network at one temperature have the
         # correlation 4kT G at its terminals, so each ladder half adds w^H (4kT G) w.
         resistive = np.zeros(len(freq))
-        for name, source, target, runit in self.ladders:
-            terminals = self.ladder_matrix(code, runit)
-            dump = node["dump" + name]
-            for start, end in ((source, target), (mirror(source), mirror(target))):
-                ports = [node[start], node[end], dump]
-                part = w[:, ports]
-                resistive += four_kt * np.real(np.einsum("fi,ij,fj->f", part.conj(), terminals, part))
+        for ports, terminals in self.ladder_halves(code):
+            part = w[:, ports]
+            resistive += four_kt * np.real(np.einsum("fi,ij,fj->f", part.conj(), terminals, part))
         for stage, lead in enumerate(self.leads, start=1):
             if lead > 0:
                 for side in "pn":
@@ -250,7 +236,8 @@ class Filter:
             across = w[:, node[f"op{stage}"]] - w[:, node[f"on{stage}"]]
             amplifiers += np.abs(gm * across) ** 2 * amp.vn(freq) ** 2
 
-        gain = np.abs(self.response(code, freq))
+        # The same adjoint gives the response to the source's Norton currents.
+        gain = np.abs(0.5 / self.source * (w[:, node["inp"]] - w[:, node["inn"]]))
         density = np.sqrt(resistive + amplifiers) / gain
         return density, amplifiers / (resistive + amplifiers)
 

@@ -5,6 +5,15 @@ RON_FRACTION = 0.00774  # switch share taken off each 2R leg in circuits/r2r.spi
 ROFF = 1e12             # an open switch
 
 
+def stamp(matrix, a, b, value):
+    """Add a two-terminal admittance between nodes a and b, or from a to ground when b is None."""
+    matrix[a, a] += value
+    if b is not None:
+        matrix[b, b] += value
+        matrix[a, b] -= value
+        matrix[b, a] -= value
+
+
 def check_code(code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 255:
         raise ValueError(f"code {code!r} is outside 0 to 255")
@@ -37,28 +46,24 @@ def terminal_conductance(code, runit, res_scale=1.0, ron=0.0, ron_nominal=None):
     size = term + 1
     g = np.zeros((size, size))
 
-    def stamp(a, b, resistance):
-        conductance = 1.0 / resistance
-        g[a, a] += conductance
-        g[b, b] += conductance
-        g[a, b] -= conductance
-        g[b, a] -= conductance
+    def resistor(a, b, resistance):
+        stamp(g, a, b, 1.0 / resistance)
 
     # SERIES CHAIN
     for bit in range(BITS - 1, 0, -1):
-        stamp(node[bit], node[bit - 1], series)
+        resistor(node[bit], node[bit - 1], series)
 
     # LEGS AND SWITCHES
     # A switch of zero resistance merges its leg node into out or dump. The off switch
     # keeps the dump defined at code 255, where no leg reaches it.
     on = max(ron, 1e-9 * runit)
     for bit in range(BITS):
-        stamp(node[bit], legnode[bit], leg)
+        resistor(node[bit], legnode[bit], leg)
         closed, opened = (OUT, DUMP) if code >> bit & 1 else (DUMP, OUT)
-        stamp(legnode[bit], closed, on)
-        stamp(legnode[bit], opened, ROFF)
-    stamp(node[0], term, leg)
-    stamp(term, OUT, on)
+        resistor(legnode[bit], closed, on)
+        resistor(legnode[bit], opened, ROFF)
+    resistor(node[0], term, leg)
+    resistor(term, OUT, on)
 
     # SCHUR COMPLEMENT ONTO THE TERMINALS
     outer = slice(0, 3)
