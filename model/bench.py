@@ -61,7 +61,7 @@ def opamp_run(context):
                     gain_two, opamp.load_admittance(freq, LOAD_TWO, LOAD_CAP))
     amp.vos = vos
     amp.noise_freq, amp.noise_density = noise_freq, density
-    return amp, freq, gain_one
+    return amp
 
 
 def passives_run(context):
@@ -109,7 +109,7 @@ def main():
     context = environment()
     context["folder"].mkdir(parents=True, exist_ok=True)
 
-    amp, opamp_freq, opamp_gain = opamp_run(context)
+    amp = opamp_run(context)
     passives, rin_err = passives_run(context)
     filt = filters.Filter(opamps=(amp,) * 5, passives=passives)
 
