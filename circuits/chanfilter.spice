@@ -36,48 +36,51 @@ xvcmc vcm vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, holds vcm agai
 
 * INTEGRATORS
 * Node k: summing nodes snk (caps from opk) and spk (caps from onk).
-* The lead resistors are 50 to 95 Ohm, about half of 1/(2 pi UGF C) at 200 MHz. The folded
+* The lead resistors are 60 to 115 Ohm, about 0.6 of 1/(2 pi UGF C) at 200 MHz. The folded
 * op-amp's first-stage pole sits below the band, so its in-band error adds Q instead of
-* damping, and a tenth of the full lead left 1.4 dB of ripple at ss_cold.
+* damping, and a tenth of the full lead left 1.4 dB of ripple at ss_cold. The 10 MHz codes
+* need the same time constant as the 5 MHz codes, since the lead grows with frequency as
+* the integrator's phase error does, and 1.25 times the earlier value balances ss_cold,
+* where the op-amp is slowest, against ff_hot, where the lead overshoots.
 xamp1 sp1 sn1 op1 on1 vcm ib1 en enb vdd vss opamp
-xlead1pa op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=0.5 $ two in parallel, 75 Ohm
-xlead1pb op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead1na on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead1nb on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=0.5
+xlead1pa op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=0.94 $ two in parallel, 90 Ohm
+xlead1pb op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead1na on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead1nb on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=0.94
 xcap1p sn1 lp1 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46 $ C1 5.748 pF
 xcap1n sp1 ln1 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46
 
 xamp2 sp2 sn2 op2 on2 vcm ib2 en enb vdd vss opamp
-xlead2pa op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=1 $ two in parallel, 95 Ohm
-xlead2pb op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=1
-xlead2na on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=1
-xlead2nb on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=1
+xlead2pa op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=1.57 $ two in parallel, 115 Ohm
+xlead2pb op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=1.57
+xlead2na on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=1.57
+xlead2nb on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=1.57
 xcap2p sn2 lp2 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36 $ C2 4.143 pF
 xcap2n sp2 ln2 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36
 
 xamp3 sp3 sn3 op3 on3 vcm ib3 en enb vdd vss opamp
-xlead3pa op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.5 $ three in parallel, 50 Ohm
-xlead3pb op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead3pc op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead3na on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead3nb on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead3nc on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.5
+xlead3pa op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.94 $ three in parallel, 60 Ohm
+xlead3pb op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead3pc op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead3na on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead3nb on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead3nc on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.94
 xcap3p sn3 lp3 sky130_fd_pr__cap_mim_m3_1 w=65.28 l=65.28 $ C3 8.562 pF
 xcap3n sp3 ln3 sky130_fd_pr__cap_mim_m3_1 w=65.28 l=65.28
 
 xamp4 sp4 sn4 op4 on4 vcm ib4 en enb vdd vss opamp
-xlead4pa op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=1
-xlead4pb op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=1
-xlead4na on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=1
-xlead4nb on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=1
+xlead4pa op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=1.57
+xlead4pb op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=1.57
+xlead4na on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=1.57
+xlead4nb on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=1.57
 xcap4p sn4 lp4 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36 $ C4 4.143 pF
 xcap4n sp4 ln4 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36
 
 xamp5 sp5 sn5 outp outn vcm ib5 en enb vdd vss opamp
-xlead5pa outp lp5 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead5pb outp lp5 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead5na outn ln5 vss sky130_fd_pr__res_high_po w=4 l=0.5
-xlead5nb outn ln5 vss sky130_fd_pr__res_high_po w=4 l=0.5
+xlead5pa outp lp5 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead5pb outp lp5 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead5na outn ln5 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead5nb outn ln5 vss sky130_fd_pr__res_high_po w=4 l=0.94
 xcap5p sn5 lp5 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46 $ C5 5.748 pF
 xcap5n sp5 ln5 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46
 

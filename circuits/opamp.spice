@@ -17,8 +17,11 @@ xrtail ibias tailg vss sky130_fd_pr__res_high_po w=0.35 l=324 $ about 300 kOhm
 * ccm keeps the sense divider flat against the fold gates and is the first-stage compensation.
 xrcm1 d1p pl vss sky130_fd_pr__res_high_po w=0.35 l=86 $ 80 kOhm, sets first-stage gain
 xrcm2 d1n pl vss sky130_fd_pr__res_high_po w=0.35 l=86 $ matches xrcm1
-xccm1 d1p pl sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
-xccm2 d1n pl sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches xccm1
+* At 1.5 pF the pair loaded d1 for the differential signal as much as ccomp does and cost
+* about a fifth of the gain at 10 MHz. Half of it keeps the common-mode loop and the wake-up,
+* and at a third the output common mode at ff_hot and the wake-up at ss_cold_low failed.
+xccm1 d1p pl sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.75 pF
+xccm2 d1n pl sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ matches xccm1
 * The caps to vdd slow the common-mode loop of the fold below the pl pole.
 xccomp1 vdd d1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 xccomp2 vdd d1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xccomp1
