@@ -8,7 +8,9 @@ GDS := build/layout/opamp_core.gds
 
 .PHONY: typ corners tune check test layout layout_png extract model datasheet crossings
 
-typ:
+# Every target that simulates needs the drawn op-amp core, which the filter benches take
+# from its GDS, so a fresh clone draws it first.
+typ: $(GDS)
 ifeq ($(CODE),)
 	$(SIM) tone --corner tt
 	$(SIM) wakeup --corner tt
@@ -17,14 +19,14 @@ else
 	$(SIM) ac --corner tt --samples 0 --at code=$(CODE)
 endif
 
-corners:
+corners: $(GDS)
 	for bench in $(BENCHES); do $(SIM) $$bench || exit 1; done
 	$(SIM) offset --corner tt --samples 16
 
-tune:
+tune: $(GDS)
 	$(SIM) tune --at bw=$(BW)
 
-check:
+check: $(GDS)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	$(MAKE) test
 
@@ -34,13 +36,16 @@ test:
 # Two runs at once, each in its own folder. A missed row still leaves its figures, so
 # the exit status of signoff sim is not used, and the generator fails on any run
 # that left no figures or no rows.
-crossings:
+crossings: $(GDS)
 	rm -rf build/crossings
 	python3 doc/crossings.py --list | while read corner bench; do mkdir -p build/crossings/$$corner; echo $$corner $$bench; done | \
 	  xargs -P 2 -n 2 sh -c 'signoff sim -j 1 --samples 0 benches/crossings.toml $$1 --corner $$0 --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1; true'
 	python3 doc/crossings.py build/crossings doc/crossings.md
 
 layout:
+	$(PYTHON) layout/opamp.py $(GDS)
+
+$(GDS): layout/opamp.py circuits/opamp_core.spice
 	$(PYTHON) layout/opamp.py $(GDS)
 
 layout_png: layout
@@ -56,7 +61,7 @@ datasheet:
 # corner is taken by its own name. The report is printed even when the row is missed.
 CORNER ?= tt
 MODEL_CORNER := $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
-model:
+model: $(GDS)
 	rm -rf build/model/$(MODEL_CORNER)
 	$(SIM) model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER); status=$$?; \
 	  python3 -m model.report build/model/$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/model.json && exit $$status

@@ -1,4 +1,4 @@
-filter response at the 5 MHz code
+filter response at the 5 MHz code and at the 10 MHz code
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
 vdiff vdiff 0 dc 0 ac 1
@@ -30,5 +30,18 @@ let ocm_err_mv = 1000 * abs($ocmdc)
 .control
 let code = best
 print code fc_mhz gain1m_db ripple_db rej2fc_db vos_out_mv ocm_err_mv
+.endc
+
+* RESPONSE AT THE 10 MHZ CODE
+.include benches/seed10.inc
+.include benches/search.inc
+.include benches/response.inc
+.control
+let code10 = best
+let fc10_mhz = fc_mhz
+let gain1m10_db = gain1m_db
+let ripple10_db = ripple_db
+let rej2fc10_db = rej2fc_db
+print code10 fc10_mhz gain1m10_db ripple10_db rej2fc10_db
 .endc
 .end

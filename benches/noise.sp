@@ -1,4 +1,4 @@
-input-referred noise at the 5 MHz code
+input-referred noise at the 5 MHz and the 10 MHz code
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
 vdiff vdiff 0 dc 0 ac 1
@@ -19,5 +19,17 @@ set wr_vecnames
 wrdata noise_contrib.txt all
 let code = best
 print code vn1m_nv
+set noiseplot = $curplot
+.endc
+
+* NOISE AT THE 10 MHZ CODE
+.include benches/seed10.inc
+.include benches/search.inc
+.control
+destroy $noiseplot
+noise v(outp, outn) vdiff lin 1 1meg 1meg
+let vn1m10_nv = inoise_spectrum * 1e9
+let code10 = best
+print code10 vn1m10_nv
 .endc
 .end

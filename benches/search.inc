@@ -3,6 +3,8 @@
 * 1 V differential AC drive. It leaves the best code on the pins and in "best".
 * A code of 0 or more on vcodeset is taken as it is, and a negative one is searched.
 * With the variable search_map set it also prints the cutoff of codes 0 to 255.
+* With the variable search_seed set it skips the bisection and scans the codes within
+* "seedspan" of the code in vector "seed", whatever vcodeset holds, and then unsets it.
 .control
 
 * CACHE AND CODE
@@ -20,8 +22,15 @@ let scanidx = 0
 let best = -1
 let besterr = 1e9
 let mapcode = 0
+let span = 8
+let recentred = 0
 if fixed >= 0
   let phase = 2
+end
+if $?search_seed
+  let span = seedspan
+  let hi = seed
+  let phase = 1
 end
 
 * BISECTION, THEN EIGHT CODES EACH SIDE
@@ -31,7 +40,7 @@ while phase < 9
     let dcode = floor((lo + hi) / 2)
   end
   if phase = 1
-    let dcode = hi - 8 + scanidx
+    let dcode = hi - span + scanidx
     let scanidx = scanidx + 1
   end
   if phase = 2
@@ -103,11 +112,26 @@ while phase < 9
   if phase = 2
     let phase = 9
   end
+  * A best code at the edge of the scan may hide a better one beyond it, so the
+  * scan moves there, at most eight times. Codes already run come from the cache.
   if phase = 1
-    if scanidx > 16
+    if scanidx > 2 * span
       let phase = 9
-      if $?search_map
-        let phase = 3
+      let atedge = (abs(best - hi) >= span) * (best >= 1) * (best <= 254)
+      if atedge > 0
+        if recentred >= 8
+          echo "Error: cutoff search still at the edge of its scan after eight moves"
+          quit 1
+        end
+        let hi = best
+        let scanidx = 0
+        let recentred = recentred + 1
+        let phase = 1
+      end
+      if phase = 9
+        if $?search_map
+          let phase = 3
+        end
       end
     end
   end
@@ -115,6 +139,8 @@ while phase < 9
     let phase = 9
   end
 end
+
+unset search_seed
 
 * LEAVE THE BEST CODE ON THE PINS
 if best < 0

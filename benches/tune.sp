@@ -43,4 +43,14 @@ let err10_pct = abs(besterr)
 let fc10_mhz = bestfc / 1e6
 print code5 err5_pct fc5_mhz code10 err10_pct fc10_mhz
 .endc
+
+* RESPONSE AT THE 10 MHZ CODE
+* The search left the 10 MHz code on the pins, so the rows of that mode need no search of their own.
+.include benches/response.inc
+.control
+let ripple10_db = ripple_db
+let gain1m10_db = gain1m_db
+let rej2fc10_db = rej2fc_db
+print ripple10_db gain1m10_db rej2fc10_db
+.endc
 .end

@@ -1,4 +1,4 @@
-wake-up with 100 mV differential DC held at the 5 MHz code
+wake-up with 100 mV differential DC held at the 5 MHz and the 10 MHz code
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
 vdiff vdiff 0 dc 0.1 ac 1
@@ -71,5 +71,42 @@ let ocm_err_mv = 1000 * abs(ocmend)
 let final_mv = 1000 * final
 let ocm_peak_mv = 1000 * ocm_peak
 print code final_mv wake_us vcm_dev_mv ocm_err_mv ocm_peak_mv
+set wakeplot = $curplot
+.endc
+
+* WAKE-UP AT THE 10 MHZ CODE
+* The same edge and input at the code of the other mode. The filter settles about twice
+* as fast there, so 3 us of transient is enough.
+.include benches/seed10.inc
+.include benches/search.inc
+.control
+destroy $wakeplot
+save outp outn
+ac lin 1 1k 1k
+let gdc = real(v(outp) - v(outn))
+set gaindc = "$&gdc"
+setplot const
+let final = 0.1 * $gaindc
+save outp outn vcm xdut.op1 xdut.on1 xdut.op2 xdut.on2 xdut.op3 xdut.on3 xdut.op4 xdut.on4
+tran 2n 3u 0 2n
+let tstart = 100.5e-9
+let tend = 3e-6
+.endc
+.include benches/settle.inc
+.control
+let ocm1 = (v(xdut.op1) + v(xdut.on1)) / 2 - v(vcm)
+let ocm2 = (v(xdut.op2) + v(xdut.on2)) / 2 - v(vcm)
+let ocm3 = (v(xdut.op3) + v(xdut.on3)) / 2 - v(vcm)
+let ocm4 = (v(xdut.op4) + v(xdut.on4)) / 2 - v(vcm)
+let ocm5 = (v(outp) + v(outn)) / 2 - v(vcm)
+let tfrom = 100e-9
+let tto = 3e-6
+.endc
+.include benches/ocmpeak.inc
+.control
+let code10 = best
+let wake10_us = settle_us
+let ocm_peak10_mv = 1000 * ocm_peak
+print code10 wake10_us ocm_peak10_mv
 .endc
 .end

@@ -71,6 +71,37 @@ def test_search_scan_beats_bisection(deck, shape):
     assert figures["best"] == expected
 
 
+def seeded(seed, span=4, target=10e6):
+    text = f"let target = {target}\nlet seed = {seed}\nlet seedspan = {span}\nset search_seed"
+    return [("let target = 5e6", text)]
+
+
+@pytest.mark.parametrize("seed", [98, 80, 120])
+def test_seeded_search_walks_to_the_best_code(deck, seed):
+    # 80 and 120 lie far outside the window, so the scan must move down and up to 99
+    figures = deck("search_rc.sp", seeded(seed))
+    assert figures["best"] == 99
+    assert figures["bestfc"] == pytest.approx(100 * 100e3 * RC_CORNER, rel=1e-3)
+
+
+def test_seeded_search_ignores_a_given_code(deck):
+    figures = deck("search_rc.sp", seeded(98) + [(".param code=-1", ".param code=30")])
+    assert figures["best"] == 99
+
+
+def test_seeded_search_without_seed_fails(deck):
+    with pytest.raises(DeckFailed):
+        deck("search_rc.sp", [("let target = 5e6", "let target = 10e6\nset search_seed")])
+
+
+def test_seed_fragment_follows_the_5_mhz_search(deck):
+    tail = 'echo "bestfc = $&bestfc"\n.endc\n'
+    second = '.include ../../benches/seed10.inc\n.include ../../benches/search.inc\n.control\necho "best10 = $&best"\n.endc\n'
+    figures = deck("search_rc.sp", [(tail, tail + second)])
+    assert figures["best"] == 49
+    assert figures["best10"] == 99
+
+
 def test_search_without_target_fails(deck):
     with pytest.raises(DeckFailed):
         deck("search_rc.sp", [("let target = 5e6", "")])
