@@ -5,6 +5,7 @@
 * With the variable search_map set it also prints the cutoff of codes 0 to 255.
 * With the variable search_seed set it skips the bisection and scans the codes within
 * "seedspan" of the code in vector "seed", whatever vcodeset holds, and then unsets it.
+* With the variable search_free set it bisects whatever vcodeset holds, and unsets it.
 .control
 
 * CACHE AND CODE
@@ -30,7 +31,16 @@ end
 if $?search_seed
   let span = seedspan
   let hi = seed
+  if hi > 255
+    let hi = 255
+  end
+  if hi < 0
+    let hi = 0
+  end
   let phase = 1
+end
+if $?search_free
+  let phase = 0
 end
 
 * BISECTION, THEN EIGHT CODES EACH SIDE
@@ -141,6 +151,7 @@ while phase < 9
 end
 
 unset search_seed
+unset search_free
 
 * LEAVE THE BEST CODE ON THE PINS
 if best < 0

@@ -6,16 +6,13 @@
 .param wres = 1.41                                $ kit width, 0.56% sigma per 2R leg
 .param rsheet = {325*(1+0.514e-3*(27-30))}
 .param rhead = {345.8312/(wres-0.001+0.1558)}
-.param ronnom = {0.01032*runit}                   $ switch at tt, taken off each leg resistor
+.param ronnom = {0.00774*runit}                   $ switch at tt, taken off each leg resistor
 .param lser = {(runit-rhead)*(wres-0.001)/rsheet-0.247}
 .param lleg = {(2*runit-ronnom-rhead)*(wres-0.001)/rsheet-0.247}
 
 * SWITCH GEOMETRY
 * Width scales as 1/runit so the on-resistance stays a fixed fraction of 2R in every instance.
-* Each leg that is on hangs its switch's channel on the summing node, so the phase error of
-* the integrator follows the bit pattern. Three quarters of the earlier width cut that
-* spread at the 10 MHz codes for 0.5% more of 2R at ss_cold.
-.param wsw = {3e5/runit}                          $ 120 um at 2.5k, 2.1% of 2R at ss_cold
+.param wsw = {4e5/runit}                          $ 160 um at 2.5k, 1.6% of 2R at ss_cold
 .param nsw = {2*max(1,floor(wsw/20+0.5))}         $ fingers of about 10 um
 .param wfin = {wsw/nsw}
 * Drains, the smaller diffusion of an even finger count, face out and dump to keep their load down.

@@ -1,7 +1,7 @@
 import numpy as np
 
 BITS = 8
-RON_FRACTION = 0.01032  # switch share taken off each 2R leg in circuits/r2r.spice
+RON_FRACTION = 0.00774  # switch share taken off each 2R leg in circuits/r2r.spice
 ROFF = 1e12             # an open switch
 
 

@@ -89,6 +89,20 @@ def test_seeded_search_ignores_a_given_code(deck):
     assert figures["best"] == 99
 
 
+@pytest.mark.parametrize("seed", [300, -40])
+def test_seeded_search_outside_the_codes_still_finds_the_best(deck, seed):
+    figures = deck("search_rc.sp", seeded(seed, span=8, target=20e6 if seed > 0 else 2e6))
+    assert figures["best"] == (199 if seed > 0 else 19)
+
+
+def test_seed_fragment_searches_in_full_after_a_given_code(deck):
+    tail = 'echo "bestfc = $&bestfc"\n.endc\n'
+    second = '.include ../../benches/seed10.inc\n.include ../../benches/search.inc\n.control\necho "best10 = $&best"\n.endc\n'
+    figures = deck("search_rc.sp", [(tail, tail + second), (".param code=-1", ".param code=200")])
+    assert figures["best"] == 200
+    assert figures["best10"] == 99
+
+
 def test_seeded_search_without_seed_fails(deck):
     with pytest.raises(DeckFailed):
         deck("search_rc.sp", [("let target = 5e6", "let target = 10e6\nset search_seed")])
