@@ -11,6 +11,9 @@ from model import ladder, opamp, response, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TARGET = 5e6
+TARGET_HIGH = 10e6
+SWITCH_FREQ = 10e6     # summing-node susceptance of the passives run
+SWITCH_CODES = (128, 127)
 
 # SWEEPS OF THE DECKS
 OPAMP_SWEEP = (1e3, 100e6, 20)
@@ -59,31 +62,50 @@ def opamp_run(context):
     noise_freq, density = response.read_ac(folder / "opamp_noise.txt", *NOISE_SWEEP, complex_values=False)
     amp = opamp.fit(freq, gain_one, opamp.load_admittance(freq, LOAD_ONE, LOAD_CAP),
                     gain_two, opamp.load_admittance(freq, LOAD_TWO, LOAD_CAP))
+    _, input_one = response.read_ac(folder / "opamp_yin_one.txt", *OPAMP_SWEEP)
+    _, input_two = response.read_ac(folder / "opamp_yin_two.txt", *OPAMP_SWEEP)
+    amp.cin, amp.cx = opamp.fit_input(freq, gain_one, input_one, gain_two, input_two)
     amp.vos = vos
     amp.noise_freq, amp.noise_density = noise_freq, density
     return amp
 
 
 def passives_run(context):
-    """Resistor spread and switch resistance of a runit=2500 ladder at code 128, and a C1 capacitor."""
+    """Resistor spread, switch resistance and switch capacitance of a runit=2500 ladder, and a C1 capacitor."""
     figures = simulate(context, "passives", ["benches/model/passives.inc"])
-    gtrans, rin, ron, cap = spice.need(figures, ["ladder_gtrans", "ladder_rin", "ladder_ron", "cap_c1"], "passives")
+    return passives_from(figures, context["temp"])
+
+
+def passives_from(figures, temp):
+    names = ["ladder_gtrans", "ladder_rin", "ladder_ron", "cap_c1"]
+    names += [f"ladder_bsum{code}" for code in SWITCH_CODES]
+    gtrans, rin, ron, cap, *susceptances = spice.need(figures, names, "passives")
     if not (gtrans > 0 and rin > 0 and ron > 0 and cap > 0):
         raise BenchError(f"passives: a ladder or capacitor figure is not positive ({figures})")
+    switch_fixed, switch_leg = ladder.split_switch_capacitance(
+        *zip(SWITCH_CODES, susceptances), SWITCH_FREQ)
 
     def error(scale):
         return ladder.transfer_conductance(128, filters.RON_AT, res_scale=scale, ron=ron) - gtrans
 
     scale = brentq(error, 0.2, 5.0, xtol=1e-9)
-    passives = filters.Passives(res_scale=scale, cap_scale=cap / filters.CAPS[0], ron=ron, temp=context["temp"])
+    passives = filters.Passives(res_scale=scale, cap_scale=cap / filters.CAPS[0], ron=ron,
+                                switch_fixed=switch_fixed, switch_leg=switch_leg, temp=temp)
     rin_model = 1 / ladder.input_conductance(128, filters.RON_AT, res_scale=scale, ron=ron)
     return passives, 100 * (rin_model / rin - 1)
 
 
-def transistor_run(context, code):
-    simulate(context, "filter", ["circuits/chanfilter.spice", "benches/model/filter.inc"],
+def transistor_run(context, code, name):
+    """Response of the whole filter at a code, kept as NAME_ac.txt."""
+    written = context["folder"] / "transistor_ac.txt"
+    kept = context["folder"] / f"{name}_ac.txt"
+    for stale in (written, kept):
+        stale.unlink(missing_ok=True)
+    simulate(context, name, ["circuits/chanfilter.spice", "benches/model/filter.inc"],
              [f".param code={code}"])
-    freq, vod = response.read_ac(context["folder"] / "filter_ac.txt", *FILTER_SWEEP)
+    if written.is_file():
+        written.replace(kept)
+    freq, vod = response.read_ac(kept, *FILTER_SWEEP)
     return freq, 20 * np.log10(np.abs(vod))
 
 
@@ -115,11 +137,19 @@ def main():
 
     cutoffs = code_map(filt)
     code = nearest_code(cutoffs)
-    freq, transistor_db = transistor_run(context, code)
+    freq, transistor_db = transistor_run(context, code, "filter")
     measured = response.figures(freq, transistor_db)
     model_db = filt.gain_db(code, freq)
     predicted = response.figures(freq, model_db, exact=lambda f: filt.gain_db(code, f)[0])
     error_pct = abs(predicted["fc_mhz"] / measured["fc_mhz"] - 1) * 100
+
+    # 10 MHz CODE
+    code10 = nearest_code(cutoffs, TARGET_HIGH)
+    freq10, transistor10_db = transistor_run(context, code10, "filter10")
+    fc10_transistor = response.cutoff(freq10, transistor10_db) / 1e6
+    fc10_model = response.cutoff(freq10, filt.gain_db(code10, freq10),
+                                 exact=lambda f: filt.gain_db(code10, f)[0]) / 1e6
+    error10_pct = abs(fc10_model / fc10_transistor - 1) * 100
 
     noise_freq = np.geomspace(10e3, 30e6, 61)
     density, opamp_share = filt.noise(code, noise_freq)
@@ -131,6 +161,10 @@ def main():
         "code": code,
         "fc_model_mhz": predicted["fc_mhz"],
         "fc_transistor_mhz": measured["fc_mhz"],
+        "cutoff10_err_pct": error10_pct,
+        "code10": code10,
+        "fc10_model_mhz": fc10_model,
+        "fc10_transistor_mhz": fc10_transistor,
         "gain1m_model_db": predicted["gain1m_db"],
         "gain1m_transistor_db": measured["gain1m_db"],
         "ripple_model_db": predicted["ripple_db"],
@@ -145,11 +179,15 @@ def main():
         "gm_ms": amp.gm0 * 1e3,
         "go_us": amp.go * 1e6,
         "co_ff": amp.co * 1e15,
+        "cin_ff": amp.cin * 1e15,
+        "cx_ff": amp.cx * 1e15,
         "vos_uv": amp.vos * 1e6,
         "opamp_vn1m_nv": float(amp.vn(1e6)) * 1e9,
         "res_scale": passives.res_scale,
         "cap_scale": passives.cap_scale,
         "ron_ohm": passives.ron,
+        "switch_fixed_ff": passives.switch_fixed * 1e15,
+        "switch_leg_ff": passives.switch_leg * 1e15,
         "ladder_rin_err_pct": rin_err,
     }
     for name, value in printed.items():
@@ -160,9 +198,11 @@ def main():
         "temp": context["temp"], "code": code,
         "fc_model_mhz": predicted["fc_mhz"], "fc_transistor_mhz": measured["fc_mhz"],
         "cutoff_err_pct": error_pct,
+        "code10": code10, "fc10_model_mhz": fc10_model, "fc10_transistor_mhz": fc10_transistor,
+        "cutoff10_err_pct": error10_pct,
         "params": {name: printed[name] for name in (
-            "a0_db", "gbw_mhz", "pole_mhz", "gm_ms", "go_us", "co_ff", "vos_uv", "opamp_vn1m_nv",
-            "res_scale", "cap_scale", "ron_ohm")},
+            "a0_db", "gbw_mhz", "pole_mhz", "gm_ms", "go_us", "co_ff", "cin_ff", "cx_ff", "vos_uv",
+            "opamp_vn1m_nv", "res_scale", "cap_scale", "ron_ohm", "switch_fixed_ff", "switch_leg_ff")},
         "figures": printed,
         "response": {"freq_hz": freq.tolist(), "model_db": model_db.tolist(),
                      "transistor_db": transistor_db.tolist()},

@@ -52,7 +52,9 @@ SOURCE = 50.0          # a side
 LOAD = 10e3            # differential
 LOAD_CAP = 1e-12       # a side
 
-RON_AT = 2500          # switch width scales as 1 / runit, so ron scales as runit
+# The switch width scales as 1 / runit, so ron scales as runit and the switch
+# capacitance as 1 / runit. Both are measured on a runit=2500 ladder.
+RON_AT = 2500
 
 
 def mirror(name):
@@ -69,11 +71,15 @@ class Passives:
     res_scale: float = 1.0      # res_high_po against its value at tt, 27 C
     cap_scale: float = 1.0      # cap_mim_m3_1 against the specification's values
     ron: float = ladder.RON_FRACTION * RON_AT  # one switch of a runit=2500 ladder
+    switch_fixed: float = 0.0   # switch drains at out, one half of a runit=2500 ladder
+    switch_leg: float = 0.0     # each leg on at out, one half of a runit=2500 ladder
     temp: float = 27.0
 
     def __post_init__(self):
         if not self.res_scale > 0 or not self.cap_scale > 0 or self.ron < 0:
             raise ValueError(f"passive spreads must be positive: {self}")
+        if self.switch_fixed < 0 or self.switch_leg < 0:
+            raise ValueError(f"switch capacitances must not be negative: {self}")
         if not -273.15 < self.temp < 500:
             raise ValueError(f"temperature {self.temp} C is outside any kit's range")
 
@@ -149,10 +155,19 @@ class Filter:
             stamp(g, node["op5"], node["on5"], 1 / self.load)
         return g
 
-    def capacitance(self):
+    def capacitance(self, code):
         size = len(self.index)
         c = np.zeros((size, size))
         node = self.index
+
+        # Each leg that is on hangs its switch's channel and source junctions on the summing
+        # node through ron (a few ps), so they are placed on the summing node with the drains.
+        for name, source, target, runit in self.ladders:
+            switches = ladder.switch_capacitance(code, self.passives.switch_fixed,
+                                                 self.passives.switch_leg) * RON_AT / runit
+            for end in (target, mirror(target)):
+                stamp(c, node[end], None, switches)
+
         for stage, cap in enumerate(self.caps, start=1):
             cap *= self.passives.cap_scale
             stamp(c, node[f"sn{stage}"], node[f"lp{stage}"], cap)
@@ -170,7 +185,7 @@ class Filter:
         if np.any(freq <= 0):
             raise ValueError("frequencies must be positive")
         omega = 2j * np.pi * freq
-        y = self.conductance(code)[None, :, :] + omega[:, None, None] * self.capacitance()[None, :, :]
+        y = self.conductance(code)[None, :, :] + omega[:, None, None] * self.capacitance(code)[None, :, :]
         node = self.index
         for stage, amp in enumerate(self.opamps, start=1):
             # inp = sp, inn = sn; each output takes gm / 2 of the differential input
@@ -183,6 +198,12 @@ class Filter:
             y[:, outn, inn] -= gm
             for out in (outp, outn):
                 y[:, out, out] += amp.yo(freq)
+
+            # Only the input rows take the coupling to the outputs, because the fitted
+            # Gm and Yo already hold its share at the outputs.
+            for into, across in ((inp, outn), (inn, outp)):
+                y[:, into, into] += omega * (amp.cin + amp.cx)
+                y[:, into, across] -= omega * amp.cx
         return freq, y
 
     # RESPONSE

@@ -84,3 +84,36 @@ def summing_conductance(code, runit, **values):
 def input_conductance(code, runit, **values):
     """Conductance seen at in with out and dump grounded."""
     return terminal_conductance(code, runit, **values)[0, 0]
+
+
+# SWITCH CAPACITANCE
+def legs_on(code):
+    """Legs that reach out at a code: the set bits and the terminating leg."""
+    return bin(check_code(code)).count("1") + 1
+
+
+def switch_capacitance(code, fixed, per_leg):
+    """Capacitance at out of one ladder half: the switch drains plus each leg that is on."""
+    return fixed + legs_on(code) * per_leg
+
+
+def split_switch_capacitance(first, second, freq):
+    """Fixed and per-leg capacitance from the susceptance at out at two codes.
+
+    first and second are (code, susceptance in S) at the frequency freq, measured
+    with in and dump held. The two codes must have a different number of legs on.
+    """
+    (code_one, susceptance_one), (code_two, susceptance_two) = first, second
+    legs_one, legs_two = legs_on(code_one), legs_on(code_two)
+    if legs_one == legs_two:
+        raise ValueError(f"codes {code_one} and {code_two} have the same {legs_one} legs on")
+    if not freq > 0:
+        raise ValueError(f"frequency {freq} is not positive")
+    cap_one = susceptance_one / (2 * np.pi * freq)
+    cap_two = susceptance_two / (2 * np.pi * freq)
+    per_leg = (cap_one - cap_two) / (legs_one - legs_two)
+    fixed = cap_one - legs_one * per_leg
+    if not per_leg > 0 or fixed < 0:
+        raise ValueError(f"switch capacitance of {fixed:.4g} F fixed and {per_leg:.4g} F a leg "
+                         f"from {cap_one:.4g} F at code {code_one} and {cap_two:.4g} F at code {code_two}")
+    return fixed, per_leg

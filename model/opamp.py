@@ -12,12 +12,15 @@ class OpAmp:
     Gm(s) = gm0 / (1 + s / (2 pi pole_hz)) and Yo(s) = go + s co. The pole is fitted to
     the in-band points of the loaded runs, so gm0 * pole_hz is the in-band GBW into
     a conductance, which lies well above the unity-gain frequency of the open loop.
+    Each input draws s cin to ground and s cx across to the opposite output.
     """
 
     gm0: float
     pole_hz: float
     go: float = 0.0
     co: float = 0.0
+    cin: float = 0.0    # each input to ground
+    cx: float = 0.0     # each input to the opposite output, negative for the same-side one
     vos: float = 0.0
     noise_freq: np.ndarray = field(default_factory=lambda: np.array([1.0]))
     noise_density: np.ndarray = field(default_factory=lambda: np.array([0.0]))
@@ -27,6 +30,8 @@ class OpAmp:
             raise ValueError(f"op-amp gm0 {self.gm0} and pole {self.pole_hz} Hz must be positive")
         if self.go < 0 or self.co < 0:
             raise ValueError(f"op-amp output conductance {self.go} and capacitance {self.co} must not be negative")
+        if self.cin < 0:
+            raise ValueError(f"op-amp input capacitance {self.cin} must not be negative")
         self.noise_freq = np.atleast_1d(np.asarray(self.noise_freq, dtype=float))
         self.noise_density = np.atleast_1d(np.asarray(self.noise_density, dtype=float))
         if self.noise_freq.shape != self.noise_density.shape or np.any(self.noise_density < 0):
@@ -95,3 +100,35 @@ def fit(freq, gain_one, load_one, gain_two, load_two, in_band=IN_BAND):
     go = max(float(np.mean(yo[band].real)), 0.0)
     co = max(float(np.mean(yo[band].imag / (2 * np.pi * freq[band]))), 0.0)
     return OpAmp(gm0=float(gm0), pole_hz=float(pole), go=go, co=co)
+
+
+def fit_input(freq, gain_one, input_one, gain_two, input_two, in_band=IN_BAND):
+    """cin and cx from the input admittance under two loads at the same frequencies.
+
+    input_one and input_two are the current into the P input per volt of differential
+    input. With A the differential gain, each is (Ya + Yb (1 + A)) / 2, where Ya is the
+    input's own admittance and Yb its coupling to the opposite output. The two loads
+    separate them at each frequency, and cin and cx are their mean capacitance over the band.
+    """
+    freq = np.asarray(freq, dtype=float)
+    values = [np.asarray(value) for value in (gain_one, input_one, gain_two, input_two)]
+    names = ("gain into the first load", "input admittance under the first load",
+             "gain into the second load", "input admittance under the second load")
+    for name, value in zip(names, values):
+        if value.shape != freq.shape or not np.all(np.isfinite(value)):
+            raise ValueError(f"the {name} has {value.size} finite points, not {freq.size}")
+    gain_one, input_one, gain_two, input_two = values
+    band = (freq >= in_band[0]) & (freq <= in_band[1])
+    if np.count_nonzero(band) < 2:
+        raise ValueError(f"fewer than two points between {in_band[0]:g} and {in_band[1]:g} Hz")
+    if np.any(np.abs(gain_one - gain_two)[band] < 1e-6 * np.abs(gain_one[band])):
+        raise ValueError("the two loads give the same gain, so the input coupling is undefined")
+
+    coupling = 2 * (input_one - input_two) / (gain_one - gain_two)
+    own = 2 * input_one - coupling * (1 + gain_one)
+    omega = 2 * np.pi * freq[band]
+    cin = float(np.mean(own[band].imag / omega))
+    cx = float(np.mean(coupling[band].imag / omega))
+    if not cin > 0:
+        raise ValueError(f"op-amp input capacitance {cin:.4g} F is not positive")
+    return cin, cx

@@ -6,7 +6,8 @@ import numpy as np
 
 FIGURES = (("fc", "cutoff", "MHz"), ("gain1m", "gain at 1 MHz", "dB"),
            ("ripple", "ripple", "dB"), ("rej2fc", "rejection at 2 fc", "dB"))
-KEYS = ("corner", "code", "params", "figures", "noise", "codemap", "cutoff_err_pct")
+KEYS = ("corner", "code", "params", "figures", "noise", "codemap", "cutoff_err_pct",
+        "code10", "fc10_model_mhz", "fc10_transistor_mhz", "cutoff10_err_pct")
 
 
 def load(path):
@@ -32,6 +33,9 @@ def text(record):
         transistor = figures[f"{key}_transistor_{'mhz' if key == 'fc' else 'db'}"]
         lines.append(f"{name + ' (' + unit + ')':<20}{model:>10.4f}{transistor:>13.4f}")
     lines.append(f"cutoff error of the model: {record['cutoff_err_pct']:.3f}%")
+    lines.append(f"at the model's 10 MHz code {record['code10']}: model {record['fc10_model_mhz']:.4f} MHz, "
+                 f"transistors {record['fc10_transistor_mhz']:.4f} MHz, "
+                 f"error {record['cutoff10_err_pct']:.3f}%")
 
     lines += ["", "Parameters from the block runs"]
     lines += [f"  {name} = {value:.5g}" for name, value in record["params"].items()]

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from model import bench, ladder, opamp, response
+from model import bench, ladder, opamp, response, spice
 from model import filter as filters
 
 RC_CORNER = 0.99763   # -3.000 dB of a first-order RC against its 1/sqrt(2) corner
@@ -296,3 +296,253 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
         bench.environment()
+
+
+# SWITCH CAPACITANCE
+
+OMEGA_SWITCH = 2 * math.pi * bench.SWITCH_FREQ
+
+
+def switch_susceptance(code, fixed, per_leg):
+    return OMEGA_SWITCH * (fixed + ladder.legs_on(code) * per_leg)
+
+
+@pytest.mark.parametrize("code, legs", [(0, 1), (1, 2), (96, 3), (127, 8), (128, 2), (255, 9)])
+def test_legs_on_counts_the_terminating_leg(code, legs):
+    assert ladder.legs_on(code) == legs
+
+
+@pytest.mark.parametrize("codes", [(128, 127), (127, 128), (0, 255)])
+def test_switch_capacitance_is_recovered_from_its_susceptance(codes):
+    first, second = ((code, switch_susceptance(code, 745e-15, 314e-15)) for code in codes)
+    fixed, per_leg = ladder.split_switch_capacitance(first, second, bench.SWITCH_FREQ)
+    assert fixed == pytest.approx(745e-15, rel=1e-9)
+    assert per_leg == pytest.approx(314e-15, rel=1e-9)
+
+
+def test_switch_capacitance_needs_two_leg_counts():
+    with pytest.raises(ValueError, match="same 2 legs on"):
+        ladder.split_switch_capacitance((1, 1e-4), (128, 2e-4), bench.SWITCH_FREQ)
+
+
+def test_switch_capacitance_falling_with_legs_is_refused():
+    # the two codes' figures swapped: fewer legs on would give more capacitance
+    with pytest.raises(ValueError, match="a leg"):
+        ladder.split_switch_capacitance((127, switch_susceptance(128, 745e-15, 314e-15)),
+                                        (128, switch_susceptance(127, 745e-15, 314e-15)),
+                                        bench.SWITCH_FREQ)
+
+
+def bare_filter(**values):
+    return filters.Filter(opamps=filters.ideal_opamps(), wire_output=0, wire_summing=0, load_cap=0,
+                          passives=filters.Passives(**values))
+
+
+@pytest.mark.parametrize("code", [127, 128])
+def test_switch_capacitance_sits_on_each_summing_node(code):
+    filt = bare_filter(switch_fixed=700e-15, switch_leg=300e-15)
+    c = filt.capacitance(code)
+    node = filt.index
+    # sn1 takes the input ladder (1136), d1 (2500) and 21 (2087), each at 2500 / runit
+    per_ladder = 700e-15 + ladder.legs_on(code) * 300e-15
+    expected = filters.CAPS[0] + per_ladder * (2500 / 1136 + 1 + 2500 / 2087)
+    assert c[node["sn1"], node["sn1"]] == pytest.approx(expected, rel=1e-12)
+    assert c[node["sp1"], node["sp1"]] == pytest.approx(expected, rel=1e-12)
+    assert c[node["sn1"], node["lp1"]] == pytest.approx(-filters.CAPS[0], rel=1e-12)
+    assert c[node["op1"], node["op1"]] == 0
+
+
+def realistic_opamps(**values):
+    amp = opamp.OpAmp(gm0=1.0, pole_hz=0.92e6, go=2.7e-4, co=6.4e-13, **values)
+    return (amp,) * 5
+
+
+def cutoff_of(filt, code):
+    return bench.model_cutoff(filt, code)
+
+
+def test_switch_capacitance_raises_the_cutoff_with_the_legs_on():
+    plain = filters.Filter(opamps=realistic_opamps())
+    loaded = filters.Filter(opamps=realistic_opamps(),
+                            passives=filters.Passives(switch_fixed=745e-15, switch_leg=314e-15))
+    shift = {code: cutoff_of(loaded, code) / cutoff_of(plain, code) - 1 for code in (127, 128)}
+    assert shift[128] > 0.001
+    assert shift[127] > shift[128] + 0.005
+
+
+def test_opamp_coupling_to_the_opposite_output_adds_to_the_integrating_capacitor():
+    # With ideal op-amps an input that couples to the opposite output through cx is the same
+    # as cx more on each integrating capacitor, which runs from that output to that input.
+    cx = 60e-15
+    base = filters.prototype()
+    coupled = filters.Filter(opamps=tuple(opamp.OpAmp(gm0=1e6, pole_hz=1e12, cx=cx) for _ in range(5)),
+                             passives=base.passives, leads=base.leads, ladders=base.ladders,
+                             source=base.source, load=0, load_cap=0, wire_output=0, wire_summing=0,
+                             ron_nominal=False)
+    larger = filters.Filter(opamps=base.opamps, passives=base.passives, leads=base.leads,
+                            ladders=base.ladders, caps=tuple(cap + cx for cap in filters.CAPS),
+                            source=base.source, load=0, load_cap=0, wire_output=0, wire_summing=0,
+                            ron_nominal=False)
+    freq = np.geomspace(1e5, 20e6, 60)
+    assert coupled.gain_db(63, freq) == pytest.approx(larger.gain_db(63, freq), abs=1e-4)
+    assert cutoff_of(coupled, 63) < cutoff_of(base, 63) * (1 - 0.004)
+
+
+def test_opamp_input_is_a_capacitor_to_ground_and_one_that_the_fit_holds_at_the_output():
+    # The fitted Norton stage already holds the capacitor's share at the output, so taking that
+    # share out and stamping a whole capacitor from each input to the opposite output must
+    # give the same network.
+    cx, cin = 55e-15, 1.7e-12
+    freq = np.array([1e6, 10e6])
+    omega = 2j * np.pi * freq
+    _, coupled = filters.Filter(opamps=realistic_opamps(cin=cin, cx=cx)).system(127, freq)
+    plain = filters.Filter(opamps=realistic_opamps())
+    _, network = plain.system(127, freq)
+    node = plain.index
+    for stage in range(1, 6):
+        for into, across in ((f"sp{stage}", f"on{stage}"), (f"sn{stage}", f"op{stage}")):
+            a, b = node[into], node[across]
+            network[:, a, a] += omega * cin
+            network[:, b, b] -= omega * cx
+            network[:, b, a] += omega * cx
+            for first, second in ((a, a), (b, b)):
+                network[:, first, second] += omega * cx
+            for first, second in ((a, b), (b, a)):
+                network[:, first, second] -= omega * cx
+    assert np.allclose(coupled, network, rtol=0, atol=1e-15)
+
+
+def test_opamp_input_capacitance_raises_the_cutoff():
+    plain = filters.Filter(opamps=realistic_opamps())
+    loaded = filters.Filter(opamps=realistic_opamps(cin=1.8e-12))
+    assert cutoff_of(loaded, 127) > cutoff_of(plain, 127) * 1.003
+
+
+# OP-AMP INPUT ADMITTANCE
+
+def input_admittance(gain, cin, cx):
+    omega = 2j * np.pi * OPAMP_FREQ
+    return (omega * cin + omega * cx * (1 + gain)) / 2
+
+
+@pytest.mark.parametrize("cx", [55e-15, -55e-15])
+@pytest.mark.parametrize("loads", [(800, 1600), (1600, 800)])
+def test_input_fit_recovers_known_capacitances(cx, loads):
+    amp = opamp.OpAmp(gm0=1.0, pole_hz=1e6, go=2e-4, co=5e-13)
+    (gain_one, _), (gain_two, _) = (loaded(amp, r) for r in loads)
+    cin, coupling = opamp.fit_input(OPAMP_FREQ, gain_one, input_admittance(gain_one, 1.7e-12, cx),
+                                    gain_two, input_admittance(gain_two, 1.7e-12, cx))
+    assert cin == pytest.approx(1.7e-12, rel=1e-9)
+    assert coupling == pytest.approx(cx, rel=1e-9)
+
+
+def test_input_fit_refuses_bad_runs():
+    amp = opamp.OpAmp(gm0=1.0, pole_hz=1e6, go=2e-4)
+    (gain_one, _), (gain_two, _) = loaded(amp, 800), loaded(amp, 1600)
+    input_one = input_admittance(gain_one, 1.7e-12, 55e-15)
+    input_two = input_admittance(gain_two, 1.7e-12, 55e-15)
+    broken = input_two.copy()
+    broken[50] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        opamp.fit_input(OPAMP_FREQ, gain_one, input_one, gain_two, broken)
+    with pytest.raises(ValueError, match="finite points"):
+        opamp.fit_input(OPAMP_FREQ, gain_one, input_one, gain_two, input_two[:-1])
+    with pytest.raises(ValueError, match="same gain"):
+        opamp.fit_input(OPAMP_FREQ, gain_one, input_one, gain_one, input_one)
+    with pytest.raises(ValueError, match="not positive"):
+        opamp.fit_input(OPAMP_FREQ, gain_one, -input_one, gain_two, -input_two)
+
+
+# BLOCK RUNS OF THE BENCH
+
+def passives_figures(res_scale=1.05, ron=20.0, fixed=745e-15, per_leg=314e-15):
+    figures = {
+        "ladder_gtrans": ladder.transfer_conductance(128, 2500, res_scale=res_scale, ron=ron),
+        "ladder_rin": 1 / ladder.input_conductance(128, 2500, res_scale=res_scale, ron=ron),
+        "ladder_ron": ron,
+        "cap_c1": filters.CAPS[0] * 1.1,
+    }
+    for code in bench.SWITCH_CODES:
+        figures[f"ladder_bsum{code}"] = switch_susceptance(code, fixed, per_leg)
+    return figures
+
+
+def test_passives_run_recovers_its_ladder():
+    passives, rin_err = bench.passives_from(passives_figures(), 27.0)
+    assert passives.res_scale == pytest.approx(1.05, rel=1e-6)
+    assert passives.cap_scale == pytest.approx(1.1, rel=1e-9)
+    assert passives.switch_fixed == pytest.approx(745e-15, rel=1e-9)
+    assert passives.switch_leg == pytest.approx(314e-15, rel=1e-9)
+    assert rin_err == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["ladder_bsum127", "ladder_bsum128"])
+def test_passives_run_without_a_switch_figure_fails(name):
+    figures = passives_figures()
+    del figures[name]
+    with pytest.raises(spice.SimulationFailed, match=f"no figure {name}"):
+        bench.passives_from(figures, 27.0)
+
+
+def write_ac(path, freq, values):
+    rows = [" frequency         value             value"]
+    rows += [f" {f:.10e}  {v.real:.10e}  {v.imag:.10e}" for f, v in zip(freq, values)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def opamp_folder(tmp_path, monkeypatch):
+    freq = OPAMP_FREQ
+    amp = opamp.OpAmp(gm0=1.0, pole_hz=1e6, go=2e-4, co=5e-13)
+    (gain_one, _), (gain_two, _) = loaded(amp, bench.LOAD_ONE), loaded(amp, bench.LOAD_TWO)
+    write_ac(tmp_path / "opamp_one.txt", freq, gain_one)
+    write_ac(tmp_path / "opamp_two.txt", freq, gain_two)
+    write_ac(tmp_path / "opamp_yin_one.txt", freq, input_admittance(gain_one, 1.7e-12, 55e-15))
+    write_ac(tmp_path / "opamp_yin_two.txt", freq, input_admittance(gain_two, 1.7e-12, 55e-15))
+    noise_freq = np.geomspace(10e3, 100e6, 41)
+    rows = [" frequency         density"] + [f" {f:.10e}  4e-09" for f in noise_freq]
+    (tmp_path / "opamp_noise.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setattr(bench, "simulate", lambda context, name, parts, extra=(): {"opamp_vos": 1e-4})
+    return tmp_path
+
+
+def test_opamp_run_reads_its_input_admittance(opamp_folder):
+    amp = bench.opamp_run({"folder": opamp_folder})
+    assert amp.gm0 == pytest.approx(1.0, rel=1e-6)
+    assert amp.cin == pytest.approx(1.7e-12, rel=1e-6)
+    assert amp.cx == pytest.approx(55e-15, rel=1e-6)
+
+
+def test_opamp_run_without_its_input_admittance_fails(opamp_folder):
+    (opamp_folder / "opamp_yin_two.txt").unlink()
+    with pytest.raises(response.BadInput, match="opamp_yin_two.txt: no such AC file"):
+        bench.opamp_run({"folder": opamp_folder})
+
+
+def test_transistor_run_never_reads_a_stale_response(tmp_path, monkeypatch, rc_file):
+    # A run that writes nothing must fail even with an older response of the same name there.
+    shutil.copy(rc_file, tmp_path / "filter10_ac.txt")
+    shutil.copy(rc_file, tmp_path / "transistor_ac.txt")
+    monkeypatch.setattr(bench, "simulate", lambda context, name, parts, extra=(): {})
+    with pytest.raises(response.BadInput, match="filter10_ac.txt: no such AC file"):
+        bench.transistor_run({"folder": tmp_path}, 127, "filter10")
+
+
+def test_transistor_run_keeps_each_response(tmp_path, monkeypatch, rc_file):
+    def simulate(context, name, parts, extra=()):
+        shutil.copy(rc_file, tmp_path / "transistor_ac.txt")
+        return {}
+    monkeypatch.setattr(bench, "simulate", simulate)
+    bench.transistor_run({"folder": tmp_path}, 65, "filter")
+    freq, gain_db = bench.transistor_run({"folder": tmp_path}, 127, "filter10")
+    assert (tmp_path / "filter_ac.txt").is_file() and (tmp_path / "filter10_ac.txt").is_file()
+    assert not (tmp_path / "transistor_ac.txt").exists()
+    assert response.cutoff(freq, gain_db) == pytest.approx(RC_CORNER * 1e6, rel=5e-4)
+
+
+@pytest.mark.parametrize("near, far", [(127, 128), (128, 127)])
+def test_nearest_code_for_10_mhz_in_both_orders(near, far):
+    cutoffs = np.linspace(1e6, 8e6, 256)
+    cutoffs[near] = 10.02e6
+    cutoffs[far] = 9.97e6
+    assert bench.nearest_code(cutoffs, bench.TARGET_HIGH) == near

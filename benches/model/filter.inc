@@ -28,5 +28,5 @@ ac dec 200 1k 30meg
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata filter_ac.txt vod
+wrdata transistor_ac.txt vod
 .endc

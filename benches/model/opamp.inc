@@ -14,7 +14,10 @@ edriven driven 0 drive 0 -0.5
 * TWO LOADS
 * 0.8 and 1.6 kOhm a side, each with 2 pF differential. The 1 MOhm resistors close the
 * loop below 1 Hz only, so the DC operating point and the offset come from unity feedback.
-xone inpone innone outpone outnone vcm ibone en enb vdd 0 opamp
+* A zero-volt source at each input pin reads the input current.
+vsenseonep inpone pinpone dc 0
+vsenseonen innone pinnone dc 0
+xone pinpone pinnone outpone outnone vcm ibone en enb vdd 0 opamp
 efbone1 fbone1 vcm outnone outpone 0.5
 efbone2 fbone2 vcm outpone outnone 0.5
 rfbone1 fbone1 inpone 1meg
@@ -25,7 +28,9 @@ rloadone1 outpone vcm 800
 rloadone2 outnone vcm 800
 cloadone outpone outnone 2p
 
-xtwo inptwo inntwo outptwo outntwo vcm ibtwo en enb vdd 0 opamp
+vsensetwop inptwo pinptwo dc 0
+vsensetwon inntwo pinntwo dc 0
+xtwo pinptwo pinntwo outptwo outntwo vcm ibtwo en enb vdd 0 opamp
 efbtwo1 fbtwo1 vcm outntwo outptwo 0.5
 efbtwo2 fbtwo2 vcm outptwo outntwo 0.5
 rfbtwo1 fbtwo1 inptwo 1meg
@@ -47,6 +52,7 @@ echo "opamp_vos = $&vos"
 
 * LOADED GAINS
 save v(inpone) v(innone) v(outpone) v(outnone) v(inptwo) v(inntwo) v(outptwo) v(outntwo)
+save vsenseonep#branch vsensetwop#branch
 ac dec 20 1k 100meg
 let gainone = (v(outpone) - v(outnone)) / (v(inpone) - v(innone))
 let gaintwo = (v(outptwo) - v(outntwo)) / (v(inptwo) - v(inntwo))
@@ -54,6 +60,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata opamp_one.txt gainone
 wrdata opamp_two.txt gaintwo
+
+* INPUT ADMITTANCE
+* Current into the P input per volt of differential input, under each load.
+let yinone = i(vsenseonep) / (v(inpone) - v(innone))
+let yintwo = i(vsensetwop) / (v(inptwo) - v(inntwo))
+wrdata opamp_yin_one.txt yinone
+wrdata opamp_yin_two.txt yintwo
 
 * INPUT NOISE
 delete all

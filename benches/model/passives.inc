@@ -46,4 +46,29 @@ echo "ladder_gtrans = $&ladder_gtrans"
 echo "ladder_rin = $&ladder_rin"
 echo "ladder_ron = $&ladder_ron"
 echo "cap_c1 = $&cap_c1"
+
+* SWITCH CAPACITANCE
+* Summing-node susceptance at 10 MHz with the inputs held, at code 128 (two legs on) and
+* code 127 (eight legs on), so the model can split the drains from the legs that are on.
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @voutp[acmag] = 0.5
+alter @voutn[acmag] = 0.5
+alter @voutn[acphase] = 180
+ac lin 1 10e6 10e6
+let ladder_bsum128 = imag(-i(voutp)) / 0.5
+echo "ladder_bsum128 = $&ladder_bsum128"
+let vsup = @vc7[dc]
+alter @vc7[dc] = 0
+alter @vcb7[dc] = $&vsup
+let bitno = 0
+while bitno < 7
+  set bitname = "$&bitno"
+  alter @vc$bitname[dc] = $&vsup
+  alter @vcb$bitname[dc] = 0
+  let bitno = bitno + 1
+end
+ac lin 1 10e6 10e6
+let ladder_bsum127 = imag(-i(voutp)) / 0.5
+echo "ladder_bsum127 = $&ladder_bsum127"
 .endc
