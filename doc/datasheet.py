@@ -368,7 +368,8 @@ def read_model(path, corner, config):
         raise DatasheetError(f"{path}: process {data.get('process')!r}, the corner has {entry['process']}")
     model = {name: model_number(data, name, path)
              for name in ("vdd", "temp", "code", "fc_model_mhz", "fc_transistor_mhz",
-                          "cutoff_err_pct", "noise_1mhz_nv")}
+                          "cutoff_err_pct", "code10", "fc10_model_mhz", "fc10_transistor_mhz",
+                          "cutoff10_err_pct", "noise_1mhz_nv")}
     if abs(model["vdd"] - entry["vdd"]) > 1e-6 or abs(model["temp"] - entry["temp"]) > 1e-6:
         raise DatasheetError(f"{path}: {model['vdd']} V, {model['temp']} C differ from corner {corner}")
     params = data.get("params")
@@ -440,13 +441,19 @@ def plot_response(models):
     return png(figure)
 
 
+def transistor_points(model):
+    """Codes and transistor cutoffs of the bench's 5 and 10 MHz runs."""
+    return [(model["code"], model["fc_transistor_mhz"]), (model["code10"], model["fc10_transistor_mhz"])]
+
+
 def plot_codemap(models):
     figure, axes = new_axes()
     for index, (corner, model) in enumerate(models.items()):
         axes.plot(model["codemap"]["code"], model["codemap"]["fc_mhz"], color=f"C{index}",
                   label=f"{corner}, model")
-        axes.plot([model["code"]], [model["fc_transistor_mhz"]], "o", color=f"C{index}",
-                  label=f"{corner}, transistors at code {model['code']:.0f}")
+        codes, cutoffs = zip(*transistor_points(model))
+        axes.plot(codes, cutoffs, "o", color=f"C{index}",
+                  label=f"{corner}, transistors at codes {codes[0]:.0f} and {codes[1]:.0f}")
     axes.set_xlim(0, 255)
     axes.set_xlabel("code")
     axes.set_ylabel("cutoff (MHz)")
@@ -491,6 +498,8 @@ def render(config, build, out_dir, rows, models, waves):
     transistors = ("the transistor filter with the extracted op-amp" if extracted
                    else "the transistor filter as a schematic")
     codes = listed(f"{model['code']:.0f} at {corner}" for corner, model in models.items())
+    codes10 = ", ".join(f"{model['code']:.0f} and {model['code10']:.0f} at {corner}"
+                        for corner, model in models.items())
     layout = os.path.relpath(LAYOUT_PNG, out_dir.resolve())
 
     lines = [
@@ -533,12 +542,17 @@ def render(config, build, out_dir, rows, models, waves):
 
     lines += ["", "## Model", "",
               "The model bench runs the Python model and the transistor filter at each corner at "
-              "the code below. The parameters are listed by the names that the bench wrote.", ""]
+              "the codes that the model picks for 5 and 10 MHz. The parameters are listed by the "
+              "names that the bench wrote.", ""]
     summary = [
         ("code", "", "code"),
         ("model cutoff", "MHz", "fc_model_mhz"),
         ("transistor cutoff", "MHz", "fc_transistor_mhz"),
         ("cutoff error", "%", "cutoff_err_pct"),
+        ("10 MHz code", "", "code10"),
+        ("model cutoff at the 10 MHz code", "MHz", "fc10_model_mhz"),
+        ("transistor cutoff at the 10 MHz code", "MHz", "fc10_transistor_mhz"),
+        ("cutoff error at the 10 MHz code", "%", "cutoff10_err_pct"),
         ("model noise at 1 MHz", "nV/rtHz", "noise_1mhz_nv"),
     ]
     cells = [(label, unit, *(short(models[corner][key]) for corner in corners)) for label, unit, key in summary]
@@ -556,8 +570,8 @@ def render(config, build, out_dir, rows, models, waves):
         "",
         "### Code map", "",
         "![cutoff against code](datasheet_codemap.png)", "",
-        f"Model cutoff against code from `{run}`, model bench at {listed(corners)}. Each dot is "
-        f"{transistors} at the code that the bench ran.",
+        f"Model cutoff against code from `{run}`, model bench at {listed(corners)}. The dots are "
+        f"{transistors} at the corner's 5 and 10 MHz codes ({codes10}).",
         "",
         "### Noise", "",
         "![input-referred noise](datasheet_noise.png)", "",

@@ -181,12 +181,22 @@ def test_a_missing_file_fails(build, capsys, tmp_path, path):
     ("spec/model/tt/model.json", 14, '  "go_ms": "fast",', "model.json: params.go_ms is 'fast'"),
     ("spec/model/ff_hot/model.json", 30, ' "noise_1mhz_nv": null,', "noise_1mhz_nv is None"),
     ("spec/model/ff_hot/model.json", 2, ' "corner": "tt",', "corner 'tt', expected ff_hot"),
+    ("spec/model/ff_hot/model.json", 37, ' "fc10_transistor_mhz": null,', "fc10_transistor_mhz is None"),
+    ("spec/model/tt/model.json", 35, ' "code10": "127",', "code10 is '127'"),
 ])
 def test_a_garbled_line_fails(build, capsys, tmp_path, path, line, text, message):
     edit_line(build / path, line, text)
     assert run(build, tmp_path / "doc") == 1
     error = capsys.readouterr().err
     assert message in error and str(build / path) in error
+    assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("key", ["code10", "fc10_model_mhz", "fc10_transistor_mhz"])
+def test_a_model_record_without_its_10_mhz_point_fails(build, capsys, tmp_path, key):
+    drop_line(build / "spec" / "model" / "tt" / "model.json", f' "{key}"')
+    assert run(build, tmp_path / "doc") == 1
+    assert f"model.json: no {key}" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
 
 
@@ -210,6 +220,16 @@ def test_source_without_a_layout_is_schematic(build, tmp_path):
     assert rows["model_cutoff"]["source"] == "model"
 
 
+# CODE MAP POINTS
+
+@pytest.mark.parametrize("corner, points", [("tt", [(65, 4.99), (127, 9.971)]),
+                                            ("ff_hot", [(53, 4.96), (105, 9.954)])])
+def test_code_map_shows_both_transistor_points(build, corner, points):
+    config = datasheet.read_config(CONFIG)
+    model = datasheet.read_model(build / "spec" / "model" / corner / "model.json", corner, config)
+    assert datasheet.transistor_points(model) == points
+
+
 # END TO END
 
 def test_datasheet_is_written(build, tmp_path):
@@ -221,6 +241,10 @@ def test_datasheet_is_written(build, tmp_path):
         assert f"| `{name}` |" in text
     assert "| `passband_mismatch` | gain at 1 MHz, 5 MHz code, every mismatch sample | -1 to 0.5 dB | -0.95 dB" in text
     assert "| `ron_ohm` |  | 19 | 15.5 |" in text
+    assert "| 10 MHz code |  | 127 | 105 |" in text
+    assert "| transistor cutoff at the 10 MHz code | MHz | 9.971 | 9.954 |" in text
+    assert "| cutoff error at the 10 MHz code | % | 0.331 | 0.261 |" in text
+    assert "5 and 10 MHz codes (65 and 127 at tt, 53 and 105 at ff_hot)" in text
     for name in PLOTS:
         data = (out / name).read_bytes()
         assert data.startswith(b"\x89PNG") and len(data) < 60_000
