@@ -1,6 +1,6 @@
 CONFIG := signoff/chanfilter.toml
 SIM := signoff sim $(CONFIG)
-BENCHES := tone wakeup code0 tune ac noise iip3 opamp_ac bias r2r pd power
+BENCHES := tone wakeup code0 tune ac noise iip3 opamp_ac opamp_tran bias r2r pd power
 CODE ?=
 BW ?= 10
 PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -1,4 +1,4 @@
-op-amp loop gain, loaded gain, CMFB margins, noise and supply current
+op-amp loop gain, loaded gain, CMFB margins and noise
 .include circuits/opamp.spice
 
 * SUPPLY, REFERENCES AND BIAS
@@ -9,7 +9,8 @@ vcmref vcm 0 dc {vdd/2}
 ven en 0 dc {vdd}
 venb enb 0 dc 0
 xbias1 en enb iba ibb ibc ibk ibd ready1 vdd 0 bias
-xbias2 en enb ibe ibk2 ibx2 ibx3 ibx4 ready2 vdd 0 bias
+xbias2 en enb ibx1 ibk2 ibx2 ibx3 ibx4 ready2 vdd 0 bias
+xdx1 ibx1 ibx1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdx2 ibx2 ibx2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdx3 ibx3 ibx3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdx4 ibx4 ibx4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -90,18 +91,6 @@ cloadh outph outnh 2p
 iinjh1 0 outph dc 0 ac 0.5
 iinjh2 0 outnh dc 0 ac 0.5
 cbreakh xh.vsense 0 1u
-
-* SUPPLY CURRENT AND OUTPUT COMMON MODE
-* An inverting stage on its own supply, woken at 20 ns.
-vsupplye vdde 0 dc {vdd}
-vene ene 0 pwl(0 0 20n 0 21n {vdd})
-venbe enbe 0 pwl(0 {vdd} 20n {vdd} 21n 0)
-xe spe sne ope one vcm ibe ene enbe vdde 0 opamp
-rine1 vcm sne 2.5k
-rine2 vcm spe 2.5k
-rfbe1 ope sne 2.5k
-rfbe2 one spe 2.5k
-cloade ope one 2p
 
 .control
 set num_threads=1
@@ -187,22 +176,6 @@ if vn1m <= 0
 end
 let vn1m_nv = vn1m * 1e9
 
-* SUPPLY CURRENT AND OUTPUT COMMON MODE
-delete all
-save i(vsupplye) v(ope) v(one)
-option method=gear
-tran 0.2n 1.3u 0 0.2n
-let idd = 1
-let ocm = -1
-let vocm = (v(ope) + v(one)) / 2
-meas tran idd avg i(vsupplye) from=1u to=1.2u
-meas tran ocm find vocm at=1.2u
-if idd >= 0 | ocm < 0
-  echo "Error: supply current or common-mode measure failed"
-  let failed = 1
-end
-let idd_ma = -idd * 1e3
-let ocm_err_mv = 1e3 * abs(ocm - @vcmref[dc])
 let pair_vds_mv = 1e3 * $pairvds
 let cmfb_pm_deg = $pmfirst
 if ac1.pm_out < cmfb_pm_deg
@@ -222,8 +195,6 @@ if failed = 0
   echo "a5m = $&ac1.a5m"
   echo "a10m = $&ac1.a10m"
   echo "vn1m_nv = $&noise1.vn1m_nv"
-  echo "idd_ma = $&idd_ma"
-  echo "ocm_err_mv = $&ocm_err_mv"
 end
 .endc
 .end

@@ -188,3 +188,45 @@ The start-up current cannot simply be cut, because the slow corners need nrep pr
 | ff_cold_high | 168.3 mV | 125.2 mV |
 
 At the crossing the move of vcm fell from 15.6 to 12.3 mV. The output common mode still ends 23.7 mV off vcm there (limit 50), as it ends 20.4 mV off at ff_hot, because that error is set by the output CMFB at the fast corners and not by the wake-up. Every row of `opamp_ac` held at the four corners with the same figures as before (output common mode 16.8 mV off at ff_hot, CMFB margin 63.7 deg at the lowest), since mrepstop keeps the current out of nrep once the op-amp is biased.
+
+## Band-edge peaking at the 10 MHz codes
+
+At the code that the search picks for 10 MHz the ripple was 1.36 dB at tt (code 127), 1.89 dB at ss_cold (161), 1.01 dB at ss_cold_low (96) and 0.78 dB at ff_hot (106), with the extracted op-amp core (`signoff sim signoff/chanfilter.toml ac --corner C --at code=N --samples 0`). The 5 MHz ripple was 0.89 dB at ss_cold.
+
+A lead resistor in series with the integrating capacitor gives a phase lead that grows with frequency, as the phase error of an integrator around a one-pole op-amp does, so a lead that is right at the 5 MHz codes would be right at 10 MHz too. Two things break that here:
+
+- Each ladder leg that is on hangs its switch channel on the summing node, about 0.3 pF a leg for a 2500 Ohm ladder, which raises the noise gain and with it the phase error. At tt code 128 (two legs on) gave 0.77 dB and code 127 (eight legs on) 1.36 dB, although both pass nearly the same conductance.
+- The op-amp's in-band GBW moves 2.6 times over the corners (376 MHz at ss_cold, 963 MHz at ff_hot) while the leads follow the passives only. The leads therefore fall short at ss_cold and overshoot at ff_hot, and the error doubles at 10 MHz.
+
+We ran each change below at the codes that the search had picked before any change (65 and 127 at tt, 81 and 161 at ss_cold, 53 and 106 at ff_hot, 47 and 96 at ss_cold_low), with `ac --at code=N`. In the lines with scaled leads the drawn leads were kept and an ideal resistor was added in series, only for this sweep. Figures are the ripple in dB, 5 MHz code / 10 MHz code.
+
+| Change | tt | ss_cold | ff_hot | ss_cold_low |
+|---|---|---|---|---|
+| none | 0.56 / 1.36 | 0.89 / 1.89 | 0.53 / 0.78 | 0.70 / 1.01 |
+| leads 1.5 times | 0.67 / 0.54 | 0.56 / 0.87 | 0.71 / 0.69 | 0.56 / 0.60 |
+| leads 2 times | 1.07 / 0.96 | 0.80 / 0.82 | | |
+| ladder switches at half width | 0.56 / 0.79 | 0.68 / 1.35 | 0.65 / 0.57 | 0.54 / 0.74 |
+| half-width switches, leads 1.25 times | 0.64 / 0.56 | 0.56 / 0.87 | 0.67 / 0.66 | 0.57 / 0.57 |
+| half-width switches, leads 1.5 times | 0.76 / 0.87 | 0.64 / 0.60 | 0.87 / 1.00 | 0.64 / 0.79 |
+| ccm 0.75 pF and ccomp 1 pF in the op-amp | 0.66 / 0.61 | 0.59 / 0.55 | 0.72 / 0.65 | 0.55 / 0.57 |
+| ccm 0.75 pF | 0.56 / 0.91 | 0.64 / 1.26 | 0.58 / 0.55 | 0.56 / 0.72 |
+| ccm 0.75 pF, leads 1.25 times | 0.70 / 0.53 | 0.55 / 0.78 | 0.80 / 0.70 | 0.56 / 0.57 |
+| ccm 0.75 pF, leads 1.25 times, switches at three quarters | 0.77 / 0.59 | 0.59 / 0.64 | 0.68 / 0.70 | 0.58 / 0.61 |
+
+The ripple at a single code hides the bit pattern. Over codes 155 to 171 at ss_cold the leads at 1.5 times gave 0.74 to 1.29 dB, and the half-width switches with leads at 1.25 times 0.80 to 1.20 dB, both above 1 dB at the code that the search then picks. The op-amp's ccm and ccomp (the first-stage capacitors of its resistor level, which the core layout does not hold) load d1 for the differential signal, and halving ccm raised the loaded gain at 10 MHz from 58.5 to 70.9 at tt and from 36.6 to 44.5 at ss_cold, with no current (`signoff sim signoff/chanfilter.toml opamp_ac`). Three of the candidates failed other rows:
+
+- ccm 0.75 pF with ccomp 1 pF: op-amp phase margin 51.4 deg at ss_cold, output common mode 55.3 mV off vcm at ff_hot (row 25) and a wake-up peak of 165 mV at ss_cold_low (row 150).
+- ccm 0.5 pF with leads 1.25 times: output common mode 35.7 mV off vcm at ff_hot and a wake-up peak of 152.8 mV at ss_cold_low.
+- Switches at three quarters width: the wake-up peak at ss_cold_low rose from 134 to 150.6 mV at code 48, since the switch channels also filter the summing nodes' common mode at wake-up.
+
+The filter now has ccm at 0.75 pF, leads 1.25 times their earlier value (60 to 115 Ohm, res_high_po) and ladder switches at their earlier width.
+
+## Common-mode limit cycle of the op-amp test stage
+
+The op-amp's output common mode in its inverting test stage (2.5 kOhm around it, woken at 20 ns) was read at one instant, 1.2 us. When the transient moved to its own deck (`opamp_tran`), the same stage read 0.73 mV at ff_hot where the old deck had read 13.2 mV, so the figure depended on the instant. Run to 8 us, the stage holds a common-mode oscillation of about 2.7 MHz at ff_hot that does not decay. With ccm at 1.5 pF it starts after about 2 us and swings 17 mV peak to peak on the extracted core. With ccm at 0.75 pF it starts before 1.2 us and swings 40 mV, and it also appears at tt (19 mV from 2.2 us) and at ss_cold_low (38 mV). In this stage the input common mode follows the output common mode through the feedback resistors, a path that the two loop measurements of `opamp_ac` hold at AC ground.
+
+- The start-up current into nrep does not take part: with mrepstart held off the swing is the same (schematic, ff_hot).
+- On the schematic, 0.75 pF more from pl to vdd, or a sense capacitor twice as large, leaves a swing of 30 mV at ff_hot. ccomp at 3 pF removes it at tt and ff_hot, but then d1 carries as much capacitance as before and the gain at 10 MHz is lost again.
+- In the filter the output and integrator common modes hold steady: from 2 to 12 us after the enable edge they moved by less than 1 mV at tt, ss_cold, ss_cold_low and ff_hot (wake-up deck at the 5 MHz code, run to 12 us).
+
+The deck now reads the largest deviation from vcm over 1 to 3 us and prints the peak-to-peak swing beside it. The row reads 37.4 mV at ff_hot against 25 and is listed as pending. With ccm at 1.5 pF the largest deviation from 2 to 8 us was 25.7 mV, also over the row.
