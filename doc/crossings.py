@@ -8,7 +8,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches" / "crossings.toml"
 CROSSINGS = ["ss_hot_high", "ff_hot_low_vdd", "ss_cold_low", "ff_cold_high"]
-BENCHES = ["opamp_ac", "bias", "r2r", "tune", "ac", "noise", "wakeup", "code0"]
+BENCHES = ["opamp_ac", "opamp_tran", "bias", "r2r", "tune", "ac", "noise", "wakeup", "code0"]
 
 # Figures of the record, in the order of its table: bench, figure, label, unit
 FIGURES = [

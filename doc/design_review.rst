@@ -121,7 +121,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - Whole-filter ac bench at 8 fixed-seed samples at tt, each with its own code search
      - the project's passband_mismatch, ripple_mismatch, rejection_mismatch, cutoff_mismatch and ocm_mismatch rows; output offset printed as a sigma
      - met in every sample: gain at 1 MHz -0.14 to +0.02 dB, cutoff 4.994 to 5.011 MHz, output offset 10.5 mV sigma
-   * - F1
+   * - PF1
      - A planted op-amp slip must fail a row and move a figure of the model
      - medium
      - The narrow_tail fault enters the pair tail at w=20 for w=200 and redraws the core
@@ -142,4 +142,4 @@ The statuses above come from the ``.ci/run`` of a clean clone of this revision (
 - Every row has a value at each of its corners in ``build/signoff/chanfilter/spec/values.csv`` of the run, read row by row.
 - signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core is simulated from its extracted netlist there (each ``signoff sim`` of a filter bench lists only bias and r2r as schematics). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.
 - ``tests/test_netlists.py`` holds every block to the kit's MOSFETs, res_high_po and cap_mim_m3_1 and the project's own subcircuits, with junction areas on every MOSFET and no ``m=``. The only other elements are the estimated wire loads of the top level.
-- Every figure is printed by its deck from a measure of its own simulation, read deck by deck. The op-amp supply current of ``opamp_ac`` is an average over a transient after an enable edge.
+- Every figure is printed by its deck from a measure of its own simulation, read deck by deck. The op-amp supply current of ``opamp_tran`` is an average over a transient after an enable edge.

@@ -43,7 +43,9 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 
 The terminating leg of every ladder lands on the summing node, so code D passes (D + 1) / 256 of the ladder's full-scale current and the cutoff is close to proportional to D + 1. Every code leaves each summing node a DC path, so a code register that resets to 0 keeps the op-amps in their linear range (the `code0` bench). Code 0 is safe but not useful: its summing-node conductance is 85 times the signal conductance, so at tt the DC gain is -14.6 dB and the cutoff 52 kHz.
 
-The summing-node conductance follows the bit pattern, so the map is not monotonic. On the schematic of the first op-amp it fell by up to 1.25% at tt at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step between codes 45 and 180 was 3.3%. The decks therefore search it (bisection over codes 0 to 255, then eight codes each side).
+The summing-node conductance follows the bit pattern, so the map is not monotonic. In the map of `make typ` at tt, run on a fresh clone of this revision with the extracted op-amp, the cutoff falls from one code to the next at 13 codes between 45 and 180, all from 95 up, by up to 1.37%, and its largest step in that range is 2.94% (50 to 51), 2.07% between the 5 and the 10 MHz codes. The decks therefore search it: bisection over codes 0 to 255, then eight codes each side, moved while the best code lies at an edge. Decks that need the 10 MHz code after their own 5 MHz search (ac, wakeup, noise) scan four codes each side of twice the 5 MHz code instead of bisecting again, since the 10 MHz code lies within a few codes of it at every corner.
+
+Each ladder leg that is on hangs its switch channel (about 0.31 pF for a 2500 Ohm ladder at tt, from the model bench) on the summing node, so the noise gain of each integrator, and with it the phase error from the op-amp's finite bandwidth, also follow the bit pattern. The lead resistors cancel that phase error, and they are sized for both modes: over the eight codes each side of the picks at tt and ss_cold the ripple is at most 0.70 dB around the 5 MHz codes and 0.77 dB around the 10 MHz code at tt, and 0.65 to 1.07 dB over codes 154 to 170 at ss_cold, where the pick (162) gives 0.82 dB and codes 169 and 170 exceed 1 dB (`ac --at code=N`, failure notes).
 
 The codes below come from the tune bench of the `signoff run signoff/chanfilter.toml` named under Results, with the extracted op-amp.
 

@@ -15,21 +15,23 @@ Each block's shortest bench and the filter benches of this record ran once with 
 
 | Figure | Unit | ss_hot_high | ff_hot_low_vdd | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|---|
-| 5 MHz code (`tune.code5`) |  | 87 | 53 | 47 | 82 |
-| cutoff error of the 5 MHz code (`tune.err5_pct`) | % | 0.2184 | 0.5474 | 0.1595 | 0.04786 |
-| 10 MHz code (`tune.code10`) |  | 173 | 106 | 96 | 159 |
-| cutoff error of the 10 MHz code (`tune.err10_pct`) | % | 0.2171 | 0.0584 | 0.1784 | 0.2203 |
-| gain at 1 MHz (`ac.gain1m_db`) | dB | 0.06439 | -0.2001 | -0.1926 | -0.07336 |
-| passband ripple (`ac.ripple_db`) | dB | 0.8038 | 0.526 | 0.6983 | 0.8118 |
-| rejection at 2 fc (`ac.rej2fc_db`) | dB | 44.68 | 44.6 | 44.83 | 44.81 |
-| input noise at 1 MHz (`noise.vn1m_nv`) | nV/rtHz | 60.31 | 90.65 | 56.11 | 59.51 |
-| op-amp share of the noise (`noise.opamp_share_pct`) | % | 28.57 | 28.66 | 21.8 | 36.71 |
-| wake-up to 1% (`wakeup.wake_us`) | us | 1.552 | 1.27 | 1.241 | 1.733 |
-| output common mode off vcm after wake-up (`wakeup.ocm_err_mv`) | mV | 0.2024 | 0.8978 | 1.696 | 23.71 |
-| largest move of vcm at wake-up (`wakeup.vcm_dev_mv`) | mV | 4.92 | 6.499 | 7.039 | 12.27 |
-| output common mode off vcm at code 0 (`code0.ocm_err_mv`) | mV | 0.5972 | 1.708 | 2.398 | 22.98 |
-| op-amp UGF into 2 pF differential (`opamp_ac.ugf_mhz`) | MHz | 220.2 | 318.9 | 305.5 | 218.8 |
-| op-amp phase margin (`opamp_ac.pm_deg`) | deg | 72 | 71.36 | 67.36 | 70.88 |
+| 5 MHz code (`tune.code5`) |  | 88 | 53 | 48 | 82 |
+| cutoff error of the 5 MHz code (`tune.err5_pct`) | % | 0.1467 | 0.2918 | 0.141 | 0.3925 |
+| 10 MHz code (`tune.code10`) |  | 175 | 106 | 95 | 163 |
+| cutoff error of the 10 MHz code (`tune.err10_pct`) | % | 0.2516 | 0.5701 | 0.1788 | 0.1847 |
+| passband ripple at the 10 MHz code (`tune.ripple10_db`) | dB | 0.589 | 0.5484 | 0.6836 | 0.6693 |
+| gain at 1 MHz (`ac.gain1m_db`) | dB | 0.01323 | -0.2055 | -0.2699 | -0.08222 |
+| passband ripple (`ac.ripple_db`) | dB | 0.6289 | 0.6121 | 0.5977 | 0.592 |
+| rejection at 2 fc (`ac.rej2fc_db`) | dB | 44.28 | 44.33 | 44.45 | 44.41 |
+| input noise at 1 MHz (`noise.vn1m_nv`) | nV/rtHz | 72.35 | 90.67 | 73.51 | 59.52 |
+| op-amp share of the noise (`noise.opamp_share_pct`) | % | 34.64 | 28.66 | 30.26 | 36.71 |
+| wake-up to 1% (`wakeup.wake_us`) | us | 1.448 | 1.171 | 1.151 | 1.631 |
+| output common mode off vcm after wake-up (`wakeup.ocm_err_mv`) | mV | 0.1905 | 0.8992 | 1.708 | 23.73 |
+| largest move of vcm at wake-up (`wakeup.vcm_dev_mv`) | mV | 5.299 | 7.032 | 7.694 | 12.69 |
+| largest integrator common-mode deviation at wake-up (`wakeup.ocm_peak_mv`) | mV | 60.75 | 82.56 | 134 | 126.3 |
+| output common mode off vcm at code 0 (`code0.ocm_err_mv`) | mV | 0.6038 | 1.712 | 2.399 | 23.02 |
+| op-amp UGF into 2 pF differential (`opamp_ac.ugf_mhz`) | MHz | 216.6 | 312.9 | 303.1 | 216.5 |
+| op-amp phase margin (`opamp_ac.pm_deg`) | deg | 66.56 | 65.57 | 61.46 | 65.52 |
 | op-amp DC gain (`opamp_ac.a0_db`) | dB | 54.47 | 54.74 | 57.46 | 55.08 |
 | bias start (`bias.start_us`) | us | 0.0579 | 0.04758 | 0.05221 | 0.02336 |
 | MSB switch resistance, share of 2R (`r2r.ron_pct`) | % | 1.054 | 0.5405 | 1.614 | 0.1693 |
@@ -42,83 +44,107 @@ Each block's shortest bench and the filter benches of this record ran once with 
 | bias_start | every corner | ff_hot_low_vdd | 0.04758 | us | met on the schematic |
 | bias_start | every corner | ss_cold_low | 0.05221 | us | met on the schematic |
 | bias_start | every corner | ff_cold_high | 0.02336 | us | met on the schematic |
-| cmfb_pm | every corner | ss_hot_high | 63.57 | deg | met on the schematic |
-| cmfb_pm | every corner | ff_hot_low_vdd | 65.1 | deg | met on the schematic |
-| cmfb_pm | every corner | ss_cold_low | 64.6 | deg | met on the schematic |
-| cmfb_pm | every corner | ff_cold_high | 63.86 | deg | met on the schematic |
-| code0_ocm | every corner | ss_hot_high | 0.5972 | mV | met on the schematic |
-| code0_ocm | every corner | ff_hot_low_vdd | 1.708 | mV | met on the schematic |
-| code0_ocm | every corner | ss_cold_low | 2.398 | mV | met on the schematic |
-| code0_ocm | every corner | ff_cold_high | 22.98 | mV | met on the schematic |
-| cutoff_10mhz | every corner | ss_hot_high | 0.2171 | % | met on the schematic |
-| cutoff_10mhz | every corner | ff_hot_low_vdd | 0.0584 | % | met on the schematic |
-| cutoff_10mhz | every corner | ss_cold_low | 0.1784 | % | met on the schematic |
-| cutoff_10mhz | every corner | ff_cold_high | 0.2203 | % | met on the schematic |
-| cutoff_5mhz | every corner | ss_hot_high | 0.2184 | % | met on the schematic |
-| cutoff_5mhz | every corner | ff_hot_low_vdd | 0.5474 | % | met on the schematic |
-| cutoff_5mhz | every corner | ss_cold_low | 0.1595 | % | met on the schematic |
-| cutoff_5mhz | every corner | ff_cold_high | 0.04786 | % | met on the schematic |
-| noise | every corner | ss_hot_high | 60.31 | nV/rtHz | met on the schematic |
-| noise | every corner | ff_hot_low_vdd | 90.65 | nV/rtHz | met on the schematic |
-| noise | every corner | ss_cold_low | 56.11 | nV/rtHz | met on the schematic |
-| noise | every corner | ff_cold_high | 59.51 | nV/rtHz | met on the schematic |
+| cmfb_pm | every corner | ss_hot_high | 72.69 | deg | met on the schematic |
+| cmfb_pm | every corner | ff_hot_low_vdd | 74.2 | deg | met on the schematic |
+| cmfb_pm | every corner | ss_cold_low | 73.3 | deg | met on the schematic |
+| cmfb_pm | every corner | ff_cold_high | 72.76 | deg | met on the schematic |
+| code0_ocm | every corner | ss_hot_high | 0.6038 | mV | met on the schematic |
+| code0_ocm | every corner | ff_hot_low_vdd | 1.712 | mV | met on the schematic |
+| code0_ocm | every corner | ss_cold_low | 2.399 | mV | met on the schematic |
+| code0_ocm | every corner | ff_cold_high | 23.02 | mV | met on the schematic |
+| cutoff_10mhz | every corner | ss_hot_high | 0.2516 | % | met on the schematic |
+| cutoff_10mhz | every corner | ff_hot_low_vdd | 0.5701 | % | met on the schematic |
+| cutoff_10mhz | every corner | ss_cold_low | 0.1788 | % | met on the schematic |
+| cutoff_10mhz | every corner | ff_cold_high | 0.1847 | % | met on the schematic |
+| cutoff_5mhz | every corner | ss_hot_high | 0.1467 | % | met on the schematic |
+| cutoff_5mhz | every corner | ff_hot_low_vdd | 0.2918 | % | met on the schematic |
+| cutoff_5mhz | every corner | ss_cold_low | 0.141 | % | met on the schematic |
+| cutoff_5mhz | every corner | ff_cold_high | 0.3925 | % | met on the schematic |
+| noise | every corner | ss_hot_high | 72.35 | nV/rtHz | met on the schematic |
+| noise | every corner | ff_hot_low_vdd | 90.66 | nV/rtHz | met on the schematic |
+| noise | every corner | ss_cold_low | 73.51 | nV/rtHz | met on the schematic |
+| noise | every corner | ff_cold_high | 59.52 | nV/rtHz | met on the schematic |
+| noise_10mhz | every corner | ss_hot_high | 35.43 | nV/rtHz | met on the schematic |
+| noise_10mhz | every corner | ff_hot_low_vdd | 55.56 | nV/rtHz | met on the schematic |
+| noise_10mhz | every corner | ss_cold_low | 29.99 | nV/rtHz | met on the schematic |
+| noise_10mhz | every corner | ff_cold_high | 30.8 | nV/rtHz | met on the schematic |
 | opamp_dc_gain | every corner | ss_hot_high | 54.47 | dB | missed on the schematic |
 | opamp_dc_gain | every corner | ff_hot_low_vdd | 54.74 | dB | missed on the schematic |
 | opamp_dc_gain | every corner | ss_cold_low | 57.46 | dB | missed on the schematic |
 | opamp_dc_gain | every corner | ff_cold_high | 55.08 | dB | missed on the schematic |
-| opamp_gain_10mhz | every corner | ss_hot_high | 38.96 | V/V | met on the schematic |
-| opamp_gain_10mhz | every corner | ff_hot_low_vdd | 80.14 | V/V | met on the schematic |
-| opamp_gain_10mhz | every corner | ss_cold_low | 83.83 | V/V | met on the schematic |
-| opamp_gain_10mhz | every corner | ff_cold_high | 37.42 | V/V | met on the schematic |
-| opamp_gain_5mhz | every corner | ss_hot_high | 78.05 | V/V | met on the schematic |
-| opamp_gain_5mhz | every corner | ff_hot_low_vdd | 156.6 | V/V | met on the schematic |
-| opamp_gain_5mhz | every corner | ss_cold_low | 166.2 | V/V | met on the schematic |
-| opamp_gain_5mhz | every corner | ff_cold_high | 74.99 | V/V | met on the schematic |
+| opamp_gain_10mhz | every corner | ss_hot_high | 47.41 | V/V | met on the schematic |
+| opamp_gain_10mhz | every corner | ff_hot_low_vdd | 96.41 | V/V | met on the schematic |
+| opamp_gain_10mhz | every corner | ss_cold_low | 101 | V/V | met on the schematic |
+| opamp_gain_10mhz | every corner | ff_cold_high | 45.48 | V/V | met on the schematic |
+| opamp_gain_5mhz | every corner | ss_hot_high | 94.69 | V/V | met on the schematic |
+| opamp_gain_5mhz | every corner | ff_hot_low_vdd | 185.9 | V/V | met on the schematic |
+| opamp_gain_5mhz | every corner | ss_cold_low | 198.6 | V/V | met on the schematic |
+| opamp_gain_5mhz | every corner | ff_cold_high | 90.97 | V/V | met on the schematic |
 | opamp_noise | ff_hot | ss_hot_high | 4.9 | nV/rtHz | missed on the schematic |
 | opamp_noise | ff_hot | ff_hot_low_vdd | 4.174 | nV/rtHz | missed on the schematic |
 | opamp_noise | ff_hot | ss_cold_low | 3.207 | nV/rtHz | met on the schematic |
 | opamp_noise | ff_hot | ff_cold_high | 3.745 | nV/rtHz | missed on the schematic |
-| opamp_ocm_err | every corner | ss_hot_high | 0.0623 | mV | met on the schematic |
-| opamp_ocm_err | every corner | ff_hot_low_vdd | 0.8521 | mV | met on the schematic |
-| opamp_ocm_err | every corner | ss_cold_low | 1.554 | mV | met on the schematic |
-| opamp_ocm_err | every corner | ff_cold_high | 18.11 | mV | met on the schematic |
+| opamp_ocm_err | every corner | ss_hot_high | 0.1283 | mV | met on the schematic |
+| opamp_ocm_err | every corner | ff_hot_low_vdd | 17.79 | mV | met on the schematic |
+| opamp_ocm_err | every corner | ss_cold_low | 21.25 | mV | met on the schematic |
+| opamp_ocm_err | every corner | ff_cold_high | 18.15 | mV | met on the schematic |
 | opamp_pair_vds | every corner | ss_hot_high | 871.9 | mV | met on the schematic |
 | opamp_pair_vds | every corner | ff_hot_low_vdd | 714.7 | mV | met on the schematic |
 | opamp_pair_vds | every corner | ss_cold_low | 941.7 | mV | met on the schematic |
 | opamp_pair_vds | every corner | ff_cold_high | 952.8 | mV | met on the schematic |
-| opamp_pm | every corner | ss_hot_high | 72 | deg | met on the schematic |
-| opamp_pm | every corner | ff_hot_low_vdd | 71.36 | deg | met on the schematic |
-| opamp_pm | every corner | ss_cold_low | 67.36 | deg | met on the schematic |
-| opamp_pm | every corner | ff_cold_high | 70.88 | deg | met on the schematic |
-| opamp_ugf | every corner | ss_hot_high | 220.2 | MHz | met on the schematic |
-| opamp_ugf | every corner | ff_hot_low_vdd | 318.9 | MHz | met on the schematic |
-| opamp_ugf | every corner | ss_cold_low | 305.5 | MHz | met on the schematic |
-| opamp_ugf | every corner | ff_cold_high | 218.8 | MHz | met on the schematic |
-| passband | every corner | ss_hot_high | 0.06439 | dB | met on the schematic |
-| passband | every corner | ff_hot_low_vdd | -0.2001 | dB | met on the schematic |
-| passband | every corner | ss_cold_low | -0.1926 | dB | met on the schematic |
-| passband | every corner | ff_cold_high | -0.07336 | dB | met on the schematic |
-| rejection | every corner | ss_hot_high | 44.68 | dB | met on the schematic |
-| rejection | every corner | ff_hot_low_vdd | 44.6 | dB | met on the schematic |
-| rejection | every corner | ss_cold_low | 44.83 | dB | met on the schematic |
-| rejection | every corner | ff_cold_high | 44.81 | dB | met on the schematic |
-| ripple | every corner | ss_hot_high | 0.8038 | dB | met on the schematic (stretch) |
-| ripple | every corner | ff_hot_low_vdd | 0.526 | dB | met on the schematic (stretch) |
-| ripple | every corner | ss_cold_low | 0.6983 | dB | met on the schematic (stretch) |
-| ripple | every corner | ff_cold_high | 0.8118 | dB | met on the schematic (stretch) |
-| wakeup | every corner | ss_hot_high | 1.552 | us | met on the schematic |
-| wakeup | every corner | ff_hot_low_vdd | 1.27 | us | met on the schematic |
-| wakeup | every corner | ss_cold_low | 1.241 | us | met on the schematic |
-| wakeup | every corner | ff_cold_high | 1.733 | us | met on the schematic |
-| wakeup_ocm | every corner | ss_hot_high | 0.2024 | mV | met on the schematic |
-| wakeup_ocm | every corner | ff_hot_low_vdd | 0.8978 | mV | met on the schematic |
-| wakeup_ocm | every corner | ss_cold_low | 1.696 | mV | met on the schematic |
-| wakeup_ocm | every corner | ff_cold_high | 23.71 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ss_hot_high | 49.39 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ff_hot_low_vdd | 68.39 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ss_cold_low | 131.6 | mV | met on the schematic |
-| wakeup_ocm_peak | every corner | ff_cold_high | 125.2 | mV | met on the schematic |
-| wakeup_vcm | every corner | ss_hot_high | 4.92 | mV | met on the schematic |
-| wakeup_vcm | every corner | ff_hot_low_vdd | 6.499 | mV | met on the schematic |
-| wakeup_vcm | every corner | ss_cold_low | 7.039 | mV | met on the schematic |
-| wakeup_vcm | every corner | ff_cold_high | 12.27 | mV | met on the schematic |
+| opamp_pm | every corner | ss_hot_high | 66.56 | deg | met on the schematic |
+| opamp_pm | every corner | ff_hot_low_vdd | 65.57 | deg | met on the schematic |
+| opamp_pm | every corner | ss_cold_low | 61.46 | deg | met on the schematic |
+| opamp_pm | every corner | ff_cold_high | 65.52 | deg | met on the schematic |
+| opamp_ugf | every corner | ss_hot_high | 216.6 | MHz | met on the schematic |
+| opamp_ugf | every corner | ff_hot_low_vdd | 312.8 | MHz | met on the schematic |
+| opamp_ugf | every corner | ss_cold_low | 303.1 | MHz | met on the schematic |
+| opamp_ugf | every corner | ff_cold_high | 216.5 | MHz | met on the schematic |
+| passband | every corner | ss_hot_high | 0.01322 | dB | met on the schematic |
+| passband | every corner | ff_hot_low_vdd | -0.2055 | dB | met on the schematic |
+| passband | every corner | ss_cold_low | -0.2699 | dB | met on the schematic |
+| passband | every corner | ff_cold_high | -0.08222 | dB | met on the schematic |
+| passband_10mhz | every corner | ss_hot_high | 0.3338 | dB | met on the schematic |
+| passband_10mhz | every corner | ff_hot_low_vdd | 0.1082 | dB | met on the schematic |
+| passband_10mhz | every corner | ss_cold_low | 0.1194 | dB | met on the schematic |
+| passband_10mhz | every corner | ff_cold_high | 0.247 | dB | met on the schematic |
+| rejection | every corner | ss_hot_high | 44.28 | dB | met on the schematic |
+| rejection | every corner | ff_hot_low_vdd | 44.33 | dB | met on the schematic |
+| rejection | every corner | ss_cold_low | 44.46 | dB | met on the schematic |
+| rejection | every corner | ff_cold_high | 44.41 | dB | met on the schematic |
+| rejection_10mhz | every corner | ss_hot_high | 43.24 | dB | met on the schematic |
+| rejection_10mhz | every corner | ff_hot_low_vdd | 44.2 | dB | met on the schematic |
+| rejection_10mhz | every corner | ss_cold_low | 44.31 | dB | met on the schematic |
+| rejection_10mhz | every corner | ff_cold_high | 43.63 | dB | met on the schematic |
+| ripple | every corner | ss_hot_high | 0.6289 | dB | met on the schematic (stretch) |
+| ripple | every corner | ff_hot_low_vdd | 0.6121 | dB | met on the schematic (stretch) |
+| ripple | every corner | ss_cold_low | 0.5977 | dB | met on the schematic (stretch) |
+| ripple | every corner | ff_cold_high | 0.592 | dB | met on the schematic (stretch) |
+| ripple_10mhz | every corner | ss_hot_high | 0.589 | dB | met on the schematic |
+| ripple_10mhz | every corner | ff_hot_low_vdd | 0.5484 | dB | met on the schematic |
+| ripple_10mhz | every corner | ss_cold_low | 0.6836 | dB | met on the schematic |
+| ripple_10mhz | every corner | ff_cold_high | 0.6693 | dB | met on the schematic |
+| wakeup | every corner | ss_hot_high | 1.449 | us | met on the schematic |
+| wakeup | every corner | ff_hot_low_vdd | 1.171 | us | met on the schematic |
+| wakeup | every corner | ss_cold_low | 1.151 | us | met on the schematic |
+| wakeup | every corner | ff_cold_high | 1.631 | us | met on the schematic |
+| wakeup_10mhz | every corner | ss_hot_high | 1.061 | us | met on the schematic |
+| wakeup_10mhz | every corner | ff_hot_low_vdd | 0.8078 | us | met on the schematic |
+| wakeup_10mhz | every corner | ss_cold_low | 0.9305 | us | met on the schematic |
+| wakeup_10mhz | every corner | ff_cold_high | 1.292 | us | met on the schematic |
+| wakeup_ocm | every corner | ss_hot_high | 0.1905 | mV | met on the schematic |
+| wakeup_ocm | every corner | ff_hot_low_vdd | 0.8992 | mV | met on the schematic |
+| wakeup_ocm | every corner | ss_cold_low | 1.708 | mV | met on the schematic |
+| wakeup_ocm | every corner | ff_cold_high | 23.73 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ss_hot_high | 60.75 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ff_hot_low_vdd | 82.56 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ss_cold_low | 134 | mV | met on the schematic |
+| wakeup_ocm_peak | every corner | ff_cold_high | 126.3 | mV | met on the schematic |
+| wakeup_ocm_peak_10mhz | every corner | ss_hot_high | 58.47 | mV | met on the schematic |
+| wakeup_ocm_peak_10mhz | every corner | ff_hot_low_vdd | 81.76 | mV | met on the schematic |
+| wakeup_ocm_peak_10mhz | every corner | ss_cold_low | 130.6 | mV | met on the schematic |
+| wakeup_ocm_peak_10mhz | every corner | ff_cold_high | 114.9 | mV | met on the schematic |
+| wakeup_vcm | every corner | ss_hot_high | 5.299 | mV | met on the schematic |
+| wakeup_vcm | every corner | ff_hot_low_vdd | 7.032 | mV | met on the schematic |
+| wakeup_vcm | every corner | ss_cold_low | 7.694 | mV | met on the schematic |
+| wakeup_vcm | every corner | ff_cold_high | 12.69 | mV | met on the schematic |
