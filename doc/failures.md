@@ -230,3 +230,31 @@ The op-amp's output common mode in its inverting test stage (2.5 kOhm around it,
 - In the filter the output and integrator common modes hold steady: from 2 to 12 us after the enable edge they moved by less than 1 mV at tt, ss_cold, ss_cold_low and ff_hot (wake-up deck at the 5 MHz code, run to 12 us).
 
 The deck now reads the largest deviation from vcm over 1 to 3 us and prints the peak-to-peak swing beside it. The row reads 37.4 mV at ff_hot against 25 and is listed as pending. With ccm at 1.5 pF the largest deviation from 2 to 8 us was 25.7 mV, also over the row.
+
+## Fourth attempt on the op-amp budgets
+
+Both budgets got a fourth attempt by a route not tried before, on a branch of the op-amp that still had ccm at 1.5 pF and the earlier leads. Figures are from `signoff sim signoff/chanfilter.toml opamp_ac`, `wakeup`, `ac`, `noise` and `power`, on the schematic where marked and otherwise with the redrawn core extracted. `signoff run signoff/opamp.toml` passed on the redrawn core.
+
+For the DC gain, rcm went and the first-stage common mode was sensed on gates only: a diode-connected pfet on pl (w=8 l=0.35) whose current an nfet copies from nrep (w=3.5 l=0.25), so the loop settles where the replica carries a fixed multiple of the fold current. Without rcm the lvt cascode set the output resistance, so it went from l=0.35 to l=0.7, and the sinks went from w=20 to w=10.
+
+| Step | tt | ss_cold | ff_hot | ss_cold_low |
+|---|---|---|---|---|
+| none (schematic) | 56.44 dB | 55.06 dB | 56.05 dB | 57.59 dB |
+| rcm replaced by the gate sense, sink nfet w=2.5 (schematic) | 63.51 dB | 63.42 dB | 61.15 dB | 64.88 dB |
+| sink nfet w=3.5, sinks w=10, cascode l=0.7 (schematic) | 69.59 dB | 67.93 dB | 68.88 dB | 70.16 dB |
+| the same, extracted | 70.00 dB | 68.26 dB | 69.34 dB | 70.33 dB |
+
+Every op-amp row held at the four corners (UGF 189 MHz at ss_cold, phase margin 73.2 deg, CMFB margin 58.3 deg), and so did the wake-up rows (peak 124.8 mV at ss_cold_low). The supply power at tt fell from 22.0 to 21.2 mW. The filter did not hold, though: the ripple at the 5 MHz code rose to 1.45 dB at ss_cold and 1.08 dB at ss_cold_low, because the first-stage pole moved down and took damping from the integrators, as the sweep of rcm in an earlier note showed. rcm at 320 kOhm put back beside the gate sense brought ss_cold only to 1.28 dB (schematic). The whole-filter operating point also needed source stepping at ss_cold and ss_cold_low, about 40 s for each run of a code search. This attempt is therefore not merged. It meets the budget of the op-amp alone, so the row is not out of reach; it waits for leads and an operating-point hint sized to it.
+
+For noise, `.noise` at ff_hot gave the pair 58% of the op-amp's input noise, the fold sources 30% (a third of it flicker) and the sinks 11.6%. On top of the gate sense, which frees the fold from being the second stage's replica, the pair was widened and the fold lengthened (schematic, ff_hot):
+
+| Change | Noise | Result |
+|---|---|---|
+| gate sense alone | 3.93 nV/rtHz | |
+| fold l=0.7 | 3.70 nV/rtHz | |
+| and pair w=280 | 3.43 nV/rtHz | |
+| and pair w=320 | 3.34 nV/rtHz | wake-up peak 185.6 mV at ss_cold |
+| pair w=280, tail w=230 | 3.27 nV/rtHz | output common mode 27.9 mV off vcm at ff_hot |
+| fold l=0.35, pair w=400 | 3.41 nV/rtHz | every row held on the schematic |
+
+The last line, drawn and extracted, gave 3.39 nV/rtHz but its output common mode read 31.7 mV off vcm at ff_hot and its wake-up peak 152.1 mV at ss_cold_low. Once the pair has taken what it can, the rest comes from the pair's width and the fold's gm, and both add capacitance on the fold nodes and pl, which delays the fold at wake-up at the slow corners. The noise budget is out of reach after four attempts, and its row says so.
