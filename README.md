@@ -1,8 +1,8 @@
 # gusty-chanfilter
 
-A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz (or 10 MHz) by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
+A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz or 10 MHz by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
 
-Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.42%. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
+Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.27% at the 5 MHz code and 0.47% at the 10 MHz code. Both modes are held to the same rows at every corner. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
 
 ## Block diagram
 
@@ -51,16 +51,18 @@ The codes below come from the tune bench of the `signoff run signoff/chanfilter.
 
 | Corner | 5 MHz code | 10 MHz code |
 |---|---|---|
-| tt | 65 | 127 |
-| ss_cold | 81 | 161 |
+| tt | 65 | 132 |
+| ss_cold | 81 | 162 |
 | ff_hot | 53 | 106 |
-| ss_cold_low | 47 | 96 |
+| ss_cold_low | 48 | 95 |
 
 The crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md` by `make crossings`.
 
 ## Op-amp
 
 The op-amp is a fully differential two-stage amplifier with current-reusing feedforward compensation and no Miller capacitor. Its nfet_01v8_lvt input pair drains into fold nodes held up by pfet sources, and lvt pfet cascodes carry the signal down to the first-stage outputs d1p and d1n, so the pair keeps about 0.9 V across it at every corner. The fold sources are diode-connected for common mode through 80 kOhm and are the same device as the pfet second stage, which therefore runs at a fixed multiple of their current. The lvt feedforward pair, driven from the inputs, loads the second stage and carries its current. Its tail mirrors a two-thirds replica of the second stage, so the two track at every corner and through the wake-up, and the output CMFB trims that tail through the same node. The left-half-plane zero of the two paths sits on the first-stage pole.
+
+The first-stage common-mode capacitors (ccm, d1 to pl) are 0.75 pF. For the differential signal pl is a virtual ground, so at 1.5 pF they loaded d1 as much as the compensation capacitors to vdd and cost about a fifth of the gain at 10 MHz. Halving them raised the loaded gain at 10 MHz from 58.5 to 70.9 at tt with no current. In the op-amp's own inverting test stage, where the input common mode follows the output common mode through the feedback resistors, the output common mode then holds a limit cycle of up to 40 mV peak to peak (ff_hot), which the `opamp_ocm_err` row reports and `signoff/pending` lists. In the filter the common modes stay steady (failure notes).
 
 The core is drawn by `layout/opamp.py` (`make layout`): rows of guard-ringed devices mirrored about one axis, the input pair as a common-centroid quad (ABBA over BAAB) with dummy poly, and one met2 track for each net in the channel of each row. It is 52 by 170 um. `doc/opamp_layout.png` is rendered from the GDS by `make layout_png`, and `doc/opamp_op.md` gives every device's current, gm/Id and Vds less Vdsat at each corner (generated by `doc/opamp_op.py` on the schematic).
 
@@ -75,21 +77,30 @@ The op-amp is fitted from two loaded runs (0.8 and 1.6 kOhm a side, 2 pF differe
 The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at each corner, through the corner's models and the listed cells (the extracted op-amp core, the bias block and the ladder):
 
 - the op-amp into the two loads, for gm0, fp, go, co, its offset and its noise spectrum;
-- one runit=2500 ladder at code 128 and one C1 capacitor, for the resistor spread, the switch resistance and the capacitor spread;
-- the whole filter on transistors at the code that the model picks for 5 MHz.
+- one runit=2500 ladder at codes 128 and 127 and one C1 capacitor, for the resistor spread, the switch resistance, the switch capacitance and the capacitor spread;
+- the whole filter on transistors at the codes that the model picks for 5 and 10 MHz.
 
-It prints `model.cutoff_err_pct`, the model's cutoff against the transistors' at that code, beside the model's parameters and its gain, ripple, rejection and noise, and writes the response, noise spectrum and code map to `model.json` in its run folder. `make model CORNER=ss` runs it at ss_cold (tt and ff name tt and ff_hot) and prints a report. With ideal op-amps and ladders at the prototype's values (input resistor Rs / 2) the model gives -0.388 dB at 1 MHz, 0.500 dB of ripple, 44.89 dB at 2 fc and a cutoff of 5.002 MHz.
+Each ladder half loads its summing node with its switch capacitance, a fixed part for the drains and a part for each leg that is on, read from the ladder's summing-node susceptance at 10 MHz at codes 128 (two legs on) and 127 (eight) and scaled as 1/runit, since the switch width is. Each op-amp input draws cin to ground and couples through cx (the feedforward pair's gate to drain) to the opposite output, both fitted from the input current under the two loads over 1 to 12 MHz.
 
-The figures below come from one `signoff sim signoff/chanfilter.toml model` run at each corner of this revision, with the op-amp core extracted. The transistor cutoff is from the whole filter at the model's code.
+It prints `model.cutoff_err_pct` and `model.cutoff10_err_pct`, the model's cutoff against the transistors' at each code, beside the model's parameters and its gain, ripple, rejection and noise, and writes the response, noise spectrum and code map to `model.json` in its run folder. `make model CORNER=ss` runs it at ss_cold (tt and ff name tt and ff_hot) and prints a report. With ideal op-amps and ladders at the prototype's values (input resistor Rs / 2) the model gives -0.388 dB at 1 MHz, 0.500 dB of ripple, 44.89 dB at 2 fc and a cutoff of 5.002 MHz.
 
-| Corner | Code | Model fc (MHz) | Transistor fc (MHz) | Error (%) | A0 into 0.8 kOhm (dB) | In-band GBW (MHz) | Resistor scale | Capacitor scale | Switch (Ohm) | Model noise at 1 MHz (nV/rtHz) |
+The figures below come from the model bench of the `signoff run signoff/chanfilter.toml` named under Results, with the op-amp core extracted. The transistor cutoffs are from the whole filter at the model's codes.
+
+| Corner | 5 MHz code | Model fc (MHz) | Transistor fc (MHz) | Error (%) | 10 MHz code | Model fc (MHz) | Transistor fc (MHz) | Error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 65 | 4.989 | 4.983 | 0.11 | 131 | 10.04 | 9.999 | 0.39 |
+| ss_cold | 81 | 5.009 | 4.999 | 0.21 | 159 | 9.996 | 9.948 | 0.47 |
+| ff_hot | 53 | 5.029 | 5.034 | 0.09 | 106 | 9.973 | 9.951 | 0.21 |
+| ss_cold_low | 47 | 4.994 | 4.981 | 0.27 | 95 | 10.03 | 9.990 | 0.38 |
+
+| Corner | A0 into 0.8 kOhm (dB) | In-band GBW (MHz) | Resistor scale | Capacitor scale | Switch (Ohm) | Switch drains (fF) | Per leg on (fF) | cin (fF) | cx (fF) | Model noise at 1 MHz (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 65 | 5.018 | 5.004 | 0.29 | 56.4 | 602 | 1.000 | 1.000 | 19.2 | 59.9 |
-| ss_cold | 81 | 5.017 | 5.020 | 0.07 | 54.8 | 376 | 1.098 | 1.119 | 80.7 | 54.7 |
-| ff_hot | 52 | 4.954 | 4.933 | 0.42 | 56.0 | 963 | 0.910 | 0.887 | 14.6 | 99.5 |
-| ss_cold_low | 47 | 5.018 | 4.997 | 0.42 | 57.4 | 865 | 0.824 | 0.887 | 80.7 | 55.7 |
+| tt | 56.3 | 731 | 1.000 | 1.000 | 19.2 | 746 | 314 | 1808 | 55 | 60.0 |
+| ss_cold | 54.8 | 458 | 1.098 | 1.119 | 80.7 | 781 | 310 | 1631 | 54 | 54.7 |
+| ff_hot | 56.0 | 1165 | 0.910 | 0.887 | 14.6 | 704 | 306 | 2067 | 57 | 89.9 |
+| ss_cold_low | 57.3 | 1045 | 0.824 | 0.887 | 80.7 | 780 | 309 | 1758 | 54 | 55.8 |
 
-The model's noise agrees with `.noise` on the transistors at the same code: 59.9 against 59.95 nV/rtHz at tt (code 65), and 99.5 against 99.1 at ff_hot (code 52, `signoff sim ... noise --at code=52`). The noise follows the bit pattern as the code map does, so at ff_hot the code that the search picks, 53, gives 89.5 nV/rtHz while its neighbour 52 gives 99.1, both under the 110 of the specification. The model's ripple differs from the transistors' by up to 0.3 dB (0.58 against 0.89 dB at ss_cold, 0.75 against 0.56 dB at ff_hot), because a single pole fitted over 1 to 12 MHz does not follow the op-amp's phase exactly near the band edge.
+Without the switch and input capacitances the model missed the transistors by -1.88% at tt code 127 (eight legs on) and by less at codes with few legs on. With them, over codes 126 to 132 at tt, its error stays within +0.19 to +0.46%. The model reads the 10 MHz cutoff 0.2 to 0.5% high at every corner, a common offset that is left in place. Its ripple at the 5 MHz code is within 0.14 dB of the transistors' (0.64 against 0.78 dB at ff_hot). The model's noise at ff_hot, 89.9 nV/rtHz at code 53, agrees with `.noise` on the transistors at the same code (89.5).
 
 ## Results
 
@@ -97,33 +108,50 @@ The figures come from `.ci/run` in a clean clone of this revision, which ran `si
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.57 us | ss_cold |
-| cutoff error of the best 5 MHz code | at most 3% | 0.71% | ff_hot |
-| cutoff error of the best 10 MHz code | at most 3% | 0.32% | tt |
-| rejection at 2 fc | at least 38 dB | 44.6 dB | ff_hot |
-| op-amp UGF into 2 pF differential | at least 120 MHz | 208 MHz | ss_cold |
+| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.45 us | ss_cold |
+| cutoff error of the best 5 MHz code | at most 3% | 0.44% | tt |
+| cutoff error of the best 10 MHz code | at most 3% | 0.55% | ff_hot |
+| rejection at 2 fc | at least 38 dB | 44.3 dB | ff_hot |
+| op-amp UGF into 2 pF differential | at least 120 MHz | 206 MHz | ss_cold |
 | input-referred noise at 1 MHz | at most 110 nV/rtHz | 89.5 nV/rtHz | ff_hot |
 | power-down supply current | at most 20 uA | 2.74 uA | ff_hot |
 | active power | at most 24 mW | 22.0 mW | tt |
-| 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.063 dB | tt |
-| gain at 1 MHz | -1.0 to +0.5 dB | -0.19 dB | ss_cold_low |
-| op-amp phase margin | at least 45 deg | 67.4 deg | ss_cold_low |
-| CMFB phase margin, each loop | at least 45 deg | 63.7 deg | ss_cold |
+| 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.070 dB | tt |
+| gain at 1 MHz | -1.0 to +0.5 dB | -0.27 dB | ss_cold_low |
+| op-amp phase margin | at least 45 deg | 61.5 deg | ss_cold_low |
+| CMFB phase margin, each loop | at least 45 deg | 72.4 deg | ss_cold |
 | bias start after enable or supply ramp | at most 1 us | 0.052 us | ss_cold_low |
-| out-of-band IIP3 (stretch) | at least 10 dBV | 30.3 dBV | tt |
-| passband ripple (stretch) | at most 1 dB | 0.89 dB | ss_cold |
+| out-of-band IIP3 (stretch) | at least 10 dBV | 32.7 dBV | tt |
+| passband ripple (stretch) | at most 1 dB | 0.78 dB | ff_hot |
 | op-amp offset, 16 mismatch samples (stretch) | none | 1.05 mV sigma | tt |
-| model cutoff against the transistors | at most 3% | 0.42% | ff_hot |
+| model cutoff against the transistors | at most 3% | 0.27% | ss_cold_low |
+
+The 10 MHz mode is held to the same rows by the project, at the code that the tune deck's search picks for 10 MHz (wake-up, noise and the common-mode peak at the code that their decks' scan picks):
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| passband ripple | at most 1 dB | 0.82 dB | ss_cold |
+| gain at 1 MHz | -1.0 to +0.5 dB | +0.23 dB | ss_cold |
+| rejection at 2 fc | at least 38 dB | 43.8 dB | ss_cold |
+| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.20 us | ss_cold |
+| integrator common-mode peak at wake-up | at most 150 mV | 131 mV | ss_cold_low |
+| input-referred noise at 1 MHz | at most 110 nV/rtHz | 54.7 nV/rtHz | ff_hot |
+| model cutoff against the transistors, at the model's own code | at most 1% | 0.47% | ss_cold |
+
+Active power is 22.0 mW at tt, 12.1 mW at ss_cold, 19.6 mW at ss_cold_low and 44.8 mW at ff_hot, where the constant-gm reference raises every current about 1.85 times. The specification's row holds at tt only; the other corners are printed for sizing the supply.
 
 The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS.
 
-Three planted faults, each a patch that signoff applies to a copy, are caught in CI. Crossed inputs on the ladder from node 3 back into node 2 fail the passband row. The pair tail of the op-amp entered at a tenth of its width fails the op-amp's gain at 5 MHz (2.65 to 14.4 against 30), and on the model bench at tt it moves the fitted A0 from 56.4 to 33.2 dB, the in-band GBW from 602 to 34 MHz and the model's 5 MHz code from 65 to 79. A short between the fold nodes of the drawn core fails LVS.
+Three planted faults, each a patch that signoff applies to a copy, are caught in CI. Crossed inputs on the ladder from node 3 back into node 2 fail the passband row (+21.8 to +26.1 dB). The pair tail of the op-amp entered at a tenth of its width fails the op-amp's gain at 5 MHz (3.14 to 17.3 against 30); on the model bench at tt, before the ccm change, it moved the fitted A0 from 56.4 to 33.2 dB, the in-band GBW from 602 to 34 MHz and the model's 5 MHz code from 65 to 79. A short between the fold nodes of the drawn core fails LVS.
 
-The project adds rows of its own for the cases of the design review, all met at every corner: vcm moves at most 8.5 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 132 mV from the enable edge on (limit 150), the output common mode ends within 20.4 mV of vcm after wake-up and within 19.8 mV at code 0 (limit 50), the op-amp's own output common mode is within 16.8 mV (limit 25), its pair keeps at least 916 mV across it (limit 350), and it keeps a gain of 73 at 5 MHz and 37 at 10 MHz into its ladder load (limits 30 and 15). Two op-amp budgets are missed and listed as pending: DC gain 54.9 dB into 0.8 kOhm a side against 60, and input noise 3.99 nV/rtHz at ff_hot against 3.5.
+The project adds rows of its own for the cases of the design review. Met at every corner: vcm moves at most 8.7 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 134 mV from the enable edge on (limit 150), the output common mode ends within 20.4 mV of vcm after wake-up and within 19.8 mV at code 0 (limit 50), the op-amp's pair keeps at least 916 mV across it (limit 350), and the op-amp keeps a gain of 89 at 5 MHz and 45 at 10 MHz into its ladder load (limits 30 and 15). Three op-amp rows are missed and listed as pending:
+- DC gain 54.9 dB into 0.8 kOhm a side against 60. A fourth attempt met it on the op-amp alone but raised the filter's ripple to 1.45 dB, so it is not merged.
+- Input noise 3.99 nV/rtHz at ff_hot against 3.5, out of reach after four attempts (`doc/attempts/`).
+- The output common mode of its inverting test stage, 37.4 mV off vcm at ff_hot against 25, where the stage holds a common-mode limit cycle. The filter's own common modes stay steady (failure notes).
 
-The whole filter also runs at 8 fixed-seed mismatch samples at tt, each with its own code search, and every sample held the limits of the passband, ripple and rejection rows, a cutoff within 3% of 5 MHz and an output common mode within 50 mV of vcm. The gain at 1 MHz ran from -0.14 to +0.02 dB, the cutoff from 4.994 to 5.011 MHz and the output common mode up to 15.8 mV. The untrimmed output offset is 10.5 mV sigma.
+The whole filter also runs at 8 fixed-seed mismatch samples at tt. Each sample searches its 5 MHz code and scans for its 10 MHz code, and every sample held the limits of the passband, ripple and rejection rows at the 5 MHz code, the ripple and rejection rows at the 10 MHz code, a cutoff within 3% of both targets and an output common mode within 50 mV of vcm. The gain at 1 MHz ran from -0.17 to -0.01 dB, the cutoff from 4.983 to 5.035 MHz and from 9.993 to 10.018 MHz, the ripple at the 10 MHz code up to 0.66 dB and the output common mode up to 15.8 mV. The untrimmed output offset is 11.7 mV sigma.
 
-The crossings of the specification's ranges are recorded in `doc/crossings.md` by `make crossings`, with the extracted op-amp. The wake-up common-mode peak at ff, 1.98 V, -40 C with passives high read 168 mV against 150 until the start-up device of the op-amp was lengthened (see `doc/failures.md`). It now reads 125 mV there.
+The crossings of the specification's ranges are recorded in `doc/crossings.md` by `make crossings`, rerun on this revision with the extracted op-amp. Every row held there but the two op-amp budgets. The op-amp's test-stage common mode read at most 21.3 mV there. The wake-up common-mode peak at ff, 1.98 V, -40 C with passives high reads 126 mV, and the ripple at the 10 MHz code at most 0.68 dB.
 
 ## Sign-off
 
@@ -137,6 +165,8 @@ Set up the test tools once, then run the typical-corner benches and the tests:
 python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make typ test
 ```
+
+On a fresh clone with an empty HOME the set-up took 22 s and `make typ test` 837 s, most of it in the code map of codes 0 to 255. Every target that simulates draws the op-amp core first when its GDS is missing or older than its script or netlist.
 
 The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the model (ladder two-port, op-amp fit, prototype, cutoff extraction and its files), the noise-share, crossings, operating-point and datasheet scripts, the xschem symbol, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
 
@@ -154,7 +184,7 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
 | `make model CORNER=ss` | the model bench at ss_cold (tt, ff for ff_hot, or a corner's own name) and the model's report beside the transistor figures |
 
-`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 1753 s in a clean clone, most of it in the filter benches with five extracted op-amps.
+`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 876 s in a clean clone with an empty HOME and 82.4 CPU-minutes (user time), most of it in the filter benches with five extracted op-amps, so a 2-core machine needs about 45 minutes. Each extracted whole-filter run holds about 1.35 GB (peak resident size of one `signoff sim` of the ac bench).
 
 ## Layout of the repository
 
