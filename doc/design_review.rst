@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision at its four corners, with the op-amp core extracted.
+The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). The reviews of the first cut, of the drawn op-amp and of the next steps added R1 to R4, M1 to M3, F1, N1, B1, P1, V1, V4 and V5, and this step found OC1. V2 and V3 belong to the drawn ladders, which are not built yet. Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision at its four corners, with the op-amp core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -18,37 +18,37 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Node 2 alone scaled down by 1.198, op-amp input pair at 800 uA
      - noise row at every corner, ``noise.opamp_share_pct``
-     - met, 89.5 nV/rtHz at ff_hot with the extracted op-amp; the op-amp budget of 3.5 nV/rtHz is missed (3.99 at ff_hot) and pending; 90.7 nV/rtHz at the crossing ff, 1.62 V, 125 C
+     - met, 89.5 nV/rtHz at ff_hot with the extracted op-amp (54.7 at the 10 MHz code); the op-amp budget of 3.5 nV/rtHz is missed (3.99 at ff_hot) and out of reach after four attempts; 90.7 nV/rtHz at the crossing ff, 1.62 V, 125 C
    * - DR2
      - The code map is not monotonic, so bisection alone stops on a poor code
      - high
      - Search bisects, then scans eight codes each side and keeps the least error; every measure is checked
      - cutoff_5mhz and cutoff_10mhz rows, the code map of ``make typ``, ``tests/test_measures.py`` (a bump and a dip in the map, where the scan beats the bisection)
-     - met, 0.71% and 0.32% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255; on the schematic of the first op-amp it fell by up to 1.25% at multiples of four from code 96 up, where bits 0 and 1 turn off, and its largest step from 45 to 180 was 3.3%, and it has not been rerun on transistors with the folded op-amp; the model's code map at tt moves by 3.1% from 46 to 47 and 0.23% from 223 to 224, and the ladder two-port is tested against hand reductions (``tests/test_model.py``)
+     - met, 0.44% and 0.55% worst over the four corners; the code map of ``make typ`` at tt covers codes 0 to 255, falls from one code to the next at 13 codes between 45 and 180 by up to 1.37%, and its largest step there is 2.94%; the model's code map is held to the transistors at both codes (M3)
    * - DR3
      - Passband gain at 1 MHz falls under -1.0 dB with 50 dB of op-amp gain
      - high
      - Input ladder scaled by 0.918 to make up the source and the finite-gain loss; A0 budget of 60 dB into 0.8 kOhm a side
      - passband row at every corner, tone_typ, opamp_dc_gain row
-     - passband met (-0.19 dB worst), tone met (-0.063 dB); A0 budget missed at 54.9 dB and pending
+     - passband met (-0.27 dB worst, ss_cold_low), tone met (-0.070 dB); A0 budget missed at 54.9 dB and pending (B1)
    * - DR4
      - Outputs clamped to vcm blind the output CMFB and drag vcm at wake-up
      - high
      - Outputs and summing nodes shorted P to N, 1 MOhm ties to vcm, both released by ready; vcm drives gates only
      - wakeup row and the project's wakeup_vcm and wakeup_ocm rows at every corner
-     - met, 1.57 us worst, vcm moves at most 8.5 mV, output common mode within 20.4 mV
+     - met, 1.45 us worst (1.20 us at the 10 MHz code), vcm moves at most 8.7 mV, output common mode within 20.4 mV
    * - DR5
      - A pfet feedforward pair has no headroom at ss_cold
      - high
      - nfet_01v8_lvt feedforward pair as the load of a pfet second stage
      - opamp_ugf, opamp_pm and cmfb_pm rows at ss_cold
-     - met, 208 MHz and 63.7 deg at ss_cold with the extracted op-amp, phase margin 67.4 deg worst (ss_cold_low); met at the four crossings
+     - met, 206 MHz and 72.4 deg at ss_cold with the extracted op-amp, phase margin 61.5 deg worst (ss_cold_low); met at the four crossings
    * - DR6
      - The UGF budget has no margin at ss_cold and misses at the slow hot crossing
      - medium
      - UGF budget of 200 MHz at tt and 150 MHz at every corner, bias from the constant-gm block in the bench
      - opamp_ugf row at every corner
-     - met with the extracted op-amp (208 MHz worst), and 218.9 MHz at the slowest crossing
+     - met with the extracted op-amp (206 MHz worst), and 216.5 MHz at the slowest crossing
    * - DR7
      - Start-up injector and a 400 kOhm divider break the power-down budget
      - high
@@ -66,37 +66,37 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Loaded gain budgets of 30 at 5 MHz and 15 at 10 MHz into 0.8 kOhm a side and 2 pF differential
      - the project's opamp_gain_5mhz and opamp_gain_10mhz rows at every corner
-     - met, 73.5 and 36.6 worst at ss_cold; the model bench fits its own in-band GBW from two loads (M1)
+     - met, 89.1 and 44.5 worst at ss_cold; the model bench fits its own in-band GBW from two loads (M1)
    * - R2
      - Code 0 lands no ladder leg on any summing node, so the summing nodes have no DC path and the op-amps latch after a code register resets
      - high
      - The terminating leg of every ladder lands on the summing node, so code D passes (D + 1) / 256 and every code has a DC path
      - the project's code0_ocm row at every corner (output common mode within 50 mV of vcm after wake-up at code 0), ``tests/test_measures.py`` (a given code 0 and the map over codes 0 to 255)
-     - met, 21.6 mV worst over the four corners and 48.1 mV at the crossing ff_hot_low_vdd; 470 mV at tt before the fix
+     - met, 19.8 mV worst over the four corners and 23.0 mV at the crossings; 470 mV at tt before the fix
    * - R1
      - Every op-amp's output common mode swings 0.3 to 0.9 V off vcm at wake-up, because ready rises 50 ns after en while the op-amps are still biasing
      - high
      - CMFB pole moved to the sense node, which the ties hold at vcm; slower ibias edge and a delayed pair tail; feedforward tail mirrored from a replica of the second stage; a switched start-up current into that replica node; ready waits for a capacitor on the bias block's detector
      - the project's wakeup_ocm_peak row (at most 150 mV from the enable edge on) at every corner
-     - met, 132 mV worst with the extracted op-amp (ss_cold_low); the crossing ff, 1.98 V, -40 C, passives high read 168 mV until the start-up device was lengthened (see the failure notes), and reads 125 mV since
+     - met, 134 mV worst with the extracted op-amp (ss_cold_low), 131 mV at the 10 MHz code; the crossing ff, 1.98 V, -40 C, passives high read 168 mV until the start-up device was lengthened (see the failure notes), and reads 126 mV in the rerun of ``make crossings``
    * - R3
      - The pair's drain sits at vdd less the load's Vsg, 85 mV across it at ss_cold, A0 43 to 46 dB, and the passband is -0.946 dB at ss, -40 C, passives low
      - high
      - Folded first stage with pfet fold sources and lvt pfet cascodes; the crossing is the corner ss_cold_low of the configuration
      - the project's opamp_pair_vds row (at least 350 mV, from node voltages), the passband row at ss_cold_low, ``doc/opamp_op.md``
-     - met, pair Vds 916 mV worst, passband -0.19 dB at ss_cold_low; A0 rose to 54.9 to 57.5 dB and stays pending against 60
+     - met, pair Vds 916 mV worst, passband -0.27 dB at ss_cold_low; A0 is 54.9 to 57.5 dB and stays pending against 60 (B1)
    * - R4
      - The output CMFB loop gain is near 5 and the output common mode ends 13 to 39 mV off vcm
      - medium
      - Feedforward tail on the second-stage replica, so the CMFB trims only a remainder; loop gain 7.9 to 8.7
      - the project's opamp_ocm_err row (at most 25 mV), wakeup_ocm and code0_ocm rows at every corner, ocm_mismatch at 8 samples, ``make crossings``
-     - met, op-amp 16.8 mV and filter 20.4 mV worst at the corners, 23.7 mV at the crossings, 15.8 mV over the mismatch samples
+     - filter met, 20.4 mV worst at the corners, 23.7 mV at the crossings, 15.8 mV over the mismatch samples; the op-amp's own test stage misses with 37.4 mV (OC1)
    * - M1
      - A model that takes the UGF as its op-amp's GBW reads the cutoff 3.5 to 4.2% low
      - high
      - Fit the pole to the in-band points of the loaded run
      - the model_cutoff row at every corner, ``tests/test_model.py`` (a known op-amp recovered from two loads in both orders, and the in-band pole kept under a second pole)
-     - met, the model's cutoff is within 0.07 to 0.42% of the transistors' at the four corners; the fitted in-band GBW into 0.8 kOhm is 376 to 963 MHz against a UGF of 208 to 360 MHz
+     - met, the model's cutoff is within 0.09 to 0.27% of the transistors' at the 5 MHz code and 0.21 to 0.47% at the 10 MHz code; the fitted in-band GBW into 0.8 kOhm is 458 to 1165 MHz against a UGF of 206 to 351 MHz
    * - M2
      - The prototype test cannot pass with the project's input ladder
      - medium
@@ -108,25 +108,79 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Core drawn by ``layout/opamp.py`` with a common-centroid input quad and mirrored pairs; every filter bench simulates the extracted core
      - ``signoff/opamp.toml`` (DRC, LVS and the UGF row on the drawn op-amp), the layout key in ``signoff/chanfilter.toml``, the pair_short fault, ``tests/test_layout.py``
-     - DRC and LVS clean, UGF 208 MHz worst extracted; the wake-up peak needed the start-up current of R1 once extracted
+     - DRC and LVS clean, UGF 206 MHz worst extracted; the wake-up peak needed the start-up current of R1 once extracted
    * - X1
      - Blocks may stop working at the crossings of the supply, temperature and passive ranges
      - medium
      - ``make crossings`` runs each block's shortest bench and the filter benches at the four crossings and writes ``doc/crossings.md``
      - ``doc/crossings.md``, ss_cold_low kept as a corner
-     - the wake-up peak at ff, 1.98 V, -40 C, passives high read 168 mV before the start-up device was lengthened and 125 mV in the rerun of ``make crossings``
+     - the wake-up peak at ff, 1.98 V, -40 C, passives high read 168 mV before the start-up device was lengthened; in the rerun of ``make crossings`` on this revision every row held at the four crossings but the two op-amp budgets, with a peak of 126 mV there
    * - X2
      - Mismatch of the eleven ladders and five op-amps may move the filter off its rows
      - medium
      - Whole-filter ac bench at 8 fixed-seed samples at tt, each with its own code search
      - the project's passband_mismatch, ripple_mismatch, rejection_mismatch, cutoff_mismatch and ocm_mismatch rows; output offset printed as a sigma
-     - met in every sample: gain at 1 MHz -0.14 to +0.02 dB, cutoff 4.994 to 5.011 MHz, output offset 10.5 mV sigma
+     - met in every sample at both codes: gain at 1 MHz -0.17 to -0.01 dB, cutoff 4.983 to 5.035 and 9.993 to 10.018 MHz, ripple at most 0.72 and 0.66 dB, output offset 11.7 mV sigma
    * - PF1
      - A planted op-amp slip must fail a row and move a figure of the model
      - medium
      - The narrow_tail fault enters the pair tail at w=20 for w=200 and redraws the core
      - the narrow_tail [[fault]] of ``signoff/chanfilter.toml`` (fails opamp_gain_5mhz), one ``signoff sim`` of the model bench on a patched copy at tt
-     - caught, the gain at 5 MHz falls to 2.65 to 14.4 against 30; on the model bench at tt the fitted A0 falls from 56.4 to 33.2 dB, the GBW from 602 to 34 MHz and the 5 MHz code moves from 65 to 79, and model_cutoff reads 8.07%
+     - caught, the gain at 5 MHz falls to 3.14 to 17.3 against 30; on the model bench at tt, before the ccm change, the fitted A0 fell from 56.4 to 33.2 dB, the GBW from 602 to 34 MHz and the 5 MHz code moved from 65 to 79, and model_cutoff read 8.07%
+   * - F1
+     - At the 10 MHz code the response peaks near the band edge: ripple 1.36 dB at tt, 1.89 dB at ss_cold, 1.01 dB at ss_cold_low
+     - high
+     - ccm of the op-amp halved to 0.75 pF, which raises its gain at 10 MHz by about a fifth with no current; lead resistors 1.25 times their earlier value; narrower ladder switches and larger leads were tried and rejected (failure notes)
+     - the project's ripple_10mhz, passband_10mhz, rejection_10mhz, wakeup_10mhz, wakeup_ocm_peak_10mhz and noise_10mhz rows at every corner; ripple_10mhz_mismatch, rejection_10mhz_mismatch and cutoff_10mhz_mismatch at 8 samples; the ripple over eight codes each side of the picks (README)
+     - met, ripple 0.82 dB worst (ss_cold), 0.66 dB over the samples; the 5 MHz ripple fell from 0.89 to 0.78 dB worst; over codes 154 to 170 at ss_cold the ripple runs 0.65 to 1.07 dB, above 1 dB at codes 169 and 170 only
+   * - M3
+     - The model's code map misses the transistors by -1.88% at tt code 127, following the legs that are on
+     - high
+     - The model takes each ladder's switch capacitance (drains and a part for each leg on) and the op-amp's input capacitance and its coupling to the opposite output from block runs at the corner; the model bench also runs the transistors at the model's 10 MHz code
+     - the project's model_cutoff_10mhz row (at most 1%) at every corner; ``tests/test_model.py`` (the capacitances recovered from synthetic admittances in both code orders, the cutoff moving the right way, missing or swapped figures failing)
+     - met, 0.47% worst (ss_cold); the 5 MHz row reads 0.27% worst
+   * - N1
+     - README's main command stops on a fresh clone, because the op-amp core has no GDS yet
+     - medium
+     - Every target that simulates depends on the GDS, which is drawn when missing or older than its script or netlist
+     - README's two commands on a fresh clone with an empty HOME
+     - met, set-up and ``make typ test`` passed
+   * - B1
+     - The op-amp's DC gain (54.9 dB against 60) and input noise (3.99 against 3.5 nV/rtHz) stay pending after three attempts
+     - medium
+     - A fourth attempt each: a gate-only first-stage common-mode sense in place of rcm, then a wider pair and a longer fold
+     - opamp_dc_gain and opamp_noise rows; failure notes; ``doc/attempts/``
+     - the DC gain reached 68.3 to 70.3 dB on the op-amp alone but raised the filter's ripple to 1.45 dB, so it is not merged and stays pending; the noise reached 3.39 nV/rtHz only with rows broken and is out of reach after four attempts
+   * - P1
+     - Active power doubles at ff_hot and no document says so
+     - low
+     - The power bench runs at every corner and a printed row gives its figure
+     - the project's active_power_corners row, README, the datasheet
+     - 22.0 mW at tt (no rise from this step's changes), 12.1 at ss_cold, 19.6 at ss_cold_low, 44.8 at ff_hot
+   * - V1
+     - New rows at the 10 MHz code would push CI past 30 minutes
+     - medium
+     - The tune deck gives the 10 MHz response from its own search; ac, wakeup and noise scan four codes each side of twice their 5 MHz code; the op-amp's transient moved to its own deck, so the small-signal rows and the op-amp fault no longer carry it
+     - CI's time and CPU time, printed by ``.ci/run``
+     - 876 s on 8 cores, 82.4 CPU-minutes
+   * - V4
+     - Every op-amp route for the 10 MHz mode costs current, and power has no room
+     - medium
+     - The 10 MHz fix adds no current (ccm and the leads are passives)
+     - active_power row at tt, active_power_corners
+     - met, 22.0 mW at tt
+   * - V5
+     - The 10 MHz error follows the bit pattern through the switch capacitance
+     - medium
+     - The model takes the switch capacitance from block runs; the lead is fixed and sized for both modes, checked over eight codes each side of each pick at tt and ss_cold
+     - model_cutoff_10mhz row; the ripple over neighbouring codes in README
+     - met at the picks; the model's error over codes 126 to 132 at tt stays within +0.19 to +0.46%
+   * - OC1
+     - Read over 1 to 3 us instead of at one instant, the op-amp's inverting test stage holds a common-mode limit cycle, 40 mV peak to peak at ff_hot with ccm at 0.75 pF and 17 mV with 1.5 pF
+     - medium
+     - None yet; the input common mode follows the output common mode through the stage's feedback resistors, a path that the loop measurements of ``opamp_ac`` hold at ground; the filter's common modes stay steady
+     - the project's opamp_ocm_err row, now from ``opamp_tran``; wake-up runs to 12 us at the four corners (failure notes)
+     - missed, 37.4 mV at ff_hot against 25, pending
    * - S1
      - An xschem top level must place the macro with its pins in the subcircuit's order
      - low
@@ -137,7 +191,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
 Checks made outside signoff
 ---------------------------
 
-The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on both configurations, 1753 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
+The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on both configurations, 876 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
 
 - Every row has a value at each of its corners in ``build/signoff/chanfilter/spec/values.csv`` of the run, read row by row.
 - signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core is simulated from its extracted netlist there (each ``signoff sim`` of a filter bench lists only bias and r2r as schematics). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.

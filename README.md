@@ -72,7 +72,7 @@ The core is drawn by `layout/opamp.py` (`make layout`): rows of guard-ringed dev
 
 The Python model (`model/`, numpy and scipy) solves the nodal equations of the whole differential filter, with the specification's capacitors, the node scaling, the lead resistors, the estimated wire loads and the bench's 50 Ohm source and 10 kOhm load. Each ladder half is its exact three-terminal network at the code (in, summing node, dump), reduced from its series resistors, legs, terminating leg and switches, so the summing-node conductance and the input resistance follow the bit pattern. Each op-amp is a Norton stage, Gm(s) = gm0 / (1 + s / 2 pi fp) into go + s co, which drives its own ladders and capacitor. The resistor noise of every ladder half enters as 4kT times its terminal conductance matrix, and each op-amp's input noise enters its Norton stage.
 
-The op-amp is fitted from two loaded runs (0.8 and 1.6 kOhm a side, 2 pF differential), whose complex gains give go + s co and Gm(s) at each frequency. gm0 is taken at 1 kHz and the pole is fitted to Gm over 1 to 12 MHz. The in-band GBW into 0.8 kOhm is therefore 376 to 963 MHz where the UGF of the open loop is 208 to 360 MHz, and a model on the UGF would read the cutoff several percent low.
+The op-amp is fitted from two loaded runs (0.8 and 1.6 kOhm a side, 2 pF differential), whose complex gains give go + s co and Gm(s) at each frequency. gm0 is taken at 1 kHz and the pole is fitted to Gm over 1 to 12 MHz. The in-band GBW into 0.8 kOhm is therefore 458 to 1165 MHz where the UGF of the open loop is 206 to 351 MHz, and a model on the UGF would read the cutoff several percent low.
 
 The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at each corner, through the corner's models and the listed cells (the extracted op-amp core, the bias block and the ladder):
 
