@@ -95,24 +95,22 @@ def test_seeded_search_outside_the_codes_still_finds_the_best(deck, seed):
     assert figures["best"] == (199 if seed > 0 else 19)
 
 
-def test_seed_fragment_searches_in_full_after_a_given_code(deck):
-    tail = 'echo "bestfc = $&bestfc"\n.endc\n'
-    second = '.include ../../benches/seed10.inc\n.include ../../benches/search.inc\n.control\necho "best10 = $&best"\n.endc\n'
-    figures = deck("search_rc.sp", [(tail, tail + second), (".param code=-1", ".param code=200")])
-    assert figures["best"] == 200
-    assert figures["best10"] == 99
-
-
 def test_seeded_search_without_seed_fails(deck):
     with pytest.raises(DeckFailed):
         deck("search_rc.sp", [("let target = 5e6", "let target = 10e6\nset search_seed")])
 
 
-def test_seed_fragment_follows_the_5_mhz_search(deck):
+# After a searched 5 MHz code the 10 MHz code is scanned around twice it. A given code is
+# no 5 MHz code, so the 10 MHz code is then bisected in full.
+@pytest.mark.parametrize("given, first", [(None, 49), (200, 200)])
+def test_seed_fragment_after_the_5_mhz_code(deck, given, first):
     tail = 'echo "bestfc = $&bestfc"\n.endc\n'
     second = '.include ../../benches/seed10.inc\n.include ../../benches/search.inc\n.control\necho "best10 = $&best"\n.endc\n'
-    figures = deck("search_rc.sp", [(tail, tail + second)])
-    assert figures["best"] == 49
+    replace = [(tail, tail + second)]
+    if given is not None:
+        replace.append((".param code=-1", f".param code={given}"))
+    figures = deck("search_rc.sp", replace)
+    assert figures["best"] == first
     assert figures["best10"] == 99
 
 
