@@ -184,7 +184,7 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
 | `make model CORNER=ss` | the model bench at ss_cold (tt, ff for ff_hot, or a corner's own name) and the model's report beside the transistor figures |
 
-`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 876 s in a clean clone with an empty HOME and 82.4 CPU-minutes (user time), most of it in the filter benches with five extracted op-amps, so a 2-core machine needs about 45 minutes. Each extracted whole-filter run holds about 1.35 GB (peak resident size of one `signoff sim` of the ac bench).
+`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 882 s in a clean clone with an empty HOME and 85.7 CPU-minutes (user time), most of it in the filter benches with five extracted op-amps, so a 2-core machine needs about 45 minutes. Each extracted whole-filter run holds about 1.35 GB (peak resident size of one `signoff sim` of the ac bench).
 
 ## Layout of the repository
 
