@@ -4,12 +4,14 @@ BENCHES := tone wakeup code0 tune ac noise iip3 opamp_ac opamp_tran bias r2r pd 
 CODE ?=
 BW ?= 10
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-GDS := build/layout/opamp_core.gds
+OPAMP_GDS := build/layout/opamp_core.gds
+LADDERS := r2r_1136 r2r_2087 r2r_2500 r2r_2995
+GDS := $(OPAMP_GDS) $(LADDERS:%=build/layout/%.gds)
 
 .PHONY: typ corners tune check test layout layout_png extract model datasheet crossings
 
-# Every target that simulates needs the drawn op-amp core, which the filter benches take
-# from its GDS, so a fresh clone draws it first.
+# Every target that simulates needs the drawn op-amp core and ladders, which the filter
+# benches take from their GDS, so a fresh clone draws them first.
 typ: $(GDS)
 ifeq ($(CODE),)
 	$(SIM) tone --corner tt
@@ -43,16 +45,22 @@ crossings: $(GDS)
 	python3 doc/crossings.py build/crossings doc/crossings.md
 
 layout:
-	$(PYTHON) layout/opamp.py $(GDS)
+	$(PYTHON) layout/opamp.py $(OPAMP_GDS)
+	for cell in $(LADDERS); do $(PYTHON) layout/r2r.py $$cell build/layout/$$cell.gds || exit 1; done
 
-$(GDS): layout/opamp.py circuits/opamp_core.spice
-	$(PYTHON) layout/opamp.py $(GDS)
+$(OPAMP_GDS): layout/opamp.py circuits/opamp_core.spice
+	$(PYTHON) layout/opamp.py $@
+
+build/layout/r2r_%.gds: layout/r2r.py layout/opamp.py circuits/r2r.spice
+	$(PYTHON) layout/r2r.py r2r_$* $@
 
 layout_png: layout
-	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=doc/opamp_layout.png
+	klayout -zz -r layout/render.py -rd gds=$(OPAMP_GDS) -rd png=doc/opamp_layout.png
+	klayout -zz -r layout/render.py -rd gds=build/layout/r2r_2500.gds -rd png=doc/r2r_layout.png
 
 extract: layout
 	signoff extract signoff/opamp.toml opamp_core
+	signoff extract signoff/r2r.toml $(LADDERS)
 
 datasheet:
 	python3 doc/datasheet.py build/signoff/chanfilter doc

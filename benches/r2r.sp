@@ -2,7 +2,7 @@ r2r ladder transfer, input resistance, summing-node conductance and switch resis
 
 * DEVICE UNDER TEST
 xdut inp inn outp outn dump code0 code1 code2 code3 code4 code5 code6 code7
-+ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 0 r2r runit=2500
++ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 0 r2r_2500
 
 * INPUTS
 * Ideal sources are used because this bench reads the ladder's own conductances.

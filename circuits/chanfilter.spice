@@ -90,17 +90,17 @@ xcap5n sp5 ln5 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46
 * A crossed pair on the inputs makes a positive coupling.
 * The input ladder is R / 2 scaled by 0.918, which makes up the 50 Ohm source and the
 * finite-gain loss, so the gain at 1 MHz is the prototype's -0.39 dB at tt.
-xladin inn inp sn1 sp1 dumpin code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=1136
-xladd1 op1 on1 sn1 sp1 dumpd1 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2500
-xlad21 op2 on2 sn1 sp1 dump21 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2087
-xlad12 on1 op1 sn2 sp2 dump12 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2995
-xlad32 op3 on3 sn2 sp2 dump32 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2995
-xlad23 on2 op2 sn3 sp3 dump23 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2087
-xlad43 op4 on4 sn3 sp3 dump43 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2500
-xlad34 on3 op3 sn4 sp4 dump34 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2500
-xlad54 outp outn sn4 sp4 dump54 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2500
-xlad45 on4 op4 sn5 sp5 dump45 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2500
-xladd5 outp outn sn5 sp5 dumpd5 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r runit=2500
+xladin inn inp sn1 sp1 dumpin code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_1136
+xladd1 op1 on1 sn1 sp1 dumpd1 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2500
+xlad21 op2 on2 sn1 sp1 dump21 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2087
+xlad12 on1 op1 sn2 sp2 dump12 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2995
+xlad32 op3 on3 sn2 sp2 dump32 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2995
+xlad23 on2 op2 sn3 sp3 dump23 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2087
+xlad43 op4 on4 sn3 sp3 dump43 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2500
+xlad34 on3 op3 sn4 sp4 dump34 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2500
+xlad54 outp outn sn4 sp4 dump54 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2500
+xlad45 on4 op4 sn5 sp5 dump45 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2500
+xladd5 outp outn sn5 sp5 dumpd5 code0 code1 code2 code3 code4 code5 code6 code7 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 vss r2r_2500
 
 * POWER-DOWN CLAMPS
 * While ready is low, every integrator has its outputs and its summing nodes shorted

@@ -1,11 +1,15 @@
 """The blocks are transistor circuits on the kit's devices: no ideal element stands in them."""
 import re
+import tomllib
 
 import pytest
 
 from conftest import ROOT
 
-BLOCKS = ["chanfilter", "opamp", "opamp_core", "bias", "r2r"]
+LADDERS = ["r2r_1136", "r2r_2087", "r2r_2500", "r2r_2995"]
+FILES = {"chanfilter": ["chanfilter"], "opamp": ["opamp"], "opamp_core": ["opamp_core"], "bias": ["bias"],
+         "r2r": LADDERS}
+BLOCKS = [name for names in FILES.values() for name in names]
 KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po|cap_mim_m3_1)$")
 MOSFET = re.compile(r"fet_01v8")
 
@@ -19,7 +23,7 @@ def cards(name):
             yield line
 
 
-@pytest.mark.parametrize("name", BLOCKS)
+@pytest.mark.parametrize("name", sorted(FILES))
 def test_block_uses_only_kit_devices_and_own_blocks(name):
     subcircuits = []
     for line in cards(name):
@@ -27,7 +31,6 @@ def test_block_uses_only_kit_devices_and_own_blocks(name):
         card = words[0].lower()
         if card.startswith(".subckt"):
             subcircuits.append(words[1])
-            assert words[1] == name
             continue
         if card.startswith(".ends") or card.startswith(".param"):
             continue
@@ -42,7 +45,7 @@ def test_block_uses_only_kit_devices_and_own_blocks(name):
             sizes = {word.split("=")[0] for word in words if "=" in word}
             assert {"ad", "as", "pd", "ps"} <= sizes, f"{name}: no junction areas: {line}"
         assert not any(word.startswith("m=") for word in words), f"{name}: m= on {line}"
-    assert subcircuits == [name]
+    assert subcircuits == FILES[name]
 
 
 def test_checker_rejects_an_ideal_source(tmp_path, monkeypatch):
@@ -52,3 +55,29 @@ def test_checker_rejects_an_ideal_source(tmp_path, monkeypatch):
     monkeypatch.setattr("test_netlists.ROOT", tmp_path)
     with pytest.raises(AssertionError):
         test_block_uses_only_kit_devices_and_own_blocks("opamp")
+
+
+def instances(lines):
+    for line in lines:
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            yield words[0], [word for word in words[1:] if "=" not in word][-1]
+
+
+def test_filter_calls_only_the_drawn_ladder_leaves():
+    config = tomllib.loads((ROOT / "signoff" / "chanfilter.toml").read_text())
+    drawn = {cell["name"] for cell in config["cell"] if cell.get("layout")}
+    ladders = [(name, model) for name, model in instances(cards("chanfilter")) if name.startswith("xlad")]
+    assert len(ladders) == 11
+    assert {model for _, model in ladders} == set(LADDERS)
+    assert set(LADDERS) <= drawn
+    assert set(LADDERS) <= set(config["library"]["cells"])
+    assert "r2r" not in config["library"]["cells"]
+
+
+@pytest.mark.parametrize("deck", ["benches/r2r.sp", "benches/model/passives.inc", "benches/r2r_sum.sp"])
+def test_ladder_benches_call_a_leaf(deck):
+    text = re.sub(r"\n\+", " ", (ROOT / deck).read_text())
+    called = [model for _, model in instances(line for line in text.splitlines() if line.strip())
+              if model.startswith("r2r")]
+    assert called and set(called) <= set(LADDERS)

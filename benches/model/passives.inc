@@ -1,7 +1,7 @@
 * LADDER
 * Ideal sources, since this run reads the ladder's own conductances.
 xladder inp inn outp outn dump code0 code1 code2 code3 code4 code5 code6 code7
-+ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 0 r2r runit=2500
++ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 0 r2r_2500
 vinp inp 0 dc {vdd/2} ac 0.5
 vinn inn 0 dc {vdd/2} ac 0.5 180
 voutp outp 0 dc {vdd/2}
