@@ -36,51 +36,52 @@ xvcmc vcm vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, holds vcm agai
 
 * INTEGRATORS
 * Node k: summing nodes snk (caps from opk) and spk (caps from onk).
-* The lead resistors are 60 to 115 Ohm, about 0.6 of 1/(2 pi UGF C) at 200 MHz. The folded
+* The lead resistors are 72 to 138 Ohm, about 0.7 of 1/(2 pi UGF C) at 200 MHz. The folded
 * op-amp's first-stage pole sits below the band, so its in-band error adds Q instead of
 * damping, and a tenth of the full lead left 1.4 dB of ripple at ss_cold. The 10 MHz codes
 * need the same time constant as the 5 MHz codes, since the lead grows with frequency as
-* the integrator's phase error does, and 1.25 times the earlier value balances ss_cold,
-* where the op-amp is slowest, against ff_hot, where the lead overshoots.
+* the integrator's phase error does. The drawn ladders load the summing nodes with their
+* switch wiring, and 1.5 times the first cut's value balances ss_cold, where the op-amp
+* is slowest, against tt at the codes with fewest legs on, where the lead overshoots.
 xamp1 sp1 sn1 op1 on1 vcm ib1 en enb vdd vss opamp
-xlead1pa op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=0.94 $ two in parallel, 90 Ohm
-xlead1pb op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead1na on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead1nb on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead1pa op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=1.38 $ two in parallel, 108 Ohm
+xlead1pb op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead1na on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead1nb on1 ln1 vss sky130_fd_pr__res_high_po w=4 l=1.38
 xcap1p sn1 lp1 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46 $ C1 5.748 pF
 xcap1n sp1 ln1 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46
 
 xamp2 sp2 sn2 op2 on2 vcm ib2 en enb vdd vss opamp
-xlead2pa op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=1.57 $ two in parallel, 115 Ohm
-xlead2pb op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=1.57
-xlead2na on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=1.57
-xlead2nb on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=1.57
+xlead2pa op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=2.14 $ two in parallel, 138 Ohm
+xlead2pb op2 lp2 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead2na on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead2nb on2 ln2 vss sky130_fd_pr__res_high_po w=4 l=2.14
 xcap2p sn2 lp2 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36 $ C2 4.143 pF
 xcap2n sp2 ln2 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36
 
 xamp3 sp3 sn3 op3 on3 vcm ib3 en enb vdd vss opamp
-xlead3pa op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.94 $ three in parallel, 60 Ohm
-xlead3pb op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead3pc op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead3na on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead3nb on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead3nc on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead3pa op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=1.38 $ three in parallel, 72 Ohm
+xlead3pb op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead3pc op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead3na on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead3nb on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead3nc on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=1.38
 xcap3p sn3 lp3 sky130_fd_pr__cap_mim_m3_1 w=65.28 l=65.28 $ C3 8.562 pF
 xcap3n sp3 ln3 sky130_fd_pr__cap_mim_m3_1 w=65.28 l=65.28
 
 xamp4 sp4 sn4 op4 on4 vcm ib4 en enb vdd vss opamp
-xlead4pa op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=1.57
-xlead4pb op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=1.57
-xlead4na on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=1.57
-xlead4nb on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=1.57
+xlead4pa op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead4pb op4 lp4 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead4na on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead4nb on4 ln4 vss sky130_fd_pr__res_high_po w=4 l=2.14
 xcap4p sn4 lp4 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36 $ C4 4.143 pF
 xcap4n sp4 ln4 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36
 
 xamp5 sp5 sn5 outp outn vcm ib5 en enb vdd vss opamp
-xlead5pa outp lp5 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead5pb outp lp5 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead5na outn ln5 vss sky130_fd_pr__res_high_po w=4 l=0.94
-xlead5nb outn ln5 vss sky130_fd_pr__res_high_po w=4 l=0.94
+xlead5pa outp lp5 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead5pb outp lp5 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead5na outn ln5 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead5nb outn ln5 vss sky130_fd_pr__res_high_po w=4 l=1.38
 xcap5p sn5 lp5 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46 $ C5 5.748 pF
 xcap5n sp5 ln5 sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46
 
@@ -128,7 +129,9 @@ xtier5 outp tie5 vss sky130_fd_pr__res_high_po w=0.35 l=1077
 xties5 tie5 readyb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
-* Outputs run across the ladder rows, summing nodes stay inside one integrator.
+* The top level is not drawn yet. Outputs run across the ladder rows to the next
+* integrators. The summing nodes' wiring is the drawn ladders' own summing-node buses
+* (11 to 21 fF to vss a ladder, extracted), so they carry no estimate.
 cwo1p op1 vss 100f
 cwo1n on1 vss 100f
 cwo2p op2 vss 100f
@@ -139,16 +142,6 @@ cwo4p op4 vss 100f
 cwo4n on4 vss 100f
 cwo5p outp vss 100f
 cwo5n outn vss 100f
-cws1p sp1 vss 40f
-cws1n sn1 vss 40f
-cws2p sp2 vss 40f
-cws2n sn2 vss 40f
-cws3p sp3 vss 40f
-cws3n sn3 vss 40f
-cws4p sp4 vss 40f
-cws4n sn4 vss 40f
-cws5p sp5 vss 40f
-cws5n sn5 vss 40f
 cwvcm vcm vss 200f
 cwen en vss 100f
 cwrdy readyb vss 100f

@@ -18,8 +18,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "chanfilter.toml"
 PENDING = ROOT / "signoff" / "pending"
 LAYOUT_PNG = ROOT / "doc" / "opamp_layout.png"
+LADDER_PNG = ROOT / "doc" / "r2r_layout.png"
 MODEL_BENCH = "model"
 OPAMP_CELL = "opamp_core"
+LADDER_CELLS = ("r2r_1136", "r2r_2087", "r2r_2500", "r2r_2995")
 TYPICAL = "tt"
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 SIZE = (6.4, 4.0)
@@ -51,7 +53,9 @@ PINS = [
 WHERE = re.compile(r"^(?P<corner>\w+)(?:(?: sample |#)(?P<sample>\d+)"
                    r"|, (?P<statistic>\S+) of (?P<count>\d+) samples)?$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FILTER_DECK = re.compile(r"^\.include\s+\S*circuits/chanfilter\.spice\s*$", re.M | re.I)
 OPAMP_DECK = re.compile(r"^\.include\s+\S*circuits/(chanfilter|opamp)\.spice\s*$", re.M | re.I)
+LADDER_CALL = re.compile(r"\s(r2r_\d+)\s*$", re.M)
 
 
 class DatasheetError(Exception):
@@ -138,8 +142,24 @@ def is_pending(name, patterns):
     return any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns)
 
 
+def drawn(config):
+    return {name for name, cell in config["cells"].items() if cell.get("layout")}
+
+
+def extracted_parts(text, config):
+    """The drawn blocks that a deck simulates from their layout, as words."""
+    cells = drawn(config)
+    parts = []
+    if OPAMP_DECK.search(text) and OPAMP_CELL in cells:
+        parts.append("op-amp")
+    ladders = set(LADDER_CELLS) if FILTER_DECK.search(text) else set(LADDER_CALL.findall(text))
+    if ladders and ladders <= cells:
+        parts.append("ladders" if len(ladders) > 1 else "ladder")
+    return parts
+
+
 def source(name, spec, config):
-    """What a row's figure was simulated on: the model, the extracted op-amp or schematics."""
+    """What a row's figure was simulated on: the model, extracted blocks or schematics."""
     bench = spec["figure"].split(".")[0]
     if bench == MODEL_BENCH:
         return "model"
@@ -149,9 +169,8 @@ def source(name, spec, config):
     deck = ROOT / entry["deck"]
     if not deck.is_file():
         raise DatasheetError(f"{deck}: missing")
-    if not OPAMP_DECK.search(deck.read_text()):
-        return "schematic"
-    return "extracted op-amp" if "layout" in config["cells"].get(OPAMP_CELL, {}) else "schematic"
+    parts = extracted_parts(deck.read_text(), config)
+    return "extracted " + " and ".join(parts) if parts else "schematic"
 
 
 # VALUES OF THE RUN
@@ -494,13 +513,17 @@ def table(header, rows):
 def render(config, build, out_dir, rows, models, waves):
     run = f"signoff run {shown(config['path'])}"
     corners = list(config["corners"])
-    extracted = "layout" in config["cells"].get(OPAMP_CELL, {})
-    transistors = ("the transistor filter with the extracted op-amp" if extracted
+    cells = drawn(config)
+    extracted = OPAMP_CELL in cells
+    ladders = set(LADDER_CELLS) <= cells
+    filter_parts = " and ".join((["op-amp"] if extracted else []) + (["ladders"] if ladders else []))
+    transistors = (f"the transistor filter with the extracted {filter_parts}" if filter_parts
                    else "the transistor filter as a schematic")
     codes = listed(f"{model['code']:.0f} at {corner}" for corner, model in models.items())
     codes10 = ", ".join(f"{model['code']:.0f} and {model['code10']:.0f} at {corner}"
                         for corner, model in models.items())
     layout = os.path.relpath(LAYOUT_PNG, out_dir.resolve())
+    ladder_layout = os.path.relpath(LADDER_PNG, out_dir.resolve())
 
     lines = [
         "# gusty-chanfilter datasheet",
@@ -528,11 +551,12 @@ def render(config, build, out_dir, rows, models, waves):
         "and every other sampled row gives its worst sample.",
         "",
         "The source says what the row's bench simulated. "
-        + ("The filter benches and the op-amp benches simulate the op-amp core extracted from its "
-           "layout (capacitance only) with the rest of the circuit as a schematic. " if extracted else
-           "The filter benches and the op-amp benches simulate schematics, as the op-amp core has no "
-           "layout in the configuration. ")
-        + "The bias and ladder benches simulate their schematics, and the model row compares the "
+        + (f"The filter benches simulate the {filter_parts} extracted from their layouts "
+           "(capacitance only) with the rest of the circuit as a schematic. " if filter_parts else
+           "The filter benches simulate schematics, as no block has a layout in the configuration. ")
+        + ("The op-amp benches simulate the extracted op-amp core. " if extracted else "")
+        + ("The ladder bench simulates one extracted ladder. " if ladders else "")
+        + "The bias bench simulates its schematic, and the model row compares the "
         "Python model with the transistor filter. Rows on the pending list are marked pending.",
         "",
     ]
@@ -583,9 +607,14 @@ def render(config, build, out_dir, rows, models, waves):
         f"Differential output after the enable edge at 100 ns with 100 mV DC held at the input, from "
         f"`{run}`, wakeup bench at {listed(waves)}, on {transistors}.",
         "",
-        "### Op-amp layout", "",
+        "### Layout", "",
         f"![op-amp core layout]({layout})", "",
         "The drawn op-amp core, rendered from the GDS of `make layout` by `make layout_png`.",
+        "",
+        f"![ladder layout]({ladder_layout})", "",
+        "The drawn ladder of 2500 Ohm units, rendered the same way. The other three ladders differ "
+        "in their resistor lengths and switch widths. The bias block, the op-amp's resistors and "
+        "capacitors, the integrators' capacitors and the top level are still schematics.",
     ]
     return "\n".join(lines) + "\n"
 

@@ -15,7 +15,7 @@ CAPS = (5.748e-12, 4.143e-12, 8.562e-12, 4.143e-12, 5.748e-12)
 
 # LEAD RESISTORS
 # res_high_po pieces (w, l, count) in parallel on each side of each integrator.
-LEAD_PIECES = ((4, 0.94, 2), (4, 1.57, 2), (4, 0.94, 3), (4, 1.57, 2), (4, 0.94, 2))
+LEAD_PIECES = ((4, 1.38, 2), (4, 2.14, 2), (4, 1.38, 3), (4, 2.14, 2), (4, 1.38, 2))
 
 
 def res_high_po(width, length):
@@ -46,8 +46,9 @@ LADDERS = (
 )
 
 # ESTIMATED WIRE LOADS AND THE BENCH
+# Only the op-amp outputs' run between the integrators is estimated. The summing nodes'
+# wiring is the drawn ladders' own, inside the switch capacitance of the passives run.
 WIRE_OUTPUT = 100e-15
-WIRE_SUMMING = 40e-15
 SOURCE = 50.0          # a side
 LOAD = 10e3            # differential
 LOAD_CAP = 1e-12       # a side
@@ -97,7 +98,6 @@ class Filter:
     load: float = LOAD
     load_cap: float = LOAD_CAP
     wire_output: float = WIRE_OUTPUT
-    wire_summing: float = WIRE_SUMMING
     ron_nominal: bool = True    # legs built 2R less the nominal switch, as drawn
 
     def __post_init__(self):
@@ -174,7 +174,6 @@ class Filter:
             stamp(c, node[f"sp{stage}"], node[f"ln{stage}"], cap)
             for side in "pn":
                 stamp(c, node[f"o{side}{stage}"], None, self.wire_output)
-                stamp(c, node[f"s{side}{stage}"], None, self.wire_summing)
         for side in "pn":
             stamp(c, node[f"o{side}5"], None, self.load_cap)
         return c
@@ -273,4 +272,4 @@ def prototype():
                     for name, source, target, runit in LADDERS)
     return Filter(opamps=ideal_opamps(), passives=Passives(ron=0.0), leads=(0,) * 5,
                   ladders=ladders, source=1e-6, load=0, load_cap=0, wire_output=0,
-                  wire_summing=0, ron_nominal=False)
+                  ron_nominal=False)

@@ -252,3 +252,26 @@ def test_datasheet_is_written(build, tmp_path):
         assert f"]({name})" in text
     layout = text.split("![op-amp core layout](")[1].split(")")[0]
     assert (out / layout).resolve() == datasheet.LAYOUT_PNG
+
+
+# SOURCE OF A ROW
+
+LADDERS = datasheet.LADDER_CELLS
+FILTER = ".include circuits/chanfilter.spice\n"
+LADDER = "xdut inp inn outp outn dump code0 code1\n+ codeb0 codeb1 0 r2r_2500\n"
+
+
+@pytest.mark.parametrize("text, cells, expected", [
+    (FILTER, ["opamp_core", *LADDERS], ["op-amp", "ladders"]),
+    (FILTER, ["opamp_core"], ["op-amp"]),
+    (FILTER, ["opamp_core", *LADDERS[:3]], ["op-amp"]),
+    (FILTER, list(LADDERS), ["ladders"]),
+    (".include circuits/opamp.spice\n", ["opamp_core", *LADDERS], ["op-amp"]),
+    (LADDER, ["r2r_2500"], ["ladder"]),
+    (LADDER, ["opamp_core", "r2r_1136"], []),
+    ("* no block\n", ["opamp_core", *LADDERS], []),
+])
+def test_extracted_parts_of_a_deck(text, cells, expected):
+    config = {"cells": {name: {"name": name, "layout": f"build/layout/{name}.gds"} for name in cells}}
+    config["cells"]["bias"] = {"name": "bias"}
+    assert datasheet.extracted_parts(text, config) == expected

@@ -111,7 +111,7 @@ def test_project_input_ladder_raises_gain_by_its_ratio():
     base = filters.prototype()
     project = filters.Filter(opamps=base.opamps, passives=base.passives, leads=base.leads,
                              source=base.source, load=0, load_cap=0, wire_output=0,
-                             wire_summing=0, ron_nominal=False)
+                             ron_nominal=False)
     lift = 20 * math.log10(1250 / 1136)
     assert project.gain_db(63, [1e3])[0] == pytest.approx(lift, abs=1e-3)
     ideal, scaled = prototype_figures(base), prototype_figures(project)
@@ -124,7 +124,7 @@ def test_model_tables_match_the_netlist():
     text = (ROOT / "circuits" / "chanfilter.spice").read_text()
     found = []
     for line in text.splitlines():
-        match = re.match(r"xlad(\w+) (\w+) \w+ (\w+) \w+ dump\w+ .* r2r runit=(\d+)", line)
+        match = re.match(r"xlad(\w+) (\w+) \w+ (\w+) \w+ dump\w+ .* r2r_(\d+)$", line)
         if match:
             name, source, target, runit = match.groups()
             rename = {"outp": "op5", "outn": "on5"}
@@ -334,7 +334,7 @@ def test_switch_capacitance_falling_with_legs_is_refused():
 
 
 def bare_filter(**values):
-    return filters.Filter(opamps=filters.ideal_opamps(), wire_output=0, wire_summing=0, load_cap=0,
+    return filters.Filter(opamps=filters.ideal_opamps(), wire_output=0, load_cap=0,
                           passives=filters.Passives(**values))
 
 
@@ -377,11 +377,11 @@ def test_opamp_coupling_to_the_opposite_output_adds_to_the_integrating_capacitor
     base = filters.prototype()
     coupled = filters.Filter(opamps=tuple(opamp.OpAmp(gm0=1e6, pole_hz=1e12, cx=cx) for _ in range(5)),
                              passives=base.passives, leads=base.leads, ladders=base.ladders,
-                             source=base.source, load=0, load_cap=0, wire_output=0, wire_summing=0,
+                             source=base.source, load=0, load_cap=0, wire_output=0,
                              ron_nominal=False)
     larger = filters.Filter(opamps=base.opamps, passives=base.passives, leads=base.leads,
                             ladders=base.ladders, caps=tuple(cap + cx for cap in filters.CAPS),
-                            source=base.source, load=0, load_cap=0, wire_output=0, wire_summing=0,
+                            source=base.source, load=0, load_cap=0, wire_output=0,
                             ron_nominal=False)
     freq = np.geomspace(1e5, 20e6, 60)
     assert coupled.gain_db(63, freq) == pytest.approx(larger.gain_db(63, freq), abs=1e-4)
