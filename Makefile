@@ -29,7 +29,7 @@ tune: $(GDS)
 	$(SIM) tune --at bw=$(BW)
 
 check: $(GDS)
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run -j 8 $$config || exit 1; done
 	$(MAKE) test
 
 test:

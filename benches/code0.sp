@@ -1,6 +1,7 @@
 output common mode after wake-up at code 0
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter; noise.sp keeps the default, since KLU breaks .noise
 vdiff vdiff 0 dc 0 ac 1
 
 * The code pins stay at 0 from the fixture, the reset value of a code register.

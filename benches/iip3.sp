@@ -1,6 +1,7 @@
 out-of-band IIP3, tones at 11 and 21 MHz, 5 MHz code
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter; noise.sp keeps the default, since KLU breaks .noise
 .param tone_amp=0.2
 vampset ampset 0 dc {tone_amp}
 vtone1 vdiff vmid dc 0 ac 1 sin(0 {tone_amp} 11meg)

@@ -1,6 +1,7 @@
 supply current in power-down
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter; noise.sp keeps the default, since KLU breaks .noise
 .param ten=1
 vdiff vdiff 0 dc 0 ac 1
 

@@ -1,6 +1,7 @@
 supply power with the filter enabled
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter; noise.sp keeps the default, since KLU breaks .noise
 vdiff vdiff 0 dc 0 ac 1
 
 * Current is read 2 us after the enable edge at 100 ns, with the input at rest.

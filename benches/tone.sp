@@ -1,6 +1,7 @@
 whole filter, enable edge then a 1 MHz tone
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter; noise.sp keeps the default, since KLU breaks .noise
 .param tone_amp=0.2
 vdiff vdiff 0 dc 0 ac 1 sin(0 {tone_amp} 1meg)
 vampset ampset 0 dc {tone_amp}

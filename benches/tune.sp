@@ -1,6 +1,7 @@
 code search for 5 and 10 MHz
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter; noise.sp keeps the default, since KLU breaks .noise
 .param map=0
 .param bw=0
 vmapset mapset 0 dc {map}

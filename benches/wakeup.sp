@@ -1,6 +1,7 @@
 wake-up with 100 mV differential DC held at the 5 MHz and the 10 MHz code
 .include circuits/chanfilter.spice
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter; noise.sp keeps the default, since KLU breaks .noise
 vdiff vdiff 0 dc 0.1 ac 1
 
 .control

@@ -1,4 +1,5 @@
 .include benches/fixture.inc
+.options klu $ twice as fast on the extracted filter
 vdiff vdiff 0 dc 0 ac 1
 
 .control
