@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). The reviews of the first cut, of the drawn op-amp and of the next steps added R1 to R4, M1 to M3, F1, N1, B1, P1, V1, V4 and V5, and this step found OC1. V2 and V3 belong to the drawn ladders, which are not built yet. Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision at its four corners, with the op-amp core extracted.
+The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). The reviews of the first cut, of the drawn op-amp and of the next steps added R1 to R4, M1 to M3, F1, N1, B1, P1, V1, V4 and V5, and this step found OC1. Drawing the ladders answered V2 and V3 and added LD1 and the layout fault PF2. Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision at its four corners, with the op-amp core and the ladders extracted.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,18 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - The tune deck gives the 10 MHz response from its own search; ac, wakeup and noise scan four codes each side of twice their 5 MHz code; the op-amp's transient moved to its own deck, so the small-signal rows and the op-amp fault no longer carry it
      - CI's time and CPU time, printed by ``.ci/run``
      - 882 s on 8 cores, 85.7 CPU-minutes
+   * - V2
+     - Extracting the ladders multiplies the device count, and with it the memory and run time of every filter run
+     - medium
+     - Switches of two long fingers (four at 1136 Ohm), the out and dump switches of a leg in one diffusion; device count and peak memory measured on one extracted filter; whole-filter decks but the noise deck solve with KLU; ``signoff run -j 8`` in ``.ci/run``
+     - README (device count, peak memory, CI's time), ``.ci/run``
+     - met, 2,537 MOSFETs and 7,258 elements in one extracted filter netlist (2,069 and 3,717 with schematic ladders), 1.48 GB peak for one extracted AC run at tt, eight runs at once under 12 GB
+   * - V3
+     - One parameterised ladder cell cannot carry a layout, since a key on it puts one drawing into all eleven ladders
+     - high
+     - Four leaves ``r2r_1136``, ``r2r_2087``, ``r2r_2500`` and ``r2r_2995`` with literal sizes, called by name; the cell lists name the leaves
+     - ``tests/test_netlists.py`` (the filter instantiates only the four leaves, each with its layout key in ``signoff/chanfilter.toml``; the ladder benches and the passives run call a leaf)
+     - met
    * - V4
      - Every op-amp route for the 10 MHz mode costs current, and power has no room
      - medium
@@ -175,6 +187,18 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - The model takes the switch capacitance from block runs; the lead is fixed and sized for both modes, checked over eight codes each side of each pick at tt and ss_cold
      - model_cutoff_10mhz row; the ripple over neighbouring codes in README
      - met at the picks; the model's error over codes 126 to 132 at tt stays within +0.19 to +0.46%
+   * - LD1
+     - The ladders were schematics, so their switch and wiring capacitance on the summing nodes, which shapes the 10 MHz mode, was an estimate
+     - high
+     - ``layout/r2r.py`` draws the four leaves, P and N halves interleaved, one resistor width and orientation, dummies at both ends of each resistor row, each leg's switch pair in a guard ring under it; the filter runs them extracted; leads at 1.2 times for the coupling of the switch straps to the leg nodes (failure notes)
+     - ``signoff/r2r.toml`` (DRC, LVS and the ladder_current row on the extracted leaves alone at tt, ss_cold and ff_hot); every row of ``signoff/chanfilter.toml`` with the ladders extracted; ``tests/test_layout_r2r.py``
+     - met, every row of the filter holds with the ladders extracted but the three op-amp rows already pending; the 10 MHz ripple is 0.84 dB worst (0.84 over the samples)
+   * - PF2
+     - A planted slip in a drawn ladder must fail LVS
+     - medium
+     - The r2r_crossed_drain fault moves the drain straps of moutp4 onto the outn track
+     - the [[fault]] of ``signoff/r2r.toml`` (fails lvs)
+     - caught, on every leaf
    * - OC1
      - Read over 1 to 3 us instead of at one instant, the op-amp's inverting test stage holds a common-mode limit cycle, 40 mV peak to peak at ff_hot with ccm at 0.75 pF and 17 mV with 1.5 pF
      - medium
@@ -194,6 +218,6 @@ Checks made outside signoff
 The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on both configurations, 882 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
 
 - Every row has a value at each of its corners in ``build/signoff/chanfilter/spec/values.csv`` of the run, read row by row.
-- signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core is simulated from its extracted netlist there (each ``signoff sim`` of a filter bench lists only bias and r2r as schematics). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.
+- signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core and the ladder leaves are simulated from their extracted netlists there (each ``signoff sim`` of a filter bench lists only bias as a schematic). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.
 - ``tests/test_netlists.py`` holds every block to the kit's MOSFETs, res_high_po and cap_mim_m3_1 and the project's own subcircuits, with junction areas on every MOSFET and no ``m=``. The only other elements are the estimated wire loads of the top level.
 - Every figure is printed by its deck from a measure of its own simulation, read deck by deck. The op-amp supply current of ``opamp_tran`` is an average over a transient after an enable edge.

@@ -2,7 +2,7 @@
 
 A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz or 10 MHz by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
 
-Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) is drawn by a klayout.db script, passes DRC and LVS, and every filter bench simulates its extracted netlist (capacitance only). The op-amp's resistors and MIM capacitors, the ladders, the bias block and the top level are simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.27% at the 5 MHz code and 0.47% at the 10 MHz code. Both modes are held to the same rows at every corner. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
+Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) and the four ladder leaves (one for each unit resistance of the eleven ladders) are drawn by klayout.db scripts and pass DRC and LVS, and every filter bench simulates their extracted netlists (capacitance only). The op-amp's resistors and MIM capacitors, the bias block and the top level (integrating capacitors and leads, clamps and ties, code and enable inverters, vcm divider) are still simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.27% at the 5 MHz code and 0.47% at the 10 MHz code. Both modes are held to the same rows at every corner. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
 
 ## Block diagram
 
@@ -21,10 +21,10 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 
 | Block | File | Contents |
 |---|---|---|
-| chanfilter | circuits/chanfilter.spice | five integrators, eleven ladders, clamps and ties, code and enable inverters, vcm divider, estimated wire loads |
+| chanfilter | circuits/chanfilter.spice | five integrators, eleven ladders, clamps and ties, code and enable inverters, vcm divider, estimated wire loads of the top level |
 | opamp | circuits/opamp.spice, circuits/opamp_core.spice | the drawn core (every MOSFET) below a level that holds its resistors and MIM capacitors: folded first stage (lvt nfet pair, pfet fold sources that replicate the second stage, lvt pfet cascodes, long nfet sinks), pfet second stage, lvt feedforward pair on the outputs with its tail mirrored from a two-thirds replica of the second stage, output CMFB, wake-up and power-down devices |
 | bias | circuits/bias.spice | beta multiplier on res_high_po, start-up behind an en-controlled device, five 20 uA outputs, ready detector that waits for the op-amps |
-| r2r | circuits/r2r.spice | one differential 8-bit R-2R ladder, two lvt switches a leg, terminating leg on the summing node |
+| r2r | circuits/r2r.spice | four leaves `r2r_1136`, `r2r_2087`, `r2r_2500` and `r2r_2995`, each one differential 8-bit R-2R ladder at its unit resistance with literal sizes, two lvt switches a leg in one diffusion, terminating leg on the summing node |
 
 ## Pins
 
@@ -68,19 +68,36 @@ The core is drawn by `layout/opamp.py` (`make layout`): rows of guard-ringed dev
 
 ![op-amp core layout](doc/opamp_layout.png)
 
+## Ladders
+
+Each of the eleven ladders is one of four leaf subcircuits, `r2r_1136`, `r2r_2087`, `r2r_2500` and `r2r_2995`, named by its unit resistance. Their sizes are literal, with the sizing equations written beside them, and the filter, the ladder bench and the model's passives run call them by name, so that each leaf carries its own layout. Every resistor is res_high_po at 1.41 um. Every switch is nfet_01v8_lvt at 0.15 um with a width of 4e5 / runit um, so its on-resistance is the same share of 2R in every leaf. The gates are static, so each switch has two long fingers (four at 1136 Ohm), because every extracted finger costs a device in each filter run. The out and dump switches of a leg share one diffusion with the leg node's stripe between them, which keeps the leg node's junction, and with it the summing node's load when the leg is on, near that of the earlier schematic (failure notes).
+
+`layout/r2r.py` draws each leaf from its subcircuit with one placement table (`make layout`). Each leg has a column: its series resistor on top, its leg resistor below, and its switch pair in a guard ring on vss at the bottom. The columns run P7 N7 N6 P6 and so on, so that a gradient moves both halves alike, and the centroids of the two halves lie within a ninth of a column pitch of each other in the leg row and a seventh in the series row. Every resistor is vertical at one width, and each resistor row ends in a dummy at both sides with both heads on vss. The summing nodes and the dump run on met2 below the switches.
+
+| Leaf | Size (um) | MOSFETs, extracted | Resistors (dummies) | Capacitance on outp (to vss) |
+|---|---|---|---|---|
+| r2r_1136 | 146.3 x 123.1 | 144 | 36 (4) | 694 fF (20.7 fF) |
+| r2r_2087 | 109.9 x 143.3 | 72 | 36 (4) | 385 fF (16.5 fF) |
+| r2r_2500 | 109.9 x 132.8 | 72 | 36 (4) | 326 fF (15.9 fF) |
+| r2r_2995 | 109.9 x 126.1 | 72 | 36 (4) | 275 fF (15.5 fF) |
+
+The capacitance is the sum of the extracted capacitors on outp in `build/extracted/` (`make extract`). Most of it couples the summing node to the leg nodes along the switch fingers, which loads the summing node through every leg that is off. With that load the lead resistors went to 1.2 times their earlier value (failure notes).
+
+![ladder layout, 2500 Ohm units](doc/r2r_layout.png)
+
 ## Model
 
-The Python model (`model/`, numpy and scipy) solves the nodal equations of the whole differential filter, with the specification's capacitors, the node scaling, the lead resistors, the estimated wire loads and the bench's 50 Ohm source and 10 kOhm load. Each ladder half is its exact three-terminal network at the code (in, summing node, dump), reduced from its series resistors, legs, terminating leg and switches, so the summing-node conductance and the input resistance follow the bit pattern. Each op-amp is a Norton stage, Gm(s) = gm0 / (1 + s / 2 pi fp) into go + s co, which drives its own ladders and capacitor. The resistor noise of every ladder half enters as 4kT times its terminal conductance matrix, and each op-amp's input noise enters its Norton stage.
+The Python model (`model/`, numpy and scipy) solves the nodal equations of the whole differential filter, with the specification's capacitors, the node scaling, the lead resistors, the estimated wire loads of the op-amp outputs and the bench's 50 Ohm source and 10 kOhm load. Each ladder half is its exact three-terminal network at the code (in, summing node, dump), reduced from its series resistors, legs, terminating leg and switches, so the summing-node conductance and the input resistance follow the bit pattern. Each op-amp is a Norton stage, Gm(s) = gm0 / (1 + s / 2 pi fp) into go + s co, which drives its own ladders and capacitor. The resistor noise of every ladder half enters as 4kT times its terminal conductance matrix, and each op-amp's input noise enters its Norton stage.
 
 The op-amp is fitted from two loaded runs (0.8 and 1.6 kOhm a side, 2 pF differential), whose complex gains give go + s co and Gm(s) at each frequency. gm0 is taken at 1 kHz and the pole is fitted to Gm over 1 to 12 MHz. The in-band GBW into 0.8 kOhm is therefore 458 to 1165 MHz where the UGF of the open loop is 206 to 351 MHz, and a model on the UGF would read the cutoff several percent low.
 
-The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at each corner, through the corner's models and the listed cells (the extracted op-amp core, the bias block and the ladder):
+The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at each corner, through the corner's models and the listed cells (the extracted op-amp core, the extracted ladder leaves and the bias block's schematic):
 
 - the op-amp into the two loads, for gm0, fp, go, co, its offset and its noise spectrum;
-- one runit=2500 ladder at codes 128 and 127 and one C1 capacitor, for the resistor spread, the switch resistance, the switch capacitance and the capacitor spread;
+- one extracted r2r_2500 leaf at codes 128 and 127 and one C1 capacitor, for the resistor spread, the switch resistance, the switch capacitance and the capacitor spread;
 - the whole filter on transistors at the codes that the model picks for 5 and 10 MHz.
 
-Each ladder half loads its summing node with its switch capacitance, a fixed part for the drains and a part for each leg that is on, read from the ladder's summing-node susceptance at 10 MHz at codes 128 (two legs on) and 127 (eight) and scaled as 1/runit, since the switch width is. Each op-amp input draws cin to ground and couples through cx (the feedforward pair's gate to drain) to the opposite output, both fitted from the input current under the two loads over 1 to 12 MHz.
+Each ladder half loads its summing node with its switch capacitance, a fixed part for the drains and a part for each leg that is on, read from the ladder's summing-node susceptance at 10 MHz at codes 128 (two legs on) and 127 (eight) and scaled as 1/runit, since the switch width is. The leaf is extracted, so these figures hold the coupling of its switch straps and its summing-node bus as drawn. Each op-amp input draws cin to ground and couples through cx (the feedforward pair's gate to drain) to the opposite output, both fitted from the input current under the two loads over 1 to 12 MHz.
 
 It prints `model.cutoff_err_pct` and `model.cutoff10_err_pct`, the model's cutoff against the transistors' at each code, beside the model's parameters and its gain, ripple, rejection and noise, and writes the response, noise spectrum and code map to `model.json` in its run folder. `make model CORNER=ss` runs it at ss_cold (tt and ff name tt and ff_hot) and prints a report. With ideal op-amps and ladders at the prototype's values (input resistor Rs / 2) the model gives -0.388 dB at 1 MHz, 0.500 dB of ripple, 44.89 dB at 2 fc and a cutoff of 5.002 MHz.
 
@@ -178,9 +195,9 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make tune BW=10` | the code search for that bandwidth at each corner |
 | `make check` | `signoff run` on each configuration, then `make test` |
 | `make crossings` | each block's shortest bench and the filter benches at the four crossings, two runs at once, then `doc/crossings.md` |
-| `make layout` | draws the op-amp core to build/layout/opamp_core.gds |
-| `make extract` | `signoff extract` of the drawn core to build/extracted/opamp_core.spice |
-| `make layout_png` | renders doc/opamp_layout.png from the GDS |
+| `make layout` | draws the op-amp core and the four ladder leaves to build/layout/ |
+| `make extract` | `signoff extract` of every drawn cell to build/extracted/ |
+| `make layout_png` | renders doc/opamp_layout.png and doc/r2r_layout.png from the GDS |
 | `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
 | `make model CORNER=ss` | the model bench at ss_cold (tt, ff for ff_hot, or a corner's own name) and the model's report beside the transistor figures |
 
@@ -191,9 +208,9 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | Path | Holds |
 |---|---|
 | circuits/ | one block a file, and the xschem symbol of the macro |
-| layout/ | the op-amp core layout script and its renderer |
+| layout/ | the layout scripts of the op-amp core and the ladder leaves, and their renderer |
 | benches/ | ngspice decks, one a figure group, and their shared fragments |
-| signoff/ | the two configurations, the locked limits copies and the pending list |
+| signoff/ | the three configurations, the locked limits copies and the pending list |
 | model/ | the Python model, its bench driver and its report |
 | tests/ | the project's own tests and their cases, and the planted-fault patches |
 | doc/ | the design review table, the failure notes, the crossings record and the op-amp operating points with their generators, the datasheet generator, the layout picture |

@@ -260,3 +260,22 @@ For noise, `.noise` at ff_hot gave the pair 58% of the op-amp's input noise, the
 The last line, drawn and extracted, gave 3.39 nV/rtHz but its output common mode read 31.7 mV off vcm at ff_hot and its wake-up peak 152.1 mV at ss_cold_low. Once the pair has taken what it can, the rest comes from the pair's width and the fold's gm, and both add capacitance on the fold nodes and pl, which delays the fold at wake-up at the slow corners. The noise budget is out of reach after four attempts, and its row says so.
 
 In the sign-off run of this revision the ripple at the 10 MHz code is 0.63 to 0.82 dB over the four corners and at most 0.66 dB over the mismatch samples, and the ripple at the 5 MHz code is 0.56 to 0.78 dB, where it was up to 0.89 dB.
+
+## Two-finger ladder switches moved the 10 MHz code at ss_cold
+
+When the ladders became four leaves with literal sizes for their layout, each switch first had two long fingers in a strip of its own. Both outer stripes of such a strip are source, so every leg node carried twice the diffusion of the sixteen-finger schematic switch (52.8 against 26.1 um2 a switch at 2500 Ohm). A leg that is on hangs its leg node on the summing node, so the summing-node capacitance at code 72 rose from 1.71 to 1.93 pF at ss_cold (`r2r` bench), and the tune search at ss_cold moved its 10 MHz pick from code 162 to 159, which has seven legs on, with 1.10 dB of ripple (schematic ladders). With the old junction areas on the same two-finger switches the pick stayed at 162, so the junctions alone moved it.
+
+The out and dump switches of each leg now share one diffusion with the leg node's middle stripe between them, so each switch carries one and a half source stripes, as four fingers drawn apart would, at half the extracted device count. The pick at ss_cold went back to 162, at 0.89 dB on the schematic ladders.
+
+## Extracted ladders raised the 10 MHz ripple at the slow corners
+
+With the ladders extracted, the drain and source straps of each switch run side by side along its fingers and couple the summing node to the leg node, about 25 fF a switch at 2500 Ohm (326 fF on outp of one r2r_2500, 225 fF of it to the leg nodes). A leg that is off holds its node at the dump, so this coupling loads the summing node as the drain junctions do, and more so at the codes with few legs on. The larger summing-node load raises each integrator's noise gain and with it the phase error of the op-amp's finite bandwidth, most where the op-amp is slowest. At the 10 MHz code that the search picks, the ripple rose to 1.07 dB at ss_cold (code 162) and 0.95 dB at ss_cold_low (95), while the 5 MHz ripple at ff_hot fell from 0.78 to 0.64 dB.
+
+The lead resistors carry the correction for that phase error, and the fast corner now had room, so they went to 1.2 times their value (72 to 138 Ohm). We compared 1.1 and 1.2 times over the codes around each 10 MHz pick, each code one `ac --at code=N` run on a copy of the deck cut after the response, with the ladders extracted:
+
+| Leads | tt, codes 126 to 138 | ss_cold, codes 156 to 171 |
+|---|---|---|
+| 1.1 times | 0.59 to 0.86 dB | 0.63 to 1.12 dB, above 1 dB at 166, 167, 169, 170 and 171 |
+| 1.2 times | 0.55 to 0.90 dB | 0.57 to 0.84 dB |
+
+At 1.2 times the picks gave 0.83, 0.65, 0.71 and 0.65 dB at the 10 MHz code and 0.61 to 0.69 dB at the 5 MHz code over the four corners, and the wake-up at ss_cold_low kept its common-mode peak at 125 mV. The largest ripple over the scans is now at tt at the codes with the fewest legs on (128 and 130, 0.90 dB), where the larger lead overshoots.
