@@ -45,7 +45,7 @@ The terminating leg of every ladder lands on the summing node, so code D passes 
 
 The summing-node conductance follows the bit pattern, so the map is not monotonic. In the map of `make typ` at tt, run on a fresh clone of this revision with the extracted op-amp, the cutoff falls from one code to the next at 13 codes between 45 and 180, all from 95 up, by up to 1.37%, and its largest step in that range is 2.94% (50 to 51), 2.07% between the 5 and the 10 MHz codes. The decks therefore search it: bisection over codes 0 to 255, then eight codes each side, moved while the best code lies at an edge. Decks that need the 10 MHz code after their own 5 MHz search (ac, wakeup, noise) scan four codes each side of twice the 5 MHz code instead of bisecting again, since the 10 MHz code lies within a few codes of it at every corner.
 
-Each ladder leg that is on hangs its switch channel (about 0.31 pF for a 2500 Ohm ladder at tt, from the model bench) on the summing node, so the noise gain of each integrator, and with it the phase error from the op-amp's finite bandwidth, also follow the bit pattern. The lead resistors cancel that phase error, and they are sized for both modes: over the eight codes each side of the picks at tt and ss_cold the ripple is at most 0.70 dB around the 5 MHz codes and 0.77 dB around the 10 MHz code at tt, and 0.65 to 1.07 dB over codes 154 to 170 at ss_cold, where the pick (162) gives 0.82 dB and codes 169 and 170 exceed 1 dB (`ac --at code=N`, failure notes).
+Each ladder leg that is on hangs its switch channel on the summing node (about 0.37 pF for an extracted 2500 Ohm ladder at tt, from the model bench, beside about 1.04 pF that its switch drains and their straps hang there at every code), so the noise gain of each integrator, and with it the phase error from the op-amp's finite bandwidth, also follow the bit pattern. The lead resistors cancel that phase error, and they are sized for both modes. With the ladders extracted, the ripple runs 0.55 to 0.90 dB over codes 126 to 138 at tt and 0.57 to 0.84 dB over codes 156 to 171 at ss_cold, around the 10 MHz picks (`ac --at code=N`, failure notes). The codes around the 5 MHz picks were not scanned again with the ladders extracted.
 
 The codes below come from the tune bench of the `signoff run signoff/chanfilter.toml` named under Results, with the extracted op-amp.
 
@@ -172,7 +172,7 @@ The crossings of the specification's ranges are recorded in `doc/crossings.md` b
 
 ## Sign-off
 
-The project needs `signoff`, the project's sign-off tool, installed on the machine (`signoff help`). It judges every row of the specification at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN: everything that fails is on `signoff/pending`, which CI prints.
+The project needs `signoff`, the project's sign-off tool, installed on the machine (`signoff help`). It judges every row of the specification at every corner and prints a verdict on its last line. Only SIGNOFF PASS is signed off. In this revision `signoff/chanfilter.toml` ends SIGNOFF OPEN, since everything that fails is on `signoff/pending`, which CI prints, and `signoff/opamp.toml` and `signoff/r2r.toml` end SIGNOFF PASS.
 
 ## Getting started
 
@@ -183,7 +183,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make typ test
 ```
 
-On a fresh clone of this revision with an empty HOME the set-up took 17 s and `make typ test` 733 s, most of it in the code map of codes 0 to 255. Every target that simulates draws the op-amp core first when its GDS is missing or older than its script or netlist.
+On a fresh clone of this revision with an empty HOME the set-up took 17 s and `make typ test` 733 s, most of it in the code map of codes 0 to 255. Every target that simulates draws the op-amp core and the ladder leaves first when their GDS is missing or older than their script or netlist.
 
 The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the model (ladder two-port, op-amp fit, prototype, cutoff extraction and its files), the noise-share, crossings, operating-point and datasheet scripts, the xschem symbol, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
 
