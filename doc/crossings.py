@@ -145,7 +145,8 @@ def render(corners, specs, figures, rows):
         "",
         "Each block's shortest bench and the filter benches of this record ran once with "
         "`signoff sim benches/crossings.toml BENCH --corner CROSSING`, with the op-amp core "
-        "extracted from its layout and every other block as a schematic. signoff words each "
+        "and the four ladder leaves extracted from their layouts and every other block as a "
+        "schematic. signoff words each "
         "row status as on the schematic all the same. The figures are as signoff printed them. "
         "A run at one crossing judges every row of its bench there, including rows that "
         "the project configuration holds at fewer corners.",

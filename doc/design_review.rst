@@ -18,7 +18,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Node 2 alone scaled down by 1.198, op-amp input pair at 800 uA
      - noise row at every corner, ``noise.opamp_share_pct``
-     - met, 89.5 nV/rtHz at ff_hot with the extracted op-amp (54.7 at the 10 MHz code); the op-amp budget of 3.5 nV/rtHz is missed (3.99 at ff_hot) and out of reach after four attempts; 90.7 nV/rtHz at the crossing ff, 1.62 V, 125 C
+     - met, 89.5 nV/rtHz at ff_hot with the op-amp cores and ladders extracted (47.0 at the 10 MHz code); the op-amp budget of 3.5 nV/rtHz is missed (3.99 at ff_hot) and out of reach after four attempts; 90.7 nV/rtHz at the crossing ff, 1.62 V, 125 C
    * - DR2
      - The code map is not monotonic, so bisection alone stops on a poor code
      - high
@@ -30,13 +30,13 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - Input ladder scaled by 0.918 to make up the source and the finite-gain loss; A0 budget of 60 dB into 0.8 kOhm a side
      - passband row at every corner, tone_typ, opamp_dc_gain row
-     - passband met (-0.27 dB worst, ss_cold_low), tone met (-0.070 dB); A0 budget missed at 54.9 dB and pending (B1)
+     - passband met (-0.27 dB worst, ss_cold_low), tone met (-0.095 dB); A0 budget missed at 54.9 dB and pending (B1)
    * - DR4
      - Outputs clamped to vcm blind the output CMFB and drag vcm at wake-up
      - high
      - Outputs and summing nodes shorted P to N, 1 MOhm ties to vcm, both released by ready; vcm drives gates only
      - wakeup row and the project's wakeup_vcm and wakeup_ocm rows at every corner
-     - met, 1.45 us worst (1.20 us at the 10 MHz code), vcm moves at most 8.7 mV, output common mode within 20.4 mV
+     - met, 1.45 us worst (1.19 us at the 10 MHz code), vcm moves at most 8.6 mV, output common mode within 20.5 mV
    * - DR5
      - A pfet feedforward pair has no headroom at ss_cold
      - high
@@ -78,7 +78,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - CMFB pole moved to the sense node, which the ties hold at vcm; slower ibias edge and a delayed pair tail; feedforward tail mirrored from a replica of the second stage; a switched start-up current into that replica node; ready waits for a capacitor on the bias block's detector
      - the project's wakeup_ocm_peak row (at most 150 mV from the enable edge on) at every corner
-     - met, 134 mV worst with the extracted op-amp (ss_cold_low), 131 mV at the 10 MHz code; the crossing ff, 1.98 V, -40 C, passives high read 168 mV until the start-up device was lengthened (see the failure notes), and reads 126 mV in the rerun of ``make crossings``
+     - met, 125 mV worst with the op-amp cores and ladders extracted (ss_cold_low), 123 mV at the 10 MHz code; the crossing ff, 1.98 V, -40 C, passives high read 168 mV until the start-up device was lengthened (see the failure notes), and reads 120 mV in the rerun of ``make crossings``
    * - R3
      - The pair's drain sits at vdd less the load's Vsg, 85 mV across it at ss_cold, A0 43 to 46 dB, and the passband is -0.946 dB at ss, -40 C, passives low
      - high
@@ -90,13 +90,13 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - Feedforward tail on the second-stage replica, so the CMFB trims only a remainder; loop gain 7.9 to 8.7
      - the project's opamp_ocm_err row (at most 25 mV), wakeup_ocm and code0_ocm rows at every corner, ocm_mismatch at 8 samples, ``make crossings``
-     - filter met, 20.4 mV worst at the corners, 23.7 mV at the crossings, 15.8 mV over the mismatch samples; the op-amp's own test stage misses with 37.4 mV (OC1)
+     - filter met, 20.5 mV worst at the corners, 23.7 mV at the crossings, 15.8 mV over the mismatch samples; the op-amp's own test stage misses with 37.4 mV (OC1)
    * - M1
      - A model that takes the UGF as its op-amp's GBW reads the cutoff 3.5 to 4.2% low
      - high
      - Fit the pole to the in-band points of the loaded run
      - the model_cutoff row at every corner, ``tests/test_model.py`` (a known op-amp recovered from two loads in both orders, and the in-band pole kept under a second pole)
-     - met, the model's cutoff is within 0.09 to 0.27% of the transistors' at the 5 MHz code and 0.21 to 0.47% at the 10 MHz code; the fitted in-band GBW into 0.8 kOhm is 458 to 1165 MHz against a UGF of 206 to 351 MHz
+     - met, the model's cutoff is within 0.05 to 0.19% of the transistors' at the 5 MHz code and 0.07 to 0.59% at the 10 MHz code; the fitted in-band GBW into 0.8 kOhm is 458 to 1165 MHz against a UGF of 206 to 351 MHz
    * - M2
      - The prototype test cannot pass with the project's input ladder
      - medium
@@ -114,13 +114,13 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - ``make crossings`` runs each block's shortest bench and the filter benches at the four crossings and writes ``doc/crossings.md``
      - ``doc/crossings.md``, ss_cold_low kept as a corner
-     - the wake-up peak at ff, 1.98 V, -40 C, passives high read 168 mV before the start-up device was lengthened; in the rerun of ``make crossings`` on this revision every row held at the four crossings but the two op-amp budgets, with a peak of 126 mV there
+     - the wake-up peak at ff, 1.98 V, -40 C, passives high read 168 mV before the start-up device was lengthened; in the rerun of ``make crossings`` on this revision, with the op-amp cores and ladders extracted, every row held at the four crossings but the two op-amp budgets, with a peak of 120 mV there
    * - X2
      - Mismatch of the eleven ladders and five op-amps may move the filter off its rows
      - medium
      - Whole-filter ac bench at 8 fixed-seed samples at tt, each with its own code search
      - the project's passband_mismatch, ripple_mismatch, rejection_mismatch, cutoff_mismatch and ocm_mismatch rows; output offset printed as a sigma
-     - met in every sample at both codes: gain at 1 MHz -0.17 to -0.01 dB, cutoff 4.983 to 5.035 and 9.993 to 10.018 MHz, ripple at most 0.72 and 0.66 dB, output offset 11.7 mV sigma
+     - met in every sample at both codes with the op-amp cores and ladders extracted: gain at 1 MHz -0.19 to -0.02 dB, cutoff 4.986 to 5.032 and 9.957 to 10.066 MHz, ripple at most 0.75 and 0.84 dB, output offset 12.6 mV sigma
    * - PF1
      - A planted op-amp slip must fail a row and move a figure of the model
      - medium
@@ -132,13 +132,13 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - ccm of the op-amp halved to 0.75 pF, which raises its gain at 10 MHz by about a fifth with no current; lead resistors 1.25 times their earlier value; narrower ladder switches and larger leads were tried and rejected (failure notes)
      - the project's ripple_10mhz, passband_10mhz, rejection_10mhz, wakeup_10mhz, wakeup_ocm_peak_10mhz and noise_10mhz rows at every corner; ripple_10mhz_mismatch, rejection_10mhz_mismatch and cutoff_10mhz_mismatch at 8 samples; the ripple over eight codes each side of the picks (README)
-     - met, ripple 0.82 dB worst (ss_cold), 0.66 dB over the samples; the 5 MHz ripple fell from 0.89 to 0.78 dB worst; over codes 154 to 170 at ss_cold the ripple runs 0.65 to 1.07 dB, above 1 dB at codes 169 and 170 only
+     - met with the ladders extracted and the leads at 1.2 times, ripple 0.84 dB worst (tt), 0.84 dB over the samples, 0.69 dB worst at the 5 MHz code; over codes 126 to 138 at tt the ripple runs 0.55 to 0.90 dB and over codes 156 to 171 at ss_cold 0.57 to 0.84 dB
    * - M3
      - The model's code map misses the transistors by -1.88% at tt code 127, following the legs that are on
      - high
      - The model takes each ladder's switch capacitance (drains and a part for each leg on) and the op-amp's input capacitance and its coupling to the opposite output from block runs at the corner; the model bench also runs the transistors at the model's 10 MHz code
      - the project's model_cutoff_10mhz row (at most 1%) at every corner; ``tests/test_model.py`` (the capacitances recovered from synthetic admittances in both code orders, the cutoff moving the right way, missing or swapped figures failing)
-     - met, 0.47% worst (ss_cold); the 5 MHz row reads 0.27% worst
+     - met, 0.59% worst (ss_cold); the 5 MHz row reads 0.19% worst (ff_hot)
    * - N1
      - README's main command stops on a fresh clone, because the op-amp core has no GDS yet
      - medium
@@ -162,7 +162,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - The tune deck gives the 10 MHz response from its own search; ac, wakeup and noise scan four codes each side of twice their 5 MHz code; the op-amp's transient moved to its own deck, so the small-signal rows and the op-amp fault no longer carry it
      - CI's time and CPU time, printed by ``.ci/run``
-     - 882 s on 8 cores, 85.7 CPU-minutes
+     - met, 1115 s on 8 cores and 92.9 CPU-minutes of user time with the op-amp cores and ladders extracted
    * - V2
      - Extracting the ladders multiplies the device count, and with it the memory and run time of every filter run
      - medium
@@ -186,7 +186,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - The model takes the switch capacitance from block runs; the lead is fixed and sized for both modes, checked over eight codes each side of each pick at tt and ss_cold
      - model_cutoff_10mhz row; the ripple over neighbouring codes in README
-     - met at the picks; the model's error over codes 126 to 132 at tt stays within +0.19 to +0.46%
+     - met at the picks; the model's error over codes 126 to 132 at tt stayed within +0.19 to +0.46% with schematic ladders (not scanned again with the ladders extracted)
    * - LD1
      - The ladders were schematics, so their switch and wiring capacitance on the summing nodes, which shapes the 10 MHz mode, was an estimate
      - high
@@ -215,7 +215,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
 Checks made outside signoff
 ---------------------------
 
-The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on both configurations, 882 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
+The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on the three configurations, 1115 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
 
 - Every row has a value at each of its corners in ``build/signoff/chanfilter/spec/values.csv`` of the run, read row by row.
 - signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core and the ladder leaves are simulated from their extracted netlists there (each ``signoff sim`` of a filter bench lists only bias as a schematic). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.

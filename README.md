@@ -2,7 +2,7 @@
 
 A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz or 10 MHz by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
 
-Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) and the four ladder leaves (one for each unit resistance of the eleven ladders) are drawn by klayout.db scripts and pass DRC and LVS, and every filter bench simulates their extracted netlists (capacitance only). The op-amp's resistors and MIM capacitors, the bias block and the top level (integrating capacitors and leads, clamps and ties, code and enable inverters, vcm divider) are still simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.27% at the 5 MHz code and 0.47% at the 10 MHz code. Both modes are held to the same rows at every corner. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
+Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) and the four ladder leaves (one for each unit resistance of the eleven ladders) are drawn by klayout.db scripts and pass DRC and LVS, and every filter bench simulates their extracted netlists (capacitance only). The op-amp's resistors and MIM capacitors, the bias block and the top level (integrating capacitors and leads, clamps and ties, code and enable inverters, vcm divider) are still simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.19% at the 5 MHz code and 0.59% at the 10 MHz code (the sign-off run named under Results, op-amp cores and ladders extracted). Both modes are held to the same rows at every corner. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
 
 ## Block diagram
 
@@ -43,17 +43,17 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 
 The terminating leg of every ladder lands on the summing node, so code D passes (D + 1) / 256 of the ladder's full-scale current and the cutoff is close to proportional to D + 1. Every code leaves each summing node a DC path, so a code register that resets to 0 keeps the op-amps in their linear range (the `code0` bench). Code 0 is safe but not useful: its summing-node conductance is 85 times the signal conductance, so at tt the DC gain is -14.6 dB and the cutoff 52 kHz.
 
-The summing-node conductance follows the bit pattern, so the map is not monotonic. In the map of `make typ` at tt, run on a fresh clone of this revision with the extracted op-amp, the cutoff falls from one code to the next at 13 codes between 45 and 180, all from 95 up, by up to 1.37%, and its largest step in that range is 2.94% (50 to 51), 2.07% between the 5 and the 10 MHz codes. The decks therefore search it: bisection over codes 0 to 255, then eight codes each side, moved while the best code lies at an edge. Decks that need the 10 MHz code after their own 5 MHz search (ac, wakeup, noise) scan four codes each side of twice the 5 MHz code instead of bisecting again, since the 10 MHz code lies within a few codes of it at every corner.
+The summing-node conductance follows the bit pattern, so the map is not monotonic. In the map of `make typ` at tt, run on a fresh clone of this revision with the op-amp cores and the ladders extracted, the cutoff falls from one code to the next at 13 codes between 45 and 180, all from 96 up, by up to 1.83% (127 to 128), and its largest step in that range is 2.97% (50 to 51), 2.11% (86 to 87) between the 5 and the 10 MHz codes (66 and 132). The decks therefore search it: bisection over codes 0 to 255, then eight codes each side, moved while the best code lies at an edge. Decks that need the 10 MHz code after their own 5 MHz search (ac, wakeup, noise) scan four codes each side of twice the 5 MHz code instead of bisecting again, since the 10 MHz code lies within a few codes of it at every corner.
 
 Each ladder leg that is on hangs its switch channel on the summing node (about 0.37 pF for an extracted 2500 Ohm ladder at tt, from the model bench, beside about 1.04 pF that its switch drains and their straps hang there at every code), so the noise gain of each integrator, and with it the phase error from the op-amp's finite bandwidth, also follow the bit pattern. The lead resistors cancel that phase error, and they are sized for both modes. With the ladders extracted, the ripple runs 0.55 to 0.90 dB over codes 126 to 138 at tt and 0.57 to 0.84 dB over codes 156 to 171 at ss_cold, around the 10 MHz picks (`ac --at code=N`, failure notes). The codes around the 5 MHz picks were not scanned again with the ladders extracted.
 
-The codes below come from the tune bench of the `signoff run signoff/chanfilter.toml` named under Results, with the extracted op-amp.
+The codes below come from the tune bench of the `signoff run signoff/chanfilter.toml` named under Results, with the op-amp cores and the ladders extracted.
 
 | Corner | 5 MHz code | 10 MHz code |
 |---|---|---|
-| tt | 65 | 132 |
-| ss_cold | 81 | 162 |
-| ff_hot | 53 | 106 |
+| tt | 66 | 132 |
+| ss_cold | 81 | 164 |
+| ff_hot | 53 | 107 |
 | ss_cold_low | 48 | 95 |
 
 The crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md` by `make crossings`.
@@ -101,74 +101,76 @@ Each ladder half loads its summing node with its switch capacitance, a fixed par
 
 It prints `model.cutoff_err_pct` and `model.cutoff10_err_pct`, the model's cutoff against the transistors' at each code, beside the model's parameters and its gain, ripple, rejection and noise, and writes the response, noise spectrum and code map to `model.json` in its run folder. `make model CORNER=ss` runs it at ss_cold (tt and ff name tt and ff_hot) and prints a report. With ideal op-amps and ladders at the prototype's values (input resistor Rs / 2) the model gives -0.388 dB at 1 MHz, 0.500 dB of ripple, 44.89 dB at 2 fc and a cutoff of 5.002 MHz.
 
-The figures below come from the model bench of the `signoff run signoff/chanfilter.toml` named under Results, with the op-amp core extracted. The transistor cutoffs are from the whole filter at the model's codes.
+The figures below come from the model bench of the `signoff run signoff/chanfilter.toml` named under Results, with the op-amp core and the ladder leaves extracted. The transistor cutoffs are from the whole filter at the model's codes.
 
 | Corner | 5 MHz code | Model fc (MHz) | Transistor fc (MHz) | Error (%) | 10 MHz code | Model fc (MHz) | Transistor fc (MHz) | Error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 65 | 4.989 | 4.983 | 0.11 | 131 | 10.04 | 9.999 | 0.39 |
-| ss_cold | 81 | 5.009 | 4.999 | 0.21 | 159 | 9.996 | 9.948 | 0.47 |
-| ff_hot | 53 | 5.029 | 5.034 | 0.09 | 106 | 9.973 | 9.951 | 0.21 |
-| ss_cold_low | 47 | 4.994 | 4.981 | 0.27 | 95 | 10.03 | 9.990 | 0.38 |
+| tt | 65 | 4.973 | 4.971 | 0.05 | 132 | 10.00 | 9.958 | 0.46 |
+| ss_cold | 81 | 4.994 | 4.988 | 0.13 | 162 | 9.981 | 9.923 | 0.59 |
+| ff_hot | 53 | 5.017 | 5.027 | 0.19 | 106 | 9.931 | 9.924 | 0.07 |
+| ss_cold_low | 47 | 4.987 | 4.978 | 0.18 | 95 | 10.01 | 9.987 | 0.25 |
 
 | Corner | A0 into 0.8 kOhm (dB) | In-band GBW (MHz) | Resistor scale | Capacitor scale | Switch (Ohm) | Switch drains (fF) | Per leg on (fF) | cin (fF) | cx (fF) | Model noise at 1 MHz (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 56.3 | 731 | 1.000 | 1.000 | 19.2 | 746 | 314 | 1808 | 55 | 60.0 |
-| ss_cold | 54.8 | 458 | 1.098 | 1.119 | 80.7 | 781 | 310 | 1631 | 54 | 54.7 |
-| ff_hot | 56.0 | 1165 | 0.910 | 0.887 | 14.6 | 704 | 306 | 2067 | 57 | 89.9 |
-| ss_cold_low | 57.3 | 1045 | 0.824 | 0.887 | 80.7 | 780 | 309 | 1758 | 54 | 55.8 |
+| tt | 56.3 | 731 | 1.000 | 1.000 | 19.2 | 1036 | 370 | 1808 | 55 | 60.0 |
+| ss_cold | 54.8 | 458 | 1.098 | 1.119 | 80.0 | 1072 | 370 | 1631 | 54 | 54.7 |
+| ff_hot | 56.0 | 1165 | 0.910 | 0.887 | 14.6 | 991 | 358 | 2067 | 57 | 89.9 |
+| ss_cold_low | 57.3 | 1045 | 0.824 | 0.887 | 80.0 | 1069 | 369 | 1758 | 54 | 55.8 |
 
-Without the switch and input capacitances the model missed the transistors by -1.88% at tt code 127 (eight legs on) and by less at codes with few legs on. With them, over codes 126 to 132 at tt, its error stays within +0.19 to +0.46%. The model reads the 10 MHz cutoff 0.2 to 0.5% high at every corner, a common offset that is left in place. Its ripple at the 5 MHz code is within 0.14 dB of the transistors' (0.64 against 0.78 dB at ff_hot). The model's noise at ff_hot, 89.9 nV/rtHz at code 53, agrees with `.noise` on the transistors at the same code (89.5).
+Without the switch and input capacitances the model missed the transistors by -1.88% at tt code 127 (eight legs on) and by less at codes with few legs on. With them, over codes 126 to 132 at tt, its error stayed within +0.19 to +0.46% (schematic ladders; this scan was not run again with the ladders extracted). The model reads the 10 MHz cutoff 0.07 to 0.59% high at every corner, a common offset that is left in place. Its ripple at the 5 MHz code is within 0.05 dB of the transistors' (0.71 against 0.67 dB at ff_hot). The model's noise at ff_hot, 89.9 nV/rtHz at code 53, agrees with `.noise` on the transistors at the same code (89.5).
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of this revision, which ran `signoff run signoff/chanfilter.toml` and `signoff run signoff/opamp.toml`, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low). Every filter bench and the op-amp bench simulate the op-amp core extracted from its layout, with the rest of the circuit as a schematic. signoff words these rows as met on the schematic all the same. The worst value is given with its corner.
+The figures come from `.ci/run` in a clean clone of this revision, which ran `signoff run` on `signoff/chanfilter.toml`, `signoff/opamp.toml` and `signoff/r2r.toml`, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low). Every filter bench simulates the five op-amp cores and the eleven ladders extracted from their layouts (capacitance only), with the op-amps' resistors and capacitors, the bias block and the top level as schematics; the op-amp benches simulate the extracted core. signoff words these rows as met on the schematic all the same. The worst value is given with its corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.45 us | ss_cold |
-| cutoff error of the best 5 MHz code | at most 3% | 0.44% | tt |
-| cutoff error of the best 10 MHz code | at most 3% | 0.55% | ff_hot |
-| rejection at 2 fc | at least 38 dB | 44.3 dB | ff_hot |
+| cutoff error of the best 5 MHz code | at most 3% | 0.35% | ss_cold |
+| cutoff error of the best 10 MHz code | at most 3% | 0.53% | ff_hot |
+| rejection at 2 fc | at least 38 dB | 44.2 dB | tt |
 | op-amp UGF into 2 pF differential | at least 120 MHz | 206 MHz | ss_cold |
 | input-referred noise at 1 MHz | at most 110 nV/rtHz | 89.5 nV/rtHz | ff_hot |
 | power-down supply current | at most 20 uA | 2.74 uA | ff_hot |
 | active power | at most 24 mW | 22.0 mW | tt |
-| 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.070 dB | tt |
+| 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.095 dB | tt |
 | gain at 1 MHz | -1.0 to +0.5 dB | -0.27 dB | ss_cold_low |
 | op-amp phase margin | at least 45 deg | 61.5 deg | ss_cold_low |
 | CMFB phase margin, each loop | at least 45 deg | 72.4 deg | ss_cold |
 | bias start after enable or supply ramp | at most 1 us | 0.052 us | ss_cold_low |
-| out-of-band IIP3 (stretch) | at least 10 dBV | 32.7 dBV | tt |
-| passband ripple (stretch) | at most 1 dB | 0.78 dB | ff_hot |
+| out-of-band IIP3 (stretch) | at least 10 dBV | 31.5 dBV | tt |
+| passband ripple (stretch) | at most 1 dB | 0.69 dB | tt |
 | op-amp offset, 16 mismatch samples (stretch) | none | 1.05 mV sigma | tt |
-| model cutoff against the transistors | at most 3% | 0.27% | ss_cold_low |
+| model cutoff against the transistors | at most 3% | 0.19% | ff_hot |
 
 The 10 MHz mode is held to the same rows by the project, at the code that the tune deck's search picks for 10 MHz (wake-up, noise and the common-mode peak at the code that their decks' scan picks):
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| passband ripple | at most 1 dB | 0.82 dB | ss_cold |
-| gain at 1 MHz | -1.0 to +0.5 dB | +0.23 dB | ss_cold |
-| rejection at 2 fc | at least 38 dB | 43.8 dB | ss_cold |
-| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.20 us | ss_cold |
-| integrator common-mode peak at wake-up | at most 150 mV | 131 mV | ss_cold_low |
-| input-referred noise at 1 MHz | at most 110 nV/rtHz | 54.7 nV/rtHz | ff_hot |
-| model cutoff against the transistors, at the model's own code | at most 1% | 0.47% | ss_cold |
+| passband ripple | at most 1 dB | 0.84 dB | tt |
+| gain at 1 MHz | -1.0 to +0.5 dB | +0.22 dB | ss_cold |
+| rejection at 2 fc | at least 38 dB | 43.4 dB | ss_cold |
+| wake-up to 1% of final, 100 mV DC held | at most 2.5 us | 1.19 us | ss_cold |
+| integrator common-mode peak at wake-up | at most 150 mV | 123 mV | ss_cold_low |
+| input-referred noise at 1 MHz | at most 110 nV/rtHz | 47.0 nV/rtHz | ff_hot |
+| model cutoff against the transistors, at the model's own code | at most 1% | 0.59% | ss_cold |
 
 Active power is 22.0 mW at tt, 12.1 mW at ss_cold, 19.6 mW at ss_cold_low and 44.8 mW at ff_hot, where the constant-gm reference raises every current about 1.85 times. The specification's row holds at tt only; the other corners are printed for sizing the supply.
 
-The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS.
+The input-referred noise at 1 MHz at ff_hot, the worst corner, is 89.5 nV/rtHz at code 53 with the ladders extracted, the same as with schematic ladders before them, against the limit of 110.
 
-Three planted faults, each a patch that signoff applies to a copy, are caught in CI. Crossed inputs on the ladder from node 3 back into node 2 fail the passband row (+21.8 to +26.1 dB). The pair tail of the op-amp entered at a tenth of its width fails the op-amp's gain at 5 MHz (3.14 to 17.3 against 30); on the model bench at tt, before the ccm change, it moved the fitted A0 from 56.4 to 33.2 dB, the in-band GBW from 602 to 34 MHz and the model's 5 MHz code from 65 to 79. A short between the fold nodes of the drawn core fails LVS.
+The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS. The four drawn ladder leaves (`signoff/r2r.toml`) pass DRC and LVS, and the differential summing-node current of each extracted leaf at codes 127 and 255 for 1 V in lies within -9.7% (ss_cold, passives high) and +10.3% (ff_hot, passives low) of (D + 1) / (256 runit), against the project's bound of 15%, which holds the spread of res_high_po over those corners; it ends SIGNOFF PASS.
 
-The project adds rows of its own for the cases of the design review. Met at every corner: vcm moves at most 8.7 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 134 mV from the enable edge on (limit 150), the output common mode ends within 20.4 mV of vcm after wake-up and within 19.8 mV at code 0 (limit 50), the op-amp's pair keeps at least 916 mV across it (limit 350), and the op-amp keeps a gain of 89 at 5 MHz and 45 at 10 MHz into its ladder load (limits 30 and 15). Three op-amp rows are missed and listed as pending:
+Four planted faults, each a patch that signoff applies to a copy, are caught in CI. Crossed inputs on the ladder from node 3 back into node 2 fail the passband row (+21.8 to +26.1 dB). The pair tail of the op-amp entered at a tenth of its width fails the op-amp's gain at 5 MHz (3.14 to 17.3 against 30); on the model bench at tt, before the ccm change, it moved the fitted A0 from 56.4 to 33.2 dB, the in-band GBW from 602 to 34 MHz and the model's 5 MHz code from 65 to 79. A short between the fold nodes of the drawn core fails LVS. The drain straps of one leg's out switch moved onto the other half's summing-node track fail LVS on each of the four ladder leaves.
+
+The project adds rows of its own for the cases of the design review. Met at every corner: vcm moves at most 8.6 mV at wake-up (limit 20), no integrator's output common mode leaves vcm by more than 125 mV from the enable edge on (limit 150), the output common mode ends within 20.5 mV of vcm after wake-up and within 19.8 mV at code 0 (limit 50), the op-amp's pair keeps at least 916 mV across it (limit 350), and the op-amp keeps a gain of 89 at 5 MHz and 45 at 10 MHz into its ladder load (limits 30 and 15). Three op-amp rows are missed and listed as pending:
 - DC gain 54.9 dB into 0.8 kOhm a side against 60. A fourth attempt met it on the op-amp alone but raised the filter's ripple to 1.45 dB, so it is not merged.
 - Input noise 3.99 nV/rtHz at ff_hot against 3.5, out of reach after four attempts (`doc/attempts/`).
 - The output common mode of its inverting test stage, 37.4 mV off vcm at ff_hot against 25, where the stage holds a common-mode limit cycle. The filter's own common modes stay steady (failure notes).
 
-The whole filter also runs at 8 fixed-seed mismatch samples at tt. Each sample searches its 5 MHz code and scans for its 10 MHz code, and every sample held the limits of the passband, ripple and rejection rows at the 5 MHz code, the ripple and rejection rows at the 10 MHz code, a cutoff within 3% of both targets and an output common mode within 50 mV of vcm. The gain at 1 MHz ran from -0.17 to -0.01 dB, the cutoff from 4.983 to 5.035 MHz and from 9.993 to 10.018 MHz, the ripple at the 10 MHz code up to 0.66 dB and the output common mode up to 15.8 mV. The untrimmed output offset is 11.7 mV sigma.
+The whole filter also runs at 8 fixed-seed mismatch samples at tt. Each sample searches its 5 MHz code and scans for its 10 MHz code, and every sample held the limits of the passband, ripple and rejection rows at the 5 MHz code, the ripple and rejection rows at the 10 MHz code, a cutoff within 3% of both targets and an output common mode within 50 mV of vcm. The samples run with the op-amp cores and the ladders extracted. The gain at 1 MHz ran from -0.19 to -0.02 dB, the cutoff from 4.986 to 5.032 MHz and from 9.957 to 10.066 MHz, the ripple up to 0.75 dB at the 5 MHz code and 0.84 dB at the 10 MHz code, the rejection down to 44.2 and 43.4 dB, and the output common mode up to 15.8 mV. The untrimmed output offset is 12.6 mV sigma.
 
-The crossings of the specification's ranges are recorded in `doc/crossings.md` by `make crossings`, rerun on this revision with the extracted op-amp. Every row held there but the two op-amp budgets. The op-amp's test-stage common mode read at most 21.3 mV there. The wake-up common-mode peak at ff, 1.98 V, -40 C with passives high reads 126 mV, and the ripple at the 10 MHz code at most 0.68 dB.
+The crossings of the specification's ranges are recorded in `doc/crossings.md` by `make crossings`, rerun on this revision with the op-amp cores and the ladders extracted (its 36 runs by the target's own commands, six at once instead of two). Every row held there but the two op-amp budgets (DC gain and input noise). The op-amp's test-stage common mode read at most 21.3 mV there. The wake-up common-mode peak reads 125 mV at ss_cold_low and 120 mV at ff, 1.98 V, -40 C with passives high, the ripple at the 10 MHz code at most 0.65 dB, the 5 MHz cutoff error at most 0.62%, and the highest 10 MHz code is 177 (ss, 1.62 V, 125 C, passives high).
 
 ## Sign-off
 
@@ -183,7 +185,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make typ test
 ```
 
-On a fresh clone of this revision with an empty HOME the set-up took 17 s and `make typ test` 733 s, most of it in the code map of codes 0 to 255. Every target that simulates draws the op-amp core and the ladder leaves first when their GDS is missing or older than their script or netlist.
+On a fresh clone of this revision with an empty HOME the set-up took 23 s and `make typ test` 925 s, most of it in the code map of codes 0 to 255. Every target that simulates draws the op-amp core and the ladder leaves first when their GDS is missing or older than their script or netlist.
 
 The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the model (ladder two-port, op-amp fit, prototype, cutoff extraction and its files), the noise-share, crossings, operating-point and datasheet scripts, the xschem symbol, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
 
@@ -201,7 +203,7 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
 | `make model CORNER=ss` | the model bench at ss_cold (tt, ff for ff_hot, or a corner's own name) and the model's report beside the transistor figures |
 
-`.ci/run` installs what it uses, draws the op-amp core, prints the pending list, runs `signoff run` on each configuration and then `make test`. On 8 cores the whole CI run took 882 s in a clean clone with an empty HOME and 85.7 CPU-minutes (user time), most of it in the filter benches with five extracted op-amps, so a 2-core machine needs about 45 minutes. Each extracted whole-filter run holds about 1.35 GB (peak resident size of one `signoff sim` of the ac bench).
+`.ci/run` installs what it uses, draws the op-amp core and the ladder leaves, prints the pending list, runs `signoff run -j 8` on each configuration, writes the datasheet and then runs `make test`. On 8 cores the whole CI run took 1115 s in a clean clone with an empty HOME and 92.9 CPU-minutes of user time (2.7 of system time), 937 s and 87.8 CPU-minutes of it in `signoff/chanfilter.toml`, whose filter benches run five extracted op-amp cores and eleven extracted ladders; a 2-core machine needs about 50 minutes. One extracted filter netlist holds 2,537 MOSFETs and 7,258 elements (2,069 and 3,717 with schematic ladders), and one extracted whole-filter AC run at tt peaks at 1.48 GB resident (`/usr/bin/time -v` on one `signoff sim` of the ac bench), so the eight runs at once of `-j 8` stay under 12 GB of the machine's 24, below the 20 GB that the project allows.
 
 ## Layout of the repository
 
@@ -213,4 +215,4 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | signoff/ | the three configurations, the locked limits copies and the pending list |
 | model/ | the Python model, its bench driver and its report |
 | tests/ | the project's own tests and their cases, and the planted-fault patches |
-| doc/ | the design review table, the failure notes, the crossings record and the op-amp operating points with their generators, the datasheet generator, the layout picture |
+| doc/ | the design review table, the failure notes, the crossings record and the op-amp operating points with their generators, the datasheet generator, the layout pictures |

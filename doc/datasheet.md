@@ -26,54 +26,54 @@ The macro is the I-channel channel-select filter of a 5.9 GHz V2X receive baseba
 
 Every row was judged by `signoff run signoff/chanfilter.toml` at the corners above, or at those that the row names. A row with mismatch samples is run at the typical corner. The worst figure is the least value for a row with a lower limit alone, the greatest for an upper limit or none, and for a row with both limits the value with the least margin to either bound. A row judged by its sigma gives the sample standard deviation (n - 1 in the denominator) of its mismatch samples, and every other sampled row gives its worst sample.
 
-The source says what the row's bench simulated. The filter benches and the op-amp benches simulate the op-amp core extracted from its layout (capacitance only) with the rest of the circuit as a schematic. The bias and ladder benches simulate their schematics, and the model row compares the Python model with the transistor filter. Rows on the pending list are marked pending.
+The source says what the row's bench simulated. The filter benches simulate the op-amp and ladders extracted from their layouts (capacitance only) with the rest of the circuit as a schematic. The op-amp benches simulate the extracted op-amp core. The ladder bench simulates one extracted ladder. The bias bench simulates its schematic, and the model row compares the Python model with the transistor filter. Rows on the pending list are marked pending.
 
 | Row | About | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| `wakeup` | enable to output within 1% of final, 100 mV differential DC input held, 5 MHz code | at most 2.5 us | 1.447 us | ss_cold | extracted op-amp | met |
-| `cutoff_5mhz` | cutoff error of the best code for 5.0 MHz | at most 3% | 0.4379% | tt | extracted op-amp | met |
-| `cutoff_10mhz` | cutoff error of the best code for 10.0 MHz | at most 3% | 0.5531% | ff_hot | extracted op-amp | met |
-| `rejection` | rejection at twice the cutoff, 5 MHz code | at least 38 dB | 44.32 dB | ff_hot | extracted op-amp | met |
+| `wakeup` | enable to output within 1% of final, 100 mV differential DC input held, 5 MHz code | at most 2.5 us | 1.448 us | ss_cold | extracted op-amp and ladders | met |
+| `cutoff_5mhz` | cutoff error of the best code for 5.0 MHz | at most 3% | 0.3534% | ss_cold | extracted op-amp and ladders | met |
+| `cutoff_10mhz` | cutoff error of the best code for 10.0 MHz | at most 3% | 0.5341% | ff_hot | extracted op-amp and ladders | met |
+| `rejection` | rejection at twice the cutoff, 5 MHz code | at least 38 dB | 44.23 dB | tt | extracted op-amp and ladders | met |
 | `opamp_ugf` | op-amp unity-gain frequency into 2 pF differential, extracted once drawn | at least 120 MHz | 206.4 MHz | ss_cold | extracted op-amp | met |
-| `noise` | input-referred noise at 1 MHz, 5 MHz code, .noise on the filter with the extracted op-amp | at most 110 nV/rtHz | 89.52 nV/rtHz | ff_hot | extracted op-amp | met |
-| `pd_current` | power-down supply current, from a transient | at most 20 uA | 2.744 uA | ff_hot | extracted op-amp | met |
-| `active_power` | active supply power, from a transient | at most 24 mW | 22.02 mW | tt | extracted op-amp | met |
-| `model_cutoff` | model cutoff against the transistor filter at the same corner and code | at most 3% | 0.2686% | ss_cold_low | model | met |
-| `tone_typ` | whole filter, transient, 1 MHz tone after the enable edge, 5 MHz code | -1 to 0.5 dB | -0.06951 dB | tt | extracted op-amp | met |
-| `passband` | gain at 1 MHz, 5 MHz code | -1 to 0.5 dB | -0.06301 dB | ss_cold | extracted op-amp | met |
+| `noise` | input-referred noise at 1 MHz, 5 MHz code, .noise on the filter with the extracted op-amp | at most 110 nV/rtHz | 89.52 nV/rtHz | ff_hot | extracted op-amp and ladders | met |
+| `pd_current` | power-down supply current, from a transient | at most 20 uA | 2.744 uA | ff_hot | extracted op-amp and ladders | met |
+| `active_power` | active supply power, from a transient | at most 24 mW | 22.02 mW | tt | extracted op-amp and ladders | met |
+| `model_cutoff` | model cutoff against the transistor filter at the same corner and code | at most 3% | 0.1921% | ff_hot | model | met |
+| `tone_typ` | whole filter, transient, 1 MHz tone after the enable edge, 5 MHz code | -1 to 0.5 dB | -0.09528 dB | tt | extracted op-amp and ladders | met |
+| `passband` | gain at 1 MHz, 5 MHz code | -1 to 0.5 dB | -0.06399 dB | ss_cold | extracted op-amp and ladders | met |
 | `opamp_pm` | op-amp differential phase margin into 2 pF differential | at least 45 deg | 61.46 deg | ss_cold_low | extracted op-amp | met |
 | `cmfb_pm` | phase margin of each common-mode feedback loop | at least 45 deg | 72.45 deg | ss_cold | extracted op-amp | met |
 | `bias_start` | reference current above half its design value after enable, and after a supply ramp | at most 1 us | 0.05221 us | ss_cold_low | schematic | met |
-| `iip3` | out-of-band IIP3, tones at 11 and 21 MHz, 5 MHz code | at least 10 dBV | 32.68 dBV | tt | extracted op-amp | met (stretch) |
-| `ripple` | passband ripple, 5 MHz code | at most 1 dB | 0.7771 dB | ff_hot | extracted op-amp | met (stretch) |
+| `iip3` | out-of-band IIP3, tones at 11 and 21 MHz, 5 MHz code | at least 10 dBV | 31.55 dBV | tt | extracted op-amp and ladders | met (stretch) |
+| `ripple` | passband ripple, 5 MHz code | at most 1 dB | 0.6934 dB | tt | extracted op-amp and ladders | met (stretch) |
 | `opamp_offset` | op-amp input offset, untrimmed, fixed-seed mismatch | none | 1.05 mV | tt, sigma of 16 samples | extracted op-amp | measured (stretch) |
-| `wakeup_vcm` | largest move of vcm after the enable edge | at most 20 mV | 8.727 mV | ff_hot | extracted op-amp | met |
-| `wakeup_ocm` | output common mode off vcm at the end of the wake-up run | at most 50 mV | 20.44 mV | ff_hot | extracted op-amp | met |
-| `wakeup_ocm_peak` | largest deviation of any of the five integrators' output common mode from vcm, from the enable edge on | at most 150 mV | 134 mV | ss_cold_low | extracted op-amp | met |
+| `wakeup_vcm` | largest move of vcm after the enable edge | at most 20 mV | 8.599 mV | ff_hot | extracted op-amp and ladders | met |
+| `wakeup_ocm` | output common mode off vcm at the end of the wake-up run | at most 50 mV | 20.45 mV | ff_hot | extracted op-amp and ladders | met |
+| `wakeup_ocm_peak` | largest deviation of any of the five integrators' output common mode from vcm, from the enable edge on | at most 150 mV | 124.8 mV | ss_cold_low | extracted op-amp and ladders | met |
 | `opamp_pair_vds` | drain-source voltage of the op-amp input pair, the lower side, from node voltages | at least 350 mV | 916.1 mV | ff_hot | extracted op-amp | met |
 | `opamp_ocm_err` | op-amp output common mode off vcm in an inverting stage, largest deviation over 1 to 3 us after the enable edge | at most 25 mV | 37.41 mV | ff_hot | extracted op-amp | missed (pending) |
 | `opamp_gain_5mhz` | op-amp gain at 5 MHz into 0.8 kOhm a side and 2 pF differential | at least 30 V/V | 89.14 V/V | ss_cold | extracted op-amp | met |
 | `opamp_gain_10mhz` | op-amp gain at 10 MHz into 0.8 kOhm a side and 2 pF differential | at least 15 V/V | 44.51 V/V | ss_cold | extracted op-amp | met |
 | `opamp_dc_gain` | op-amp DC gain into 0.8 kOhm a side, the budget of the passband row | at least 60 dB | 54.88 dB | ss_cold | extracted op-amp | missed (pending) |
 | `opamp_noise` | op-amp input noise at 1 MHz, flicker included, the budget of the noise row | at most 3.5 nV/rtHz | 3.992 nV/rtHz | ff_hot | extracted op-amp | missed (pending) |
-| `code0_ocm` | output common mode off vcm after wake-up at code 0, the reset value of a code register | at most 50 mV | 19.78 mV | ff_hot | extracted op-amp | met |
-| `passband_mismatch` | gain at 1 MHz, 5 MHz code, every mismatch sample | -1 to 0.5 dB | -0.006885 dB | tt sample 4 of 8 | extracted op-amp | met |
-| `ripple_mismatch` | passband ripple, 5 MHz code, every mismatch sample | at most 1 dB | 0.7154 dB | tt sample 5 of 8 | extracted op-amp | met (stretch) |
-| `rejection_mismatch` | rejection at twice the cutoff, 5 MHz code, every mismatch sample | at least 38 dB | 44.34 dB | tt sample 1 of 8 | extracted op-amp | met |
-| `cutoff_mismatch` | cutoff within 3% of 5 MHz at the code that the search picks in each mismatch sample | 4.85 to 5.15 MHz | 5.035 MHz | tt sample 2 of 8 | extracted op-amp | met |
-| `ocm_mismatch` | output common mode off vcm at the 5 MHz code, every mismatch sample | at most 50 mV | 15.77 mV | tt sample 5 of 8 | extracted op-amp | met |
-| `output_offset` | filter output offset, untrimmed, sigma of the mismatch samples; printed with no limit | none | 11.71 mV | tt, sigma of 8 samples | extracted op-amp | measured (stretch) |
-| `ripple_10mhz` | passband ripple, 10 MHz code | at most 1 dB | 0.8245 dB | ss_cold | extracted op-amp | met |
-| `passband_10mhz` | gain at 1 MHz, 10 MHz code | -1 to 0.5 dB | 0.2256 dB | ss_cold | extracted op-amp | met |
-| `rejection_10mhz` | rejection at twice the cutoff, 10 MHz code | at least 38 dB | 43.79 dB | ss_cold | extracted op-amp | met |
-| `wakeup_10mhz` | enable to output within 1% of final, 100 mV differential DC input held, 10 MHz code | at most 2.5 us | 1.197 us | ss_cold | extracted op-amp | met |
-| `wakeup_ocm_peak_10mhz` | largest deviation of any integrator's output common mode from vcm, from the enable edge on, 10 MHz code | at most 150 mV | 130.6 mV | ss_cold_low | extracted op-amp | met |
-| `noise_10mhz` | input-referred noise at 1 MHz, 10 MHz code | at most 110 nV/rtHz | 54.68 nV/rtHz | ff_hot | extracted op-amp | met |
-| `ripple_10mhz_mismatch` | passband ripple, 10 MHz code, every mismatch sample | at most 1 dB | 0.6594 dB | tt sample 5 of 8 | extracted op-amp | met |
-| `rejection_10mhz_mismatch` | rejection at twice the cutoff, 10 MHz code, every mismatch sample | at least 38 dB | 43.79 dB | tt sample 5 of 8 | extracted op-amp | met |
-| `cutoff_10mhz_mismatch` | cutoff within 3% of 10 MHz at the code that the scan picks in each mismatch sample | 9.7 to 10.3 MHz | 10.02 MHz | tt sample 7 of 8 | extracted op-amp | met |
-| `active_power_corners` | active supply power at every corner, from a transient; printed with no limit | none | 44.8 mW | ff_hot | extracted op-amp | measured (stretch) |
-| `model_cutoff_10mhz` | model cutoff against the transistor filter at the code that the model picks for 10 MHz | at most 1% | 0.4741% | ss_cold | model | met |
+| `code0_ocm` | output common mode off vcm after wake-up at code 0, the reset value of a code register | at most 50 mV | 19.77 mV | ff_hot | extracted op-amp and ladders | met |
+| `passband_mismatch` | gain at 1 MHz, 5 MHz code, every mismatch sample | -1 to 0.5 dB | -0.01863 dB | tt sample 8 of 8 | extracted op-amp and ladders | met |
+| `ripple_mismatch` | passband ripple, 5 MHz code, every mismatch sample | at most 1 dB | 0.7529 dB | tt sample 7 of 8 | extracted op-amp and ladders | met (stretch) |
+| `rejection_mismatch` | rejection at twice the cutoff, 5 MHz code, every mismatch sample | at least 38 dB | 44.21 dB | tt sample 6 of 8 | extracted op-amp and ladders | met |
+| `cutoff_mismatch` | cutoff within 3% of 5 MHz at the code that the search picks in each mismatch sample | 4.85 to 5.15 MHz | 5.032 MHz | tt sample 8 of 8 | extracted op-amp and ladders | met |
+| `ocm_mismatch` | output common mode off vcm at the 5 MHz code, every mismatch sample | at most 50 mV | 15.82 mV | tt sample 5 of 8 | extracted op-amp and ladders | met |
+| `output_offset` | filter output offset, untrimmed, sigma of the mismatch samples; printed with no limit | none | 12.61 mV | tt, sigma of 8 samples | extracted op-amp and ladders | measured (stretch) |
+| `ripple_10mhz` | passband ripple, 10 MHz code | at most 1 dB | 0.8368 dB | tt | extracted op-amp and ladders | met |
+| `passband_10mhz` | gain at 1 MHz, 10 MHz code | -1 to 0.5 dB | 0.2231 dB | ss_cold | extracted op-amp and ladders | met |
+| `rejection_10mhz` | rejection at twice the cutoff, 10 MHz code | at least 38 dB | 43.42 dB | ss_cold | extracted op-amp and ladders | met |
+| `wakeup_10mhz` | enable to output within 1% of final, 100 mV differential DC input held, 10 MHz code | at most 2.5 us | 1.191 us | ss_cold | extracted op-amp and ladders | met |
+| `wakeup_ocm_peak_10mhz` | largest deviation of any integrator's output common mode from vcm, from the enable edge on, 10 MHz code | at most 150 mV | 123.2 mV | ss_cold_low | extracted op-amp and ladders | met |
+| `noise_10mhz` | input-referred noise at 1 MHz, 10 MHz code | at most 110 nV/rtHz | 47.01 nV/rtHz | ff_hot | extracted op-amp and ladders | met |
+| `ripple_10mhz_mismatch` | passband ripple, 10 MHz code, every mismatch sample | at most 1 dB | 0.8417 dB | tt sample 6 of 8 | extracted op-amp and ladders | met |
+| `rejection_10mhz_mismatch` | rejection at twice the cutoff, 10 MHz code, every mismatch sample | at least 38 dB | 43.43 dB | tt sample 5 of 8 | extracted op-amp and ladders | met |
+| `cutoff_10mhz_mismatch` | cutoff within 3% of 10 MHz at the code that the scan picks in each mismatch sample | 9.7 to 10.3 MHz | 10.07 MHz | tt sample 5 of 8 | extracted op-amp and ladders | met |
+| `active_power_corners` | active supply power at every corner, from a transient; printed with no limit | none | 44.8 mW | ff_hot | extracted op-amp and ladders | measured (stretch) |
+| `model_cutoff_10mhz` | model cutoff against the transistor filter at the code that the model picks for 10 MHz | at most 1% | 0.5912% | ss_cold | model | met |
 
 ## Model
 
@@ -82,14 +82,14 @@ The model bench runs the Python model and the transistor filter at each corner a
 | Figure | Unit | tt | ss_cold | ff_hot | ss_cold_low |
 |---|---|---|---|---|---|
 | code |  | 65 | 81 | 53 | 47 |
-| model cutoff | MHz | 4.989 | 5.009 | 5.029 | 4.994 |
-| transistor cutoff | MHz | 4.983 | 4.999 | 5.034 | 4.981 |
-| cutoff error | % | 0.1066 | 0.2072 | 0.0857 | 0.2686 |
-| 10 MHz code |  | 131 | 159 | 106 | 95 |
-| model cutoff at the 10 MHz code | MHz | 10.04 | 9.996 | 9.973 | 10.03 |
-| transistor cutoff at the 10 MHz code | MHz | 9.999 | 9.948 | 9.951 | 9.99 |
-| cutoff error at the 10 MHz code | % | 0.3916 | 0.4741 | 0.214 | 0.3845 |
-| model noise at 1 MHz | nV/rtHz | 59.98 | 54.72 | 89.89 | 55.8 |
+| model cutoff | MHz | 4.973 | 4.994 | 5.017 | 4.987 |
+| transistor cutoff | MHz | 4.971 | 4.988 | 5.027 | 4.978 |
+| cutoff error | % | 0.04985 | 0.1303 | 0.1921 | 0.1831 |
+| 10 MHz code |  | 132 | 162 | 106 | 95 |
+| model cutoff at the 10 MHz code | MHz | 10 | 9.981 | 9.931 | 10.01 |
+| transistor cutoff at the 10 MHz code | MHz | 9.958 | 9.923 | 9.924 | 9.987 |
+| cutoff error at the 10 MHz code | % | 0.4573 | 0.5912 | 0.07234 | 0.2465 |
+| model noise at 1 MHz | nV/rtHz | 60 | 54.75 | 89.92 | 55.83 |
 | `a0_db` |  | 56.34 | 54.79 | 55.98 | 57.34 |
 | `gbw_mhz` |  | 730.7 | 457.8 | 1165 | 1045 |
 | `pole_mhz` |  | 1.114 | 0.8343 | 1.852 | 1.419 |
@@ -100,11 +100,11 @@ The model bench runs the Python model and the transistor filter at each corner a
 | `cx_ff` |  | 55.42 | 53.79 | 56.6 | 53.79 |
 | `vos_uv` |  | 2.691e-07 | -3.811e-07 | -5.684e-08 | 1.221e-08 |
 | `opamp_vn1m_nv` |  | 3.854 | 3.827 | 3.992 | 3.207 |
-| `res_scale` |  | 1 | 1.098 | 0.9104 | 0.8237 |
+| `res_scale` |  | 1 | 1.098 | 0.9105 | 0.8238 |
 | `cap_scale` |  | 1 | 1.119 | 0.8869 | 0.8869 |
-| `ron_ohm` |  | 19.24 | 80.7 | 14.59 | 80.7 |
-| `switch_fixed_ff` |  | 745.5 | 781.2 | 704.3 | 779.5 |
-| `switch_leg_ff` |  | 313.7 | 310.4 | 306 | 308.8 |
+| `ron_ohm` |  | 19.16 | 80.05 | 14.59 | 80.05 |
+| `switch_fixed_ff` |  | 1036 | 1072 | 990.8 | 1069 |
+| `switch_leg_ff` |  | 369.7 | 370.3 | 357.7 | 368.7 |
 
 ## Plots
 
@@ -112,13 +112,13 @@ The model bench runs the Python model and the transistor filter at each corner a
 
 ![response at each corner](datasheet_response.png)
 
-Gain against frequency from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. Solid lines are the transistor filter with the extracted op-amp and dashed lines the model, both at the corner's 5 MHz code (65 at tt, 81 at ss_cold, 53 at ff_hot and 47 at ss_cold_low).
+Gain against frequency from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. Solid lines are the transistor filter with the extracted op-amp and ladders and dashed lines the model, both at the corner's 5 MHz code (65 at tt, 81 at ss_cold, 53 at ff_hot and 47 at ss_cold_low).
 
 ### Code map
 
 ![cutoff against code](datasheet_codemap.png)
 
-Model cutoff against code from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. The dots are the transistor filter with the extracted op-amp at the corner's 5 and 10 MHz codes (65 and 131 at tt, 81 and 159 at ss_cold, 53 and 106 at ff_hot, 47 and 95 at ss_cold_low).
+Model cutoff against code from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. The dots are the transistor filter with the extracted op-amp and ladders at the corner's 5 and 10 MHz codes (65 and 132 at tt, 81 and 162 at ss_cold, 53 and 106 at ff_hot, 47 and 95 at ss_cold_low).
 
 ### Noise
 
@@ -130,10 +130,14 @@ Input-referred noise spectrum of the model from `signoff run signoff/chanfilter.
 
 ![wake-up transient](datasheet_wakeup.png)
 
-Differential output after the enable edge at 100 ns with 100 mV DC held at the input, from `signoff run signoff/chanfilter.toml`, wakeup bench at tt, ss_cold, ff_hot and ss_cold_low, on the transistor filter with the extracted op-amp.
+Differential output after the enable edge at 100 ns with 100 mV DC held at the input, from `signoff run signoff/chanfilter.toml`, wakeup bench at tt, ss_cold, ff_hot and ss_cold_low, on the transistor filter with the extracted op-amp and ladders.
 
-### Op-amp layout
+### Layout
 
 ![op-amp core layout](opamp_layout.png)
 
 The drawn op-amp core, rendered from the GDS of `make layout` by `make layout_png`.
+
+![ladder layout](r2r_layout.png)
+
+The drawn ladder of 2500 Ohm units, rendered the same way. The other three ladders differ in their resistor lengths and switch widths. The bias block, the op-amp's resistors and capacitors, the integrators' capacitors and the top level are still schematics.

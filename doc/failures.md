@@ -259,7 +259,7 @@ For noise, `.noise` at ff_hot gave the pair 58% of the op-amp's input noise, the
 
 The last line, drawn and extracted, gave 3.39 nV/rtHz but its output common mode read 31.7 mV off vcm at ff_hot and its wake-up peak 152.1 mV at ss_cold_low. Once the pair has taken what it can, the rest comes from the pair's width and the fold's gm, and both add capacitance on the fold nodes and pl, which delays the fold at wake-up at the slow corners. The noise budget is out of reach after four attempts, and its row says so.
 
-In the sign-off run of this revision the ripple at the 10 MHz code is 0.63 to 0.82 dB over the four corners and at most 0.66 dB over the mismatch samples, and the ripple at the 5 MHz code is 0.56 to 0.78 dB, where it was up to 0.89 dB.
+In the sign-off run after this change, with schematic ladders, the ripple at the 10 MHz code was 0.63 to 0.82 dB over the four corners and at most 0.66 dB over the mismatch samples, and the ripple at the 5 MHz code was 0.56 to 0.78 dB, where it was up to 0.89 dB.
 
 ## Two-finger ladder switches moved the 10 MHz code at ss_cold
 
