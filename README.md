@@ -159,7 +159,7 @@ Active power is 22.0 mW at tt, 12.1 mW at ss_cold, 19.6 mW at ss_cold_low and 44
 
 The input-referred noise at 1 MHz at ff_hot, the worst corner, is 89.5 nV/rtHz at code 53 with the ladders extracted, the same as with schematic ladders before them, against the limit of 110.
 
-The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS. The four drawn ladder leaves (`signoff/r2r.toml`) pass DRC and LVS, and the differential summing-node current of each extracted leaf at codes 127 and 255 for 1 V in lies within -9.7% (ss_cold, passives high) and +10.3% (ff_hot, passives low) of (D + 1) / (256 runit), against the project's bound of 15%, which holds the spread of res_high_po over those corners; it ends SIGNOFF PASS.
+The drawn op-amp alone (`signoff/opamp.toml`) passes DRC, LVS and its UGF row at tt, ss_cold and ff_hot, and ends SIGNOFF PASS. The four drawn ladder leaves (`signoff/r2r.toml`) pass DRC and LVS, and the differential summing-node current of each extracted leaf at codes 127 and 255 for 1 V in lies within -9.7% (ss_cold, passives high) and +10.3% (ff_hot, passives low) of (D + 1) / (256 runit), against the project's bound of 15%, which holds the spread of res_high_po over those three corners; it ends SIGNOFF PASS. The spread is wider at other corners: the ladder bench of the filter configuration at the crossings (`build/crossings/*/r2r.log`, not a row) read -16.5% at code 255 at ss, 1.62 V, 125 C with passives high and +20.1% at ss_cold_low. The filter's code search takes up that spread, and its cutoff rows hold at every corner and crossing.
 
 Four planted faults, each a patch that signoff applies to a copy, are caught in CI. Crossed inputs on the ladder from node 3 back into node 2 fail the passband row (+21.8 to +26.1 dB). The pair tail of the op-amp entered at a tenth of its width fails the op-amp's gain at 5 MHz (3.14 to 17.3 against 30); on the model bench at tt, before the ccm change, it moved the fitted A0 from 56.4 to 33.2 dB, the in-band GBW from 602 to 34 MHz and the model's 5 MHz code from 65 to 79. A short between the fold nodes of the drawn core fails LVS. The drain straps of one leg's out switch moved onto the other half's summing-node track fail LVS on each of the four ladder leaves.
 
