@@ -162,7 +162,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - medium
      - The tune deck gives the 10 MHz response from its own search; ac, wakeup and noise scan four codes each side of twice their 5 MHz code; the op-amp's transient moved to its own deck, so the small-signal rows and the op-amp fault no longer carry it
      - CI's time and CPU time, printed by ``.ci/run``
-     - met, 1115 s on 8 cores and 92.9 CPU-minutes of user time with the op-amp cores and ladders extracted
+     - met, 1115 and 1055 s on 8 cores and 92.9 and 87.7 CPU-minutes of user time in two CI runs with the op-amp cores and ladders extracted
    * - V2
      - Extracting the ladders multiplies the device count, and with it the memory and run time of every filter run
      - medium
@@ -215,7 +215,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
 Checks made outside signoff
 ---------------------------
 
-The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on the three configurations, 1115 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
+The statuses above come from the ``.ci/run`` of a clean clone of this revision (``signoff run`` on the three configurations, 1055 s on 8 cores), from ``make crossings`` for the crossings, and from ``signoff sim`` runs named in the failure notes. Kind ``models`` does not check that every corner of the lock runs, that the blocks are transistors, or that a figure comes from a simulation, so these were checked here.
 
 - Every row has a value at each of its corners in ``build/signoff/chanfilter/spec/values.csv`` of the run, read row by row.
 - signoff words every row of ``signoff/chanfilter.toml`` as met on the schematic, and its ``values.csv`` names the netlist as schematic, although the op-amp core and the ladder leaves are simulated from their extracted netlists there (each ``signoff sim`` of a filter bench lists only bias as a schematic). ``signoff/opamp.toml`` holds the UGF row on the extracted core alone.
