@@ -436,13 +436,13 @@ def free_slot(x, low, high, spans):
         step += 100
 
 
-def write(netlist, output):
-    drawing = build(netlist)
+def save(drawing, name, layers, output):
+    """Write a drawing as the GDS cell name, its shapes on layers, its texts as labels or pins."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(CELL)
-    for name, (layer, datatype) in LAYERS.items():
-        region = drawing.shapes[name].merged()
+    cell = layout.create_cell(name)
+    for shape, (layer, datatype) in layers.items():
+        region = drawing.shapes[shape].merged()
         if not region.is_empty():
             cell.shapes(layout.layer(layer, datatype)).insert(region)
     for net, layer, x, y, port in drawing.texts:
@@ -456,6 +456,10 @@ def write(netlist, output):
     layout.write(str(output))
     box = cell.bbox()
     print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+
+
+def write(netlist, output):
+    save(build(netlist), CELL, LAYERS, output)
 
 
 def main():

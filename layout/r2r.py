@@ -363,23 +363,7 @@ def build(cell, netlist=NETLIST):
 
 
 def write(cell, netlist, output):
-    drawing = build(cell, netlist)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell)
-    for name, (layer, datatype) in LAYERS.items():
-        region = drawing.shapes[name].merged()
-        if not region.is_empty():
-            top.shapes(layout.layer(layer, datatype)).insert(region)
-    for net, layer, x, y, port in drawing.texts:
-        if port:
-            top.shapes(layout.layer(*opamp.PINS[layer])).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
-        index = layout.layer(*(opamp.PINS if port else opamp.LABELS)[layer])
-        top.shapes(index).insert(db.Text(net, db.Trans(x, y)))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    box = top.bbox()
-    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    opamp.save(build(cell, netlist), cell, LAYERS, output)
 
 
 def main():
