@@ -146,34 +146,24 @@ def test_placement_must_name_every_device(tmp_path):
         r2r.build("r2r_2500", netlist)
 
 
-def test_placement_must_match_finger_count(tmp_path):
+@pytest.mark.parametrize("cell, line, edit, match", [
+    # a switch whose finger count differs from the placement table
+    ("r2r_2500", "xmdumpp3 dump codeb3 legp3 vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=2 ",
+     ("nf=2", "nf=4"), "mdumpp3: 2 fingers placed, nf=4"),
+    # a switch whose source is not on its own leg
+    ("r2r_2995", "xmoutn5 outn code5 legn5 vss sky130_fd_pr__nfet_01v8_lvt w=133.56 ",
+     ("legn5", "legn4"), "moutn5: source on legn4"),
+    # a leg resistor of another size than its row
+    ("r2r_2087", "xrlegn3 noden3 legn3 vss sky130_fd_pr__res_high_po w=1.41 l=16.845",
+     ("l=16.845", "l=16.9"), "differ in size"),
+], ids=["finger_count", "switch_off_its_leg", "uneven_row"])
+def test_netlist_slip_fails(tmp_path, cell, line, edit, match):
     text = LADDERS.read_text()
-    line = "xmdumpp3 dump codeb3 legp3 vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=2 "
     assert line in text
     netlist = tmp_path / "r2r.spice"
-    netlist.write_text(text.replace(line, line.replace("nf=2", "nf=4")))
-    with pytest.raises(ValueError, match="mdumpp3: 2 fingers placed, nf=4"):
-        r2r.build("r2r_2500", netlist)
-
-
-def test_switch_off_its_leg_fails(tmp_path):
-    text = LADDERS.read_text()
-    line = "xmoutn5 outn code5 legn5 vss sky130_fd_pr__nfet_01v8_lvt w=133.56 "
-    assert line in text
-    netlist = tmp_path / "r2r.spice"
-    netlist.write_text(text.replace(line, line.replace("legn5", "legn4")))
-    with pytest.raises(ValueError, match="moutn5: source on legn4"):
-        r2r.build("r2r_2995", netlist)
-
-
-def test_uneven_row_fails(tmp_path):
-    text = LADDERS.read_text()
-    line = "xrlegn3 noden3 legn3 vss sky130_fd_pr__res_high_po w=1.41 l=16.845"
-    assert line in text
-    netlist = tmp_path / "r2r.spice"
-    netlist.write_text(text.replace(line, line.replace("l=16.845", "l=16.9")))
-    with pytest.raises(ValueError, match="differ in size"):
-        r2r.build("r2r_2087", netlist)
+    netlist.write_text(text.replace(line, line.replace(*edit)))
+    with pytest.raises(ValueError, match=match):
+        r2r.build(cell, netlist)
 
 
 def test_garbled_netlist_fails(tmp_path):
