@@ -36,7 +36,7 @@ xvcmc vcm vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, holds vcm agai
 
 * INTEGRATORS
 * Node k: summing nodes snk (caps from opk) and spk (caps from onk).
-* The lead resistors are 72 to 138 Ohm, about 0.7 of 1/(2 pi UGF C) at 200 MHz. The folded
+* The lead resistors are 72 to 138 Ohm, 0.72 to 0.78 of 1/(2 pi UGF C) at 200 MHz. The folded
 * op-amp's first-stage pole sits below the band, so its in-band error adds Q instead of
 * damping, and a tenth of the full lead left 1.4 dB of ripple at ss_cold. The 10 MHz codes
 * need the same time constant as the 5 MHz codes, since the lead grows with frequency as
