@@ -1,5 +1,4 @@
 * The deck drives node vdiff (differential EMF) and may set ten (enable edge).
-.include circuits/opamp.spice
 .param code=-1                                    $ negative, so the decks search their code
 .param ten=100n
 vsupply vdd 0 dc {vdd}

@@ -10,9 +10,7 @@ import loopgain  # noqa: E402
 from model import spice  # noqa: E402
 
 FILTER = ROOT / "circuits" / "chanfilter.spice"
-OPAMP = ROOT / "circuits" / "opamp.spice"
 FIXTURE = ROOT / "benches" / "fixture.inc"
-OPAMP_INCLUDE = ".include circuits/opamp.spice"
 INTEGRATORS = (1, 2, 3, 4, 5)
 SWEEP = (100e3, 10e9, 20)
 TOP_CODE = 199
@@ -37,7 +35,7 @@ def _sources(stem, node, broken, ground="vss"):
 
 
 def integrators(text):
-    """The five op-amps of the filter, which the probed wrapper breaks at their cores."""
+    """The five op-amps of the filter, each broken at its outputs by the probe."""
     found = []
     for number, line in enumerate(text.splitlines()):
         fields = line.partition("$")[0].split()
@@ -53,50 +51,57 @@ def integrators(text):
     return sorted(found)
 
 
-def probe_opamp(text):
-    """The op-amp wrapper with its core's outputs renamed NODE_core and broken by probe sources.
+def probe_opamp(text, cell="opamp"):
+    """The cells' netlist with the op-amp's MOSFETs moved off its outputs onto NODE_core.
 
-    The output common-mode sense hangs on the wrapper's output pins, so only a break
-    between the core and those pins opens the common-mode loop. Returns the probed text
-    and the core's output pair.
+    Probe sources join NODE_core to the output pins. The output common-mode sense and the
+    output wiring stay on the pins, so the break opens the common-mode loop too. This works
+    on the drawn leaf's extracted netlist and on its schematic alike. Returns the probed text
+    and the output pair.
     """
-    lines = text.splitlines()
-    cores = [number for number, line in enumerate(lines) if line.split()[:1] == ["xcore"]]
-    ends = [number for number, line in enumerate(lines) if line.split()[:1] == [".ends"]]
-    if len(cores) != 1 or len(ends) != 1 or not cores[0] < ends[0]:
-        raise BenchError("the op-amp wrapper needs exactly one xcore line inside one subcircuit")
-    fields = lines[cores[0]].split()
-    positive, negative = fields[3:5]
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    starts = [number for number, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise BenchError(f"the cells' netlist needs exactly one subcircuit {cell}")
+    ends = [number for number in range(starts[0], len(lines)) if lines[number].lower().startswith(".ends")]
+    if not ends:
+        raise BenchError(f"subcircuit {cell} has no .ends")
+    first, last = starts[0], ends[0]
+    ports = lines[first].split()[2:]
+    if len(ports) < 4:
+        raise BenchError(f"subcircuit {cell} has too few ports")
+    positive, negative = ports[2:4]
     for node in (positive, negative):
-        _unused(text, f"{node}_core")
-    fields[3:5] = [f"{positive}_core", f"{negative}_core"]
-    lines[cores[0]] = " ".join(fields)
-    sources = _sources("prbp", positive, f"{positive}_core") + _sources("prbn", negative, f"{negative}_core")
-    lines[ends[0]:ends[0]] = sources
+        _unused("\n".join(lines[first:last]), f"{node}_core")
+    moved = {positive: f"{positive}_core", negative: f"{negative}_core"}
+    count = 0
+    for number in range(first + 1, last):
+        fields = lines[number].split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x") or "fet" not in fields[5]:
+            continue
+        terminals = [moved.get(node, node) for node in fields[1:5]]
+        count += terminals != fields[1:5]
+        lines[number] = " ".join(fields[:1] + terminals + fields[5:])
+    if count == 0:
+        raise BenchError(f"no MOSFET of {cell} is on {positive} or {negative}")
+    sources = _sources("prbp", positive, moved[positive]) + _sources("prbn", negative, moved[negative])
+    lines[last:last] = sources
     return "\n".join(lines) + "\n", (positive, negative)
 
 
-def fixture(text, opamp_path):
-    """The fixture with the probed op-amp wrapper in place of the project's."""
-    lines = text.splitlines()
-    if sum(line.strip() == OPAMP_INCLUDE for line in lines) != 1:
-        raise BenchError(f"the fixture needs exactly one line {OPAMP_INCLUDE!r}")
-    return "\n".join(f".include {opamp_path}" if line.strip() == OPAMP_INCLUDE else line
-                     for line in lines) + "\n"
-
-
 # PROBE SITES
-# Every run breaks the loop between an op-amp's core and its output pins. The output
+# Every run breaks the loop between an op-amp's MOSFETs and its output pins. The output
 # common-mode sense hangs on the pins, so only there does the common-mode loop open, and
 # a second probe in series at the pins kept Newton from converging at ss_cold without
 # gmin stepping. A site names the sources with {} for the side.
-def core_site(index, pair):
+def output_site(index, pair):
     return {"v": f"v.xdut.xamp{index}.vprb{{}}", "i": f"i.xdut.xamp{index}.iprb{{}}",
             "nodes": tuple(f"xdut.xamp{index}.{node}_core" for node in pair)}
 
 
-def sites(indices, core):
-    return {(index, mode): core_site(index, core) for index in indices for mode in MODES}
+def sites(indices, outputs):
+    return {(index, mode): output_site(index, outputs) for index in indices for mode in MODES}
 
 
 # CONTROL TEXT
@@ -154,7 +159,7 @@ def control(lines):
     return [".control", *lines, ".endc"]
 
 
-def body(fixture_path, probes):
+def body(probes):
     """Deck lines after the corner's header and netlist."""
     search = f".include {ROOT / 'benches' / 'search.inc'}"
     seed = f".include {ROOT / 'benches' / 'seed10.inc'}"
@@ -164,7 +169,7 @@ def body(fixture_path, probes):
     quiet = ["alter @vdiff[acmag] = 0"]
     drive = ["alter @vdiff[acmag] = 1"]
 
-    lines = [f".include {FILTER}", f".include {fixture_path}", ".options klu", "vdiff vdiff 0 dc 0 ac 1"]
+    lines = [f".include {FILTER}", f".include {FIXTURE}", ".options klu", "vdiff vdiff 0 dc 0 ac 1"]
     lines += control(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", *saves(probes),
                       "let target = 5e6"])
     lines += [search]
@@ -245,15 +250,13 @@ def main():
         stale.unlink()
 
     indices = integrators(FILTER.read_text())
-    probed_opamp, core = probe_opamp(OPAMP.read_text())
-    opamp_path = folder / "opamp_probed.spice"
-    opamp_path.write_text(probed_opamp)
-    fixture_path = folder / "fixture_probed.inc"
-    fixture_path.write_text(fixture(FIXTURE.read_text(), opamp_path))
+    probed, outputs = probe_opamp(pathlib.Path(netlist).read_text())
+    cells_path = folder / "cells_probed.spice"
+    cells_path.write_text(probed)
 
-    probes = sites(indices, core)
-    text = spice.deck("loop gains of the five integrators in place", ROOT, header, netlist, [],
-                      body(fixture_path, probes))
+    probes = sites(indices, outputs)
+    text = spice.deck("loop gains of the five integrators in place", ROOT, header, cells_path, [],
+                      body(probes))
     figures = spice.run(text, folder, "loops", ROOT)
     code5, code10 = (int(value) for value in spice.need(figures, ["code5", "code10"], "loops"))
 

@@ -1,5 +1,4 @@
 op-amp input offset in an inverting stage of gain -1
-.include circuits/opamp.spice
 
 * SUPPLY, REFERENCE AND BIAS
 vsupply vdd 0 dc {vdd}

@@ -1,5 +1,4 @@
-op-amp operating point of every core device, loaded with 0.8 kOhm a side
-.include circuits/opamp.spice
+op-amp operating point of every device, loaded with 0.8 kOhm a side
 
 * SUPPLY, REFERENCES AND BIAS
 vsupply vdd 0 dc {vdd}
@@ -71,10 +70,10 @@ foreach device
   let opgm = 1e99
   let opvds = 1e99
   let opvdsat = 1e99
-  let opid = @m.xa.xcore.{$device}[id]
-  let opgm = @m.xa.xcore.{$device}[gm]
-  let opvds = @m.xa.xcore.{$device}[vds]
-  let opvdsat = @m.xa.xcore.{$device}[vdsat]
+  let opid = @m.xa.{$device}[id]
+  let opgm = @m.xa.{$device}[gm]
+  let opvds = @m.xa.{$device}[vds]
+  let opvdsat = @m.xa.{$device}[vdsat]
   echo "opdevice $device $&opid $&opgm $&opvds $&opvdsat"
   let count = count + 1
 end

@@ -1,5 +1,4 @@
 op-amp inverting stage: loop margin by probe, step ringing, supply current and output common mode
-.include circuits/opamp.spice
 
 * SUPPLY, REFERENCE AND BIAS
 * The bias block stays on its own supply, so the measured current is the op-amp's alone.

@@ -54,7 +54,7 @@ def simulate(context, name, parts, extra=()):
 
 def opamp_run(context):
     """Op-amp Norton stage, offset and noise from runs into two loads."""
-    figures = simulate(context, "opamp", ["circuits/opamp.spice", "benches/model/opamp.inc"])
+    figures = simulate(context, "opamp", ["benches/model/opamp.inc"])
     (vos,) = spice.need(figures, ["opamp_vos"], "opamp")
     folder = context["folder"]
     freq, gain_one = response.read_ac(folder / "opamp_one.txt", *OPAMP_SWEEP)

@@ -119,33 +119,60 @@ def test_a_filter_without_five_opamps_is_refused():
         loops.integrators(doubled)
 
 
-def test_probe_breaks_the_core_outputs_of_the_opamp():
-    text = (ROOT / "circuits" / "opamp.spice").read_text()
-    probed, core = loops.probe_opamp(text)
-    assert core == ("outp", "outn")
+# A drawn leaf as Magic writes it: a continued line, a sense resistor and a wiring capacitor
+# on the output, and a gate on the output, which must move with the MOSFETs.
+EXTRACTED = """* opamp, extracted by Magic
+.subckt opamp inp inn outp outn vcm ibias en enb vdd vss
+X0 outp d1p vdd vdd sky130_fd_pr__pfet_01v8 ad=1.5 pd=9.8 as=1.5 ps=9.8
++ w=9.5 l=0.35
+X1 vdd d1n outn vdd sky130_fd_pr__pfet_01v8 ad=1.5 pd=9.8 as=1.5 ps=9.8 w=9.5 l=0.35
+X2 vsense outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X3 outp vsense vss sky130_fd_pr__res_high_po w=0.35 l=70
+X4 outn vsense vss sky130_fd_pr__res_high_po w=0.35 l=70
+C0 outp vss 12.5f
+.ends
+.subckt other outp outn
+X0 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_probe_moves_the_mosfets_off_the_outputs():
+    probed, outputs = loops.probe_opamp(EXTRACTED)
+    assert outputs == ("outp", "outn")
     lines = probed.splitlines()
-    assert next(line for line in lines if line.startswith("xcore ")).split()[3:5] == ["outp_core", "outn_core"]
-    sources = ["vprbp outp_core outp dc 0 ac 0", "iprbp vss outp_core dc 0 ac 0",
-               "vprbn outn_core outn dc 0 ac 0", "iprbn vss outn_core dc 0 ac 0"]
-    ends = next(number for number, line in enumerate(lines) if line.startswith(".ends"))
-    assert lines[ends - 4:ends] == sources
+    assert lines[2].split()[1:5] == ["outp_core", "d1p", "vdd", "vdd"]
+    assert lines[2].endswith("w=9.5 l=0.35")
+    assert lines[3].split()[1:5] == ["vdd", "d1n", "outn_core", "vdd"]
+    assert lines[4].split()[1:5] == ["vsense", "outp_core", "vss", "vss"]
+    assert lines[5].split()[1:3] == ["outp", "vsense"]
+    assert lines[6].split()[1:3] == ["outn", "vsense"]
+    assert lines[7] == "C0 outp vss 12.5f"
+    assert lines[8:12] == ["vprbp outp_core outp dc 0 ac 0", "iprbp vss outp_core dc 0 ac 0",
+                           "vprbn outn_core outn dc 0 ac 0", "iprbn vss outn_core dc 0 ac 0"]
+    assert lines[12] == ".ends"
+    assert lines[14].split()[1:3] == ["outp", "outn"]
+
+
+def test_probe_breaks_the_schematic_too():
+    probed, outputs = loops.probe_opamp((ROOT / "circuits" / "opamp.spice").read_text())
+    assert outputs == ("outp", "outn")
+    lines = probed.splitlines()
     sense = [line for line in lines if line.startswith("xrsense")]
-    assert sense and all(line.split()[1] in core for line in sense)
+    assert sense and all("_core" not in line for line in sense)
+    assert any(line.split()[1] == "outp_core" for line in lines if " sky130_fd_pr__pfet" in line)
 
 
-def test_probe_refuses_a_wrapper_without_one_core():
-    text = (ROOT / "circuits" / "opamp.spice").read_text()
-    with pytest.raises(loops.BenchError, match="exactly one xcore"):
-        loops.probe_opamp(text.replace("xcore ", "xcorea "))
-
-
-def test_fixture_takes_the_probed_opamp(tmp_path):
-    text = (ROOT / "benches" / "fixture.inc").read_text()
-    probed = loops.fixture(text, tmp_path / "opamp_probed.spice")
-    assert loops.OPAMP_INCLUDE not in probed
-    assert f".include {tmp_path / 'opamp_probed.spice'}" in probed.splitlines()
-    with pytest.raises(loops.BenchError, match="exactly one line"):
-        loops.fixture(probed, tmp_path / "opamp_probed.spice")
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".subckt opamp ", ".subckt opamp2 "), "exactly one subcircuit opamp"),
+    (lambda text: text + text, "exactly one subcircuit opamp"),
+    (lambda text: text.replace("outp", "oute").replace("outn", "outf").replace("oute d1p", "x d1p")
+     .replace("outf vdd", "y vdd").replace(" oute vss vss", " z vss vss"), "no MOSFET of opamp"),
+    (lambda text: text.replace("C0 outp vss", "C0 outp_core vss"), "already in the netlist"),
+])
+def test_probe_refuses_a_netlist_it_cannot_break(change, message):
+    with pytest.raises(loops.BenchError, match=message):
+        loops.probe_opamp(change(EXTRACTED))
 
 
 # PROBE FILES
