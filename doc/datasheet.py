@@ -15,8 +15,15 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import filter as filters
+from model import report as model_report
+
 CONFIG = ROOT / "signoff" / "chanfilter.toml"
 PENDING = ROOT / "signoff" / "pending"
+CROSSINGS = ROOT / "doc" / "crossings.md"
+NETLIST = ROOT / "circuits" / "chanfilter.spice"
 LAYOUT_PNG = ROOT / "doc" / "opamp_layout.png"
 LADDER_PNG = ROOT / "doc" / "r2r_layout.png"
 MODEL_BENCH = "model"
@@ -61,6 +68,8 @@ PINS = [
     ("vdd, vss", "supply", "1.62 to 1.98 V"),
 ]
 
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
+DIVIDER = re.compile(r"^(x\w+)\s+(\w+)\s+(\w+)\s+\w+\s+sky130_fd_pr__res_high_po\s+w=(\S+)\s+l=(\S+)", re.M | re.I)
 WHERE = re.compile(r"^(?P<corner>\w+)(?:(?: sample |#)(?P<sample>\d+)"
                    r"|, (?P<statistic>\S+) of (?P<count>\d+) samples)?$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -452,6 +461,136 @@ def read_wave(path):
     return np.array(points)
 
 
+# BENCH FIGURES
+
+def read_printed(path):
+    """Every NAME = VALUE line that a bench printed to its log."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    figures = {}
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        value = number(text, f"{path}:{index}")
+        if name in figures and figures[name] != value:
+            raise DatasheetError(f"{path}:{index}: {name} printed twice with different values")
+        figures[name] = value
+    return figures
+
+
+def bench_corners(config, bench):
+    """Corners at which the run holds a bench: those of its rows, or every corner if it has none."""
+    held = set()
+    for spec in config["specs"].values():
+        if spec["figure"].split(".")[0] == bench and not spec.get("samples"):
+            held.update(expected_corners(spec, config))
+    return [corner for corner in config["corners"] if corner in held] or list(config["corners"])
+
+
+def bench_figures(build, config, bench, names):
+    """The named figures of a bench's log at each of its corners."""
+    result = {}
+    for corner in bench_corners(config, bench):
+        path = build / "spec" / bench / corner / "run.log"
+        figures = read_printed(path)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)}")
+        result[corner] = {name: figures[name] for name in names}
+    return result
+
+
+# AREAS OF DRAWN CELLS
+
+def read_areas(reports):
+    """CELL.area_um2 of every report, each cell's area found once or found equal."""
+    areas = {}
+    for path in reports:
+        data = read_json(path)
+        figures = data.get("figures") if isinstance(data, dict) else None
+        if not isinstance(figures, dict):
+            raise DatasheetError(f"{path}: no figures")
+        for key, value in figures.items():
+            if not key.endswith(".area_um2"):
+                continue
+            cell = key[:-len(".area_um2")]
+            value = json_number(value, key, path)
+            if not value > 0:
+                raise DatasheetError(f"{path}: {key} is {value:g}, not a positive area")
+            if cell in areas and abs(areas[cell][0] - value) > 1e-6 * value:
+                raise DatasheetError(f"{path}: {key} is {value:g}, {areas[cell][1]} gives {areas[cell][0]:g}")
+            areas.setdefault(cell, (value, path))
+    return areas
+
+
+def sibling_reports(build):
+    """report.json of the run and of the other configurations' runs beside it."""
+    reports = [build / "report.json"]
+    if build.parent.is_dir():
+        reports += sorted(path for path in build.parent.glob("*/report.json") if path.parent != build)
+    return reports
+
+
+def cell_areas(config, reports):
+    """Area of each cell of the configuration and of its top level, or None where not drawn."""
+    areas = read_areas(reports)
+    rows = []
+    for cell in [*config["cells"], config["name"]]:
+        if cell in drawn(config) and cell not in areas:
+            raise DatasheetError(f"{config['path']}: {cell} is drawn, but no report gives {cell}.area_um2")
+        value, path = areas.get(cell, (None, None))
+        rows.append((cell, value, path))
+    return rows
+
+
+# CROSSINGS RECORD
+
+def read_crossings(path, figure):
+    """One figure at each crossing from the figures table of the crossings record, or {} if absent."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    try:
+        start = lines.index("## Figures")
+    except ValueError:
+        raise DatasheetError(f"{path}: no figures table") from None
+    rows = [line for line in lines[start + 1:] if line.startswith("|")]
+    if len(rows) < 2:
+        raise DatasheetError(f"{path}: no figures table")
+    header = [cell.strip() for cell in rows[0].strip("|").split("|")]
+    if header[:2] != ["Figure", "Unit"] or len(header) < 3:
+        raise DatasheetError(f"{path}: figures table header {header}")
+    for row in rows[2:]:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        if f"(`{figure}`)" in cells[0]:
+            if len(cells) != len(header):
+                raise DatasheetError(f"{path}: {figure} has {len(cells)} cells, the header {len(header)}")
+            return {name: number(text, f"{path}: {figure} at {name}")
+                    for name, text in zip(header[2:], cells[2:])}
+    return {}
+
+
+# VCM DIVIDER
+
+def vcm_divider(path):
+    """Resistance of the vcm divider's two halves at tt and 27 C, from the netlist's res_high_po."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    halves = {"vdd": [], "vss": []}
+    for name, plus, minus, width, length in DIVIDER.findall(path.read_text()):
+        ends = {plus.lower(), minus.lower()}
+        if "vcm" not in ends or len(ends & set(halves)) != 1:
+            continue
+        size = [number(word, f"{path}: {name}") for word in (width, length)]
+        halves[(ends & set(halves)).pop()].append(filters.res_high_po(*size))
+    if not halves["vdd"] or not halves["vss"]:
+        raise DatasheetError(f"{path}: no res_high_po from vcm to both vdd and vss")
+    upper, lower = (1 / sum(1 / value for value in halves[rail]) for rail in ("vdd", "vss"))
+    return upper, lower
+
+
 # PLOTS
 
 def png(figure):
@@ -528,13 +667,73 @@ def plot_wakeup(waves):
 
 # DATASHEET
 
+def code_of(value, where):
+    if value != int(value) or not 0 <= value <= 255:
+        raise DatasheetError(f"{where}: code {value:g} is not one of 0 to 255")
+    return int(value)
+
+
+def model_noise(model, code, where):
+    record = {"params": model["params"], "temp": model["temp"]}
+    try:
+        return model_report.noise_at_code(record, code)
+    except ValueError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+
+
+def by_corner(values, unit, digits=short):
+    return ", ".join(f"{with_unit(digits(value), unit)} ({corner})" for corner, value in values.items())
+
+
+def interface_rows(config, interface, transistors):
+    wakeup, power, pd = interface["wakeup"], interface["power"], interface["pd"]
+    crossings = interface["crossings"]
+    upper, lower = interface["divider"]
+    rows = [
+        ("Enable edge to output within 1% of final, 5 MHz code",
+         by_corner({corner: figures["wake_us"] for corner, figures in wakeup.items()}, "us"),
+         f"wakeup bench (`wakeup.wake_us`), {transistors}"),
+        ("Enable edge to output within 1% of final, 10 MHz code",
+         by_corner({corner: figures["wake10_us"] for corner, figures in wakeup.items()}, "us"),
+         f"wakeup bench (`wakeup.wake10_us`), {transistors}"),
+        ("Enable edge to output within 1% of final, 5 MHz code, at the crossings",
+         by_corner(crossings, "us") if crossings else "not recorded",
+         f"`{shown(interface['crossings_path'])}` (`wakeup.wake_us`), written by `make crossings` "
+         "from its own runs, apart from the sign-off run"),
+        ("Shortest off time between frames", "not measured",
+         "no bench turns the filter off and on again"),
+        ("Code change", "only while en is low", "a change while en is high was not simulated"),
+        ("Input common mode", "VDD/2", "the benches' source, no other common mode was simulated"),
+        ("Source impedance", f"{filters.SOURCE:g} Ohm a side", "the benches' source and the model"),
+        ("Output load", f"{filters.LOAD / 1e3:g} kOhm differential and {filters.LOAD_CAP * 1e12:g} pF a side",
+         "the benches' load and the model"),
+        ("Supply current, active",
+         by_corner({corner: figures["pdd_mw"] / config["corners"][corner]["vdd"]
+                    for corner, figures in power.items()}, "mA"),
+         f"power bench (`power.pdd_mw` over the corner's supply), {transistors}"),
+        ("Supply current, power-down", by_corner({corner: figures["idd_ua"] for corner, figures in pd.items()}, "uA"),
+         f"pd bench (`pd.idd_ua`) at the corners of its row, {transistors}"),
+        ("vcm source resistance",
+         f"{upper * lower / (upper + lower) / 1e3:.3g} kOhm ({upper / 1e3:.3g} and {lower / 1e3:.3g} kOhm "
+         "to vdd and vss, on in power-down)",
+         f"res_high_po of `{shown(interface['netlist'])}` at tt and 27 C, by the model's resistor formula"),
+    ]
+    for cell, area, path in interface["areas"]:
+        label = f"Area, {cell}" + (" (top level)" if cell == config["name"] else "")
+        rows.append((label, f"{area:.0f} um2" if area is not None else "not drawn",
+                     f"`{shown(path)}` (`{cell}.area_um2`)" if path else ""))
+    rows.append(("Pin sides", "not drawn",
+                 "the top level is not drawn, and no pin side is planned for it yet"))
+    return rows
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return lines
 
 
-def render(config, build, out_dir, rows, models, waves):
+def render(config, build, out_dir, rows, models, waves, interface):
     run = f"signoff run {shown(config['path'])}"
     corners = list(config["corners"])
     cells = drawn(config)
@@ -567,6 +766,27 @@ def render(config, build, out_dir, rows, models, waves):
     lines += ["", "### Code range", "", CODE_RANGE]
 
     lines += [
+        "", "## Interface", "",
+        f"The timing and supply figures are from `{run}` on {transistors}. The areas are those that "
+        "the sign-off reports of the drawn cells give, and a cell with no layout is marked not drawn.",
+        "",
+    ]
+    lines += table(["Item", "Value", "From"], interface_rows(config, interface, transistors))
+
+    tune = interface["tune"]
+    lines += [
+        "", "## Cutoff codes", "",
+        f"The 5 and 10 MHz codes are those that the tune bench's search picked on {transistors}, "
+        f"from `{run}`. The model's picks from its own code map are given beside them. A code "
+        "for the macro is taken from the tune bench's columns.",
+        "",
+    ]
+    lines += table(["Corner", "5 MHz code", "Model's 5 MHz code", "10 MHz code", "Model's 10 MHz code"],
+                   [(corner, f"{tune[corner]['code5']:.0f}", f"{models[corner]['code']:.0f}",
+                     f"{tune[corner]['code10']:.0f}", f"{models[corner]['code10']:.0f}")
+                    for corner in corners if corner in tune])
+
+    lines += [
         "", "## Specification", "",
         f"Every row was judged by `{run}` at the corners above, or at those that the row names. "
         "A row with mismatch samples is run at the typical corner. The worst figure is the least "
@@ -594,15 +814,15 @@ def render(config, build, out_dir, rows, models, waves):
               "the codes that the model picks for 5 and 10 MHz. The parameters are listed by the "
               "names that the bench wrote.", ""]
     summary = [
-        ("code", "", "code"),
+        ("model's 5 MHz code", "", "code"),
         ("model cutoff", "MHz", "fc_model_mhz"),
         ("transistor cutoff", "MHz", "fc_transistor_mhz"),
         ("cutoff error", "%", "cutoff_err_pct"),
-        ("10 MHz code", "", "code10"),
-        ("model cutoff at the 10 MHz code", "MHz", "fc10_model_mhz"),
-        ("transistor cutoff at the 10 MHz code", "MHz", "fc10_transistor_mhz"),
-        ("cutoff error at the 10 MHz code", "%", "cutoff10_err_pct"),
-        ("model noise at 1 MHz", "nV/rtHz", "noise_1mhz_nv"),
+        ("model's 10 MHz code", "", "code10"),
+        ("model cutoff at the model's 10 MHz code", "MHz", "fc10_model_mhz"),
+        ("transistor cutoff at the model's 10 MHz code", "MHz", "fc10_transistor_mhz"),
+        ("cutoff error at the model's 10 MHz code", "%", "cutoff10_err_pct"),
+        ("model noise at 1 MHz at the model's 5 MHz code", "nV/rtHz", "noise_1mhz_nv"),
     ]
     cells = [(label, unit, *(short(models[corner][key]) for corner in corners)) for label, unit, key in summary]
     names = list(dict.fromkeys(name for model in models.values() for name in model["params"]))
@@ -610,17 +830,30 @@ def render(config, build, out_dir, rows, models, waves):
                                   else "" for corner in corners)) for name in names]
     lines += table(["Figure", "Unit", *corners], cells)
 
+    noise = interface["noise"]
+    lines += [
+        "", "### Noise at the transistors' code", "",
+        f"The noise bench of `{run}` searched its own 5 MHz code and ran `.noise` on {transistors}. "
+        "The model's noise at 1 MHz is evaluated at that same code from the parameters that the model "
+        "bench fitted at the corner, with the op-amp's input noise held at its 1 MHz value.",
+        "",
+    ]
+    lines += table(["Corner", "Code", "Transistors (nV/rtHz)", "Model (nV/rtHz)", "Model against transistors (%)"],
+                   [(corner, f"{figures['code']:.0f}", short(figures["vn1m_nv"]), short(figures["model_nv"]),
+                     f"{(figures['model_nv'] / figures['vn1m_nv'] - 1) * 100:+.2f}")
+                    for corner, figures in noise.items()])
+
     lines += [
         "", "## Plots", "",
         "### Response", "",
         "![response at each corner](datasheet_response.png)", "",
         f"Gain against frequency from `{run}`, model bench at {listed(corners)}. Solid lines are "
-        f"{transistors} and dashed lines the model, both at the corner's 5 MHz code ({codes}).",
+        f"{transistors} and dashed lines the model, both at the model's 5 MHz code ({codes}).",
         "",
         "### Code map", "",
         "![cutoff against code](datasheet_codemap.png)", "",
         f"Model cutoff against code from `{run}`, model bench at {listed(corners)}. The dots are "
-        f"{transistors} at the corner's 5 and 10 MHz codes ({codes10}).",
+        f"{transistors} at the model's 5 and 10 MHz codes ({codes10}).",
         "",
         "### Noise", "",
         "![input-referred noise](datasheet_noise.png)", "",
@@ -644,7 +877,34 @@ def render(config, build, out_dir, rows, models, waves):
     return "\n".join(lines) + "\n"
 
 
-def build_datasheet(build, out_dir, config_path=CONFIG, pending_path=PENDING):
+def read_interface(build, config, models, crossings_path, netlist):
+    """Bench figures, crossings, areas and divider of the interface and code tables."""
+    interface = {
+        "tune": bench_figures(build, config, "tune", ["code5", "code10"]),
+        "wakeup": bench_figures(build, config, "wakeup", ["wake_us", "wake10_us"]),
+        "power": bench_figures(build, config, "power", ["pdd_mw"]),
+        "pd": bench_figures(build, config, "pd", ["idd_ua"]),
+        "noise": bench_figures(build, config, "noise", ["code", "vn1m_nv"]),
+        "crossings": read_crossings(crossings_path, "wakeup.wake_us"),
+        "crossings_path": crossings_path,
+        "areas": cell_areas(config, sibling_reports(build)),
+        "divider": vcm_divider(netlist),
+        "netlist": netlist,
+    }
+    for corner, figures in interface["tune"].items():
+        where = build / "spec" / "tune" / corner / "run.log"
+        for name in ("code5", "code10"):
+            code_of(figures[name], where)
+    for corner, figures in interface["noise"].items():
+        where = build / "spec" / "noise" / corner / "run.log"
+        if corner not in models:
+            raise DatasheetError(f"{where}: no model record at {corner}")
+        figures["model_nv"] = model_noise(models[corner], code_of(figures["code"], where), where)
+    return interface
+
+
+def build_datasheet(build, out_dir, config_path=CONFIG, pending_path=PENDING,
+                    crossings_path=CROSSINGS, netlist=NETLIST):
     """Text and plots of the datasheet, all read and checked before anything is written."""
     config = read_config(config_path)
     pending = read_pending(pending_path, config["name"])
@@ -655,10 +915,11 @@ def build_datasheet(build, out_dir, config_path=CONFIG, pending_path=PENDING):
     models = {corner: read_model(build / "spec" / "model" / corner / "model.json", corner, config)
               for corner in corners}
     waves = {corner: read_wave(build / "spec" / "wakeup" / corner / "wakeup_wave.txt") for corner in corners}
+    interface = read_interface(build, config, models, crossings_path, netlist)
     if not LAYOUT_PNG.is_file():
         raise DatasheetError(f"{LAYOUT_PNG}: missing")
     files = {
-        "datasheet.md": render(config, build, out_dir, rows, models, waves).encode(),
+        "datasheet.md": render(config, build, out_dir, rows, models, waves, interface).encode(),
         "datasheet_response.png": plot_response(models),
         "datasheet_codemap.png": plot_codemap(models),
         "datasheet_noise.png": plot_noise(models),
@@ -673,9 +934,10 @@ def main(argv=None):
     parser.add_argument("out", type=pathlib.Path, help="folder for datasheet.md and its plots")
     parser.add_argument("--config", type=pathlib.Path, default=CONFIG, help="configuration of the run")
     parser.add_argument("--pending", type=pathlib.Path, default=PENDING, help="pending list of the project")
+    parser.add_argument("--crossings", type=pathlib.Path, default=CROSSINGS, help="crossings record")
     args = parser.parse_args(argv)
     try:
-        files, _ = build_datasheet(args.build, args.out, args.config, args.pending)
+        files, _ = build_datasheet(args.build, args.out, args.config, args.pending, args.crossings)
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

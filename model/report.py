@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+from model import filter as filters
+from model import opamp
+
 FIGURES = (("fc", "cutoff", "MHz"), ("gain1m", "gain at 1 MHz", "dB"),
            ("ripple", "ripple", "dB"), ("rej2fc", "rejection at 2 fc", "dB"))
 KEYS = ("corner", "code", "params", "figures", "noise", "codemap", "cutoff_err_pct",
@@ -22,6 +25,43 @@ def load(path):
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)} in the model record")
     return record
+
+
+# Parameters of the record that rebuild the model: name, scale to SI units
+REBUILT = {"gm_ms": 1e-3, "pole_mhz": 1e6, "go_us": 1e-6, "co_ff": 1e-15, "cin_ff": 1e-15,
+           "cx_ff": 1e-15, "opamp_vn1m_nv": 1e-9, "res_scale": 1.0, "cap_scale": 1.0,
+           "ron_ohm": 1.0, "switch_fixed_ff": 1e-15, "switch_leg_ff": 1e-15}
+
+
+def rebuilt(record):
+    """The model filter of a record, from its fitted parameters."""
+    params = record.get("params")
+    if not isinstance(params, dict):
+        raise ValueError("the model record has no params")
+    values = {}
+    for name, scale in REBUILT.items():
+        value = params.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"the model record's {name} is {value!r}, not a number")
+        values[name] = value * scale
+    temp = record.get("temp")
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)):
+        raise ValueError(f"the model record's temp is {temp!r}, not a number")
+
+    # The record keeps the op-amp's noise at 1 MHz alone, so it is held flat over frequency.
+    amp = opamp.OpAmp(gm0=values["gm_ms"], pole_hz=values["pole_mhz"], go=values["go_us"],
+                      co=values["co_ff"], cin=values["cin_ff"], cx=values["cx_ff"],
+                      noise_freq=[1e6], noise_density=[values["opamp_vn1m_nv"]])
+    passives = filters.Passives(res_scale=values["res_scale"], cap_scale=values["cap_scale"],
+                                ron=values["ron_ohm"], switch_fixed=values["switch_fixed_ff"],
+                                switch_leg=values["switch_leg_ff"], temp=float(temp))
+    return filters.Filter(opamps=(amp,) * 5, passives=passives)
+
+
+def noise_at_code(record, code):
+    """Input-referred noise of the model at 1 MHz at any code, nV/rtHz."""
+    density, _ = rebuilt(record).noise(code, [1e6])
+    return float(density[0]) * 1e9
 
 
 def text(record):

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import shutil
 import struct
@@ -15,6 +16,20 @@ CASE = ROOT / "tests" / "cases" / "datasheet"
 CONFIG = CASE / "config.toml"
 PENDING = CASE / "pending"
 CORNERS = ["tt", "ff_hot"]
+CROSSINGS = CASE / "crossings.md"
+
+# Figures that the benches print to their logs: bench, corner, lines
+LOGS = {
+    ("tune", "tt"): {"code5": 66, "err5_pct": 0.41, "code10": 132},
+    ("tune", "ff_hot"): {"code5": 53, "err5_pct": 0.48, "code10": 107},
+    ("wakeup", "tt"): {"code": 66, "wake_us": 1.396, "code10": 132, "wake10_us": 1.391},
+    ("wakeup", "ff_hot"): {"code": 53, "wake_us": 1.101, "code10": 107, "wake10_us": 1.14},
+    ("power", "tt"): {"pdd_mw": 21.6},
+    ("power", "ff_hot"): {"pdd_mw": 44.55},
+    ("pd", "ff_hot"): {"idd_ua": 2.74},
+    ("noise", "tt"): {"code": 66, "vn1m_nv": 80.5},
+    ("noise", "ff_hot"): {"code": 53, "vn1m_nv": 89.5},
+}
 PLOTS = ["datasheet_response.png", "datasheet_codemap.png", "datasheet_noise.png", "datasheet_wakeup.png"]
 
 
@@ -28,11 +43,21 @@ def build(tmp_path):
                                     ("wakeup", "wakeup_wave.txt", "wakeup_wave.txt")):
             (folder / "spec" / bench / corner).mkdir(parents=True)
             shutil.copy(CASE / source, folder / "spec" / bench / corner / name)
+    for (bench, corner), figures in LOGS.items():
+        log = folder / "spec" / bench / corner / "run.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        lines = ["Doing analysis at TEMP = 27.000000", "gain0               =  3.45e-01"]
+        log.write_text("\n".join(lines + [f"{name} = {value:.10e}" for name, value in figures.items()]) + "\n")
+    (folder / "report.json").write_text(json.dumps({"figures": {"spec.noise": 89.5}}))
+    (tmp_path / "opamp").mkdir()
+    (tmp_path / "opamp" / "report.json").write_text(
+        json.dumps({"figures": {"opamp_core.area_um2": 8912.18, "spec.opamp_ugf": 205.3}}))
     return folder
 
 
 def run(build, out, config=CONFIG):
-    return datasheet.main([str(build), str(out), "--config", str(config), "--pending", str(PENDING)])
+    return datasheet.main([str(build), str(out), "--config", str(config), "--pending", str(PENDING),
+                           "--crossings", str(CROSSINGS)])
 
 
 def table(build, config=CONFIG):
@@ -98,6 +123,7 @@ def test_limits_are_worded():
     ({"min": -1.0, "max": 0.5}, (-0.9, 0.3), -0.9),
     ({"min": -1.0, "max": 0.5}, (0.6, -0.95), 0.6),
     ({"min": -1.0, "max": 0.5}, (-1.2, 0.45), -1.2),
+    ({"min": -1.0, "max": 0.5}, (-0.268, -0.061), -0.061),
     ({}, (0.8, 1.16), 1.16),
 ])
 def test_worst_pick(order, limits, values, expected):
@@ -241,9 +267,21 @@ def test_datasheet_is_written(build, tmp_path):
         assert f"| `{name}` |" in text
     assert "| `passband_mismatch` | gain at 1 MHz, 5 MHz code, every mismatch sample | -1 to 0.5 dB | -0.95 dB" in text
     assert "| `ron_ohm` |  | 19 | 15.5 |" in text
-    assert "| 10 MHz code |  | 127 | 105 |" in text
-    assert "| transistor cutoff at the 10 MHz code | MHz | 9.971 | 9.954 |" in text
-    assert "| cutoff error at the 10 MHz code | % | 0.331 | 0.261 |" in text
+    assert "| model's 10 MHz code |  | 127 | 105 |" in text
+    assert "| transistor cutoff at the model's 10 MHz code | MHz | 9.971 | 9.954 |" in text
+    assert "| cutoff error at the model's 10 MHz code | % | 0.331 | 0.261 |" in text
+    assert "| tt | 66 | 65 | 132 | 127 |" in text
+    assert "| ff_hot | 53 | 53 | 107 | 105 |" in text
+    assert "| Supply current, active | 12 mA (tt), 22.5 mA (ff_hot) |" in text
+    assert "| Supply current, power-down | 2.74 uA (ff_hot) |" in text
+    assert "| Enable edge to output within 1% of final, 10 MHz code | 1.391 us (tt), 1.14 us (ff_hot) |" in text
+    assert "1.447 us (ss_hot_high), 1.629 us (ff_cold_high)" in text
+    assert "| Shortest off time between frames | not measured |" in text
+    assert "| Area, opamp_core | 8912 um2 |" in text
+    assert "| Area, bias | not drawn |" in text
+    assert "| Area, chanfilter (top level) | not drawn |" in text
+    assert "| vcm source resistance | 301 kOhm (602 and 602 kOhm" in text
+    assert "| tt | 66 | 80.5 |" in text and "| ff_hot | 53 | 89.5 |" in text
     assert "5 and 10 MHz codes (65 and 127 at tt, 53 and 105 at ff_hot)" in text
     for name in PLOTS:
         data = (out / name).read_bytes()
@@ -289,3 +327,148 @@ def test_source_of_a_command_bench(cells, expected):
               "benches": {"loops": {"name": "loops", "command": "python3 benches/loops.py", "cell": cells}}}
     config["cells"]["bias"] = {"name": "bias"}
     assert datasheet.source("loop_pm", {"figure": "loops.loop_pm_deg"}, config) == expected
+
+
+# BENCH LOGS
+
+def test_printed_figures_of_a_log(build):
+    figures = datasheet.read_printed(build / "spec" / "tune" / "ff_hot" / "run.log")
+    assert figures == {"code5": 53, "err5_pct": 0.48, "code10": 107}
+
+
+def test_corners_of_a_bench():
+    config = datasheet.read_config(CONFIG)
+    assert datasheet.bench_corners(config, "pd") == ["ff_hot"]
+    assert datasheet.bench_corners(config, "noise") == CORNERS
+    assert datasheet.bench_corners(config, "tune") == CORNERS
+
+
+@pytest.mark.parametrize("log, name, text, message", [
+    ("tune/tt", "code10", "code10 = 1.3x2e+02", "run.log:5: '1.3x2e+02' is not a number"),
+    ("tune/tt", "err5_pct", "code5 = 6.7e+01", "run.log:4: code5 printed twice"),
+    ("tune/ff_hot", "code5", "code5 = 5.35e+01", "code 53.5 is not one of 0 to 255"),
+    ("noise/tt", "code", "code = 3.0e+02", "code 300 is not one of 0 to 255"),
+    ("pd/ff_hot", "idd_ua", "idd = 2.74", "run.log: no idd_ua"),
+    ("wakeup/ff_hot", "wake10_us", None, "run.log: no wake10_us"),
+])
+def test_a_garbled_log_fails(build, capsys, tmp_path, log, name, text, message):
+    path = build / "spec" / log / "run.log"
+    lines = [text if line.startswith(f"{name} = ") else line for line in path.read_text().splitlines()]
+    path.write_text("\n".join(line for line in lines if line is not None) + "\n")
+    assert run(build, tmp_path / "doc") == 1
+    error = capsys.readouterr().err
+    assert message in error and str(path) in error
+    assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("log", ["tune/tt", "noise/ff_hot", "power/tt", "pd/ff_hot", "wakeup/tt"])
+def test_a_missing_log_fails(build, capsys, tmp_path, log):
+    (build / "spec" / log / "run.log").unlink()
+    assert run(build, tmp_path / "doc") == 1
+    assert f"{build / 'spec' / log / 'run.log'}: missing" in capsys.readouterr().err
+
+
+# MODEL NOISE AT THE TRANSISTORS' CODE
+
+def test_model_noise_is_taken_at_the_noise_bench_code(build):
+    config = datasheet.read_config(CONFIG)
+    model = datasheet.read_model(build / "spec" / "model" / "tt" / "model.json", "tt", config)
+    here = datasheet.model_noise(model, 66, "tt")
+    assert here != pytest.approx(datasheet.model_noise(model, 65, "tt"), rel=1e-3)
+    interface = datasheet.read_interface(build, config, {"tt": model, "ff_hot": datasheet.read_model(
+        build / "spec" / "model" / "ff_hot" / "model.json", "ff_hot", config)}, CROSSINGS, datasheet.NETLIST)
+    assert interface["noise"]["tt"]["model_nv"] == pytest.approx(here, rel=1e-12)
+
+
+# AREAS
+
+def report(folder, figures):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"figures": figures}))
+    return folder / "report.json"
+
+
+def test_areas_of_the_cells(tmp_path):
+    config = datasheet.read_config(CONFIG)
+    reports = [report(tmp_path / "chanfilter", {"spec.noise": 89.5}),
+               report(tmp_path / "opamp", {"opamp_core.area_um2": 8912.18, "opamp_core.wiring_fF": 1209.4})]
+    rows = datasheet.cell_areas(config, reports)
+    assert [(cell, area) for cell, area, _ in rows] == [("opamp_core", 8912.18), ("bias", None), ("chanfilter", None)]
+    assert rows[0][2] == reports[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_areas_of_one_cell_fail(tmp_path, order):
+    reports = [report(tmp_path / "opamp", {"opamp_core.area_um2": 8912.18}),
+               report(tmp_path / "chanfilter", {"opamp_core.area_um2": 9100.0})][::order]
+    with pytest.raises(datasheet.DatasheetError, match="opamp_core.area_um2 is"):
+        datasheet.read_areas(reports)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"spec.opamp_ugf": 205.3}, "opamp_core is drawn, but no report gives opamp_core.area_um2"),
+    ({"opamp_core.area_um2": "large"}, "opamp_core.area_um2 is 'large', not a number"),
+    ({"opamp_core.area_um2": -5.0}, "not a positive area"),
+])
+def test_a_lost_or_garbled_area_fails(build, capsys, tmp_path, figures, message):
+    report(tmp_path / "opamp", figures)
+    assert run(build, tmp_path / "doc") == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_missing_report_fails(build, capsys, tmp_path):
+    (build / "report.json").unlink()
+    assert run(build, tmp_path / "doc") == 1
+    assert f"{build / 'report.json'}: missing" in capsys.readouterr().err
+
+
+# CROSSINGS RECORD
+
+def test_wakeup_of_the_crossings():
+    assert datasheet.read_crossings(CROSSINGS, "wakeup.wake_us") == {"ss_hot_high": 1.447, "ff_cold_high": 1.629}
+    assert datasheet.read_crossings(CROSSINGS, "wakeup.wake10_us") == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| us | 1.447 | 1.629 |", "| us | 1.447 | fast |", "'fast' is not a number"),
+    ("| us | 1.447 | 1.629 |", "| us | 1.447 |", "wakeup.wake_us has 3 cells"),
+    ("## Figures", "## Numbers", "no figures table"),
+])
+def test_a_garbled_crossings_record_fails(tmp_path, old, new, message):
+    path = tmp_path / "crossings.md"
+    path.write_text(CROSSINGS.read_text().replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_crossings(path, "wakeup.wake_us")
+
+
+def test_a_missing_crossings_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_crossings(tmp_path / "crossings.md", "wakeup.wake_us")
+
+
+# VCM DIVIDER
+
+def test_vcm_divider_of_the_netlist():
+    upper, lower = datasheet.vcm_divider(datasheet.NETLIST)
+    assert upper == pytest.approx(lower, rel=1e-9)
+    assert upper * lower / (upper + lower) == pytest.approx(300e3, rel=0.02)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vcm_divider_keeps_its_halves_apart(tmp_path, order):
+    lines = ["xtop vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=646",
+             "xbottom vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=323",
+             "xlead op1 lp1 vss sky130_fd_pr__res_high_po w=4 l=1.38"][::order]
+    path = tmp_path / "top.spice"
+    path.write_text("\n".join(lines) + "\n")
+    upper, lower = datasheet.vcm_divider(path)
+    assert upper == pytest.approx(datasheet.filters.res_high_po(0.35, 646))
+    assert lower == pytest.approx(datasheet.filters.res_high_po(0.35, 323))
+    assert 1.9 < upper / lower < 2.0
+
+
+def test_a_divider_without_its_lower_half_fails(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text("xtop vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=646\n")
+    with pytest.raises(datasheet.DatasheetError, match="no res_high_po from vcm to both vdd and vss"):
+        datasheet.vcm_divider(path)

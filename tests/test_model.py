@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from model import bench, ladder, opamp, response, spice
+from model import bench, ladder, opamp, report, response, spice
 from model import filter as filters
 
 RC_CORNER = 0.99763   # -3.000 dB of a first-order RC against its 1/sqrt(2) corner
@@ -546,3 +546,49 @@ def test_nearest_code_for_10_mhz_in_both_orders(near, far):
     cutoffs[near] = 10.02e6
     cutoffs[far] = 9.97e6
     assert bench.nearest_code(cutoffs, bench.TARGET_HIGH) == near
+
+
+# NOISE AT A GIVEN CODE
+
+# Parameters and noise of the model bench at ss_cold_low, code 47, in the CI run of df7a003 with the
+# op-amp core and the ladders extracted.
+RECORD = {
+    "temp": -40.0,
+    "params": {"gm_ms": 1120.2746199293229, "pole_mhz": 1.4152758269976873, "go_us": 279.93096588498264,
+               "co_ff": 925.0134612982516, "cin_ff": 1756.1561168205023, "cx_ff": 53.787875324048976,
+               "opamp_vn1m_nv": 3.2143122822, "res_scale": 0.8237521069681671,
+               "cap_scale": 0.8868580375782882, "ron_ohm": 80.0489,
+               "switch_fixed_ff": 1068.9323442880966, "switch_leg_ff": 368.73017215530314},
+}
+
+
+def test_noise_at_the_model_code_matches_the_bench():
+    assert report.noise_at_code(RECORD, 47) == pytest.approx(55.85473207905322, rel=1e-9)
+
+
+def test_noise_follows_the_bit_pattern():
+    # 47 has six legs on and 48 three, so the summing-node noise gain differs.
+    assert report.noise_at_code(RECORD, 48) == pytest.approx(73.22, rel=1e-3)
+
+
+def test_noise_scales_with_the_opamp_noise():
+    quiet = dict(RECORD, params=dict(RECORD["params"], opamp_vn1m_nv=0.0))
+    loud = dict(RECORD, params=dict(RECORD["params"], opamp_vn1m_nv=2 * 3.2143122822))
+    assert report.noise_at_code(quiet, 47) < report.noise_at_code(RECORD, 47) < report.noise_at_code(loud, 47)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"params": {key: value for key, value in RECORD["params"].items() if key != "cin_ff"}}, "cin_ff is None"),
+    ({"params": dict(RECORD["params"], gm_ms="1120")}, "gm_ms is '1120'"),
+    ({"params": dict(RECORD["params"], go_us=float("nan"))}, "go_us is nan"),
+    ({"temp": None}, "temp is None"),
+    ({"params": None}, "no params"),
+])
+def test_a_lost_or_garbled_parameter_fails(change, message):
+    with pytest.raises(ValueError, match=message):
+        report.noise_at_code(dict(RECORD, **change), 47)
+
+
+def test_a_code_out_of_range_fails():
+    with pytest.raises(ValueError):
+        report.noise_at_code(RECORD, 256)

@@ -28,6 +28,8 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 
 ## Pins
 
+The Interface table of the datasheet gives what an integrator needs beyond the pins: the time from the enable edge to a valid output at every corner and crossing, the supply current in each mode, the source and load that the benches use, the source resistance of `vcm`, the area of each drawn cell and what is not yet measured or drawn.
+
 `circuits/chanfilter.sym` is the xschem symbol of the macro, with these pins in the subcircuit's order. When netlisted it includes every block file, so an xschem top level gets the whole macro.
 
 | Pin | Direction | Function |
@@ -49,14 +51,14 @@ The summing-node conductance follows the bit pattern, so the map is not monotoni
 
 Each ladder leg that is on hangs its switch channel on the summing node (about 0.37 pF for an extracted 2500 Ohm ladder at tt, from the model bench, beside about 1.04 pF that its switch drains and their straps hang there at every code), so the noise gain of each integrator, and with it the phase error from the op-amp's finite bandwidth, also follow the bit pattern. The lead resistors cancel that phase error, and they are sized for both modes. With the ladders extracted and the leads of integrators 1 and 5 at 72 Ohm, a scan of fixed codes (the decks' search and response fragments on the flattened netlist of the ac bench, before the reference resistor's last change) gave a ripple of 0.54 to 0.90 dB over codes 124 to 142 at tt, 0.56 to 0.96 dB over codes 150 to 169 at ss_cold and 0.59 to 0.80 dB over codes 98 to 116 at ff_hot, around the 10 MHz picks, and 0.53 to 0.80 dB over the codes within 10% of 5 MHz at those corners. At ss_cold codes 170 to 172 read 1.04 to 1.07 dB; their cutoffs, 10.5 to 10.65 MHz, lie more than 3% from 10 MHz, so no search picks them there.
 
-The codes below come from the tune bench of the `signoff run signoff/chanfilter.toml` named under Results, with the op-amp cores and the ladders extracted.
+The codes below come from the CI sign-off run of commit df7a003, with the op-amp cores and the ladders extracted. The 5 and 10 MHz codes are the picks of the tune bench's search on the transistors, and a code for the macro is taken from them. The model's picks from its own code map, on the model bench of the same run, are given beside them. The datasheet generates the same table from the run folder.
 
-| Corner | 5 MHz code | 10 MHz code |
-|---|---|---|
-| tt | 66 | 132 |
-| ss_cold | 81 | 164 |
-| ff_hot | 53 | 107 |
-| ss_cold_low | 48 | 95 |
+| Corner | 5 MHz code | Model's 5 MHz code | 10 MHz code | Model's 10 MHz code |
+|---|---|---|---|---|
+| tt | 65 | 65 | 132 | 131 |
+| ss_cold | 81 | 81 | 159 | 161 |
+| ff_hot | 53 | 53 | 106 | 106 |
+| ss_cold_low | 48 | 47 | 95 | 96 |
 
 The crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md` by `make crossings`.
 
@@ -119,11 +121,20 @@ The figures below come from the model bench of the `signoff run signoff/chanfilt
 | ff_hot | 56.0 | 1165 | 0.910 | 0.887 | 14.6 | 991 | 358 | 2067 | 57 | 89.9 |
 | ss_cold_low | 57.3 | 1045 | 0.824 | 0.887 | 80.0 | 1069 | 369 | 1758 | 54 | 55.8 |
 
-Without the switch and input capacitances the model missed the transistors by -1.88% at tt code 127 (eight legs on) and by less at codes with few legs on. With them, over codes 126 to 132 at tt, its error stayed within +0.19 to +0.46% (schematic ladders; this scan was not run again with the ladders extracted). The model reads the 10 MHz cutoff 0.07 to 0.59% high at every corner, a common offset that is left in place. Its ripple at the 5 MHz code is within 0.05 dB of the transistors' (0.71 against 0.67 dB at ff_hot). The model's noise at ff_hot, 89.9 nV/rtHz at code 53, agrees with `.noise` on the transistors at the same code (89.5).
+Without the switch and input capacitances the model missed the transistors by -1.88% at tt code 127 (eight legs on) and by less at codes with few legs on. With them, over codes 126 to 132 at tt, its error stayed within +0.19 to +0.46% (schematic ladders; this scan was not run again with the ladders extracted). The model reads the 10 MHz cutoff 0.07 to 0.59% high at every corner, a common offset that is left in place. Its ripple at the 5 MHz code is within 0.05 dB of the transistors' (0.71 against 0.67 dB at ff_hot).
+
+The noise follows the bit pattern, so the model and the transistors are compared at one code. The table below takes the code that the noise bench searched in the CI sign-off run of commit df7a003 and gives its `.noise` figure on the transistors beside the model's noise at that code (`model.report.noise_at_code`, from the parameters that the model bench of the same run fitted). The noise column of the table above is the model's at its own code, which is 47 at ss_cold_low, where the model reads 55.8 nV/rtHz.
+
+| Corner | Code | Transistors at 1 MHz (nV/rtHz) | Model at 1 MHz (nV/rtHz) |
+|---|---|---|---|
+| tt | 65 | 60.0 | 60.0 |
+| ss_cold | 81 | 54.8 | 54.8 |
+| ff_hot | 53 | 89.6 | 90.0 |
+| ss_cold_low | 48 | 73.6 | 73.2 |
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of this revision, which ran `signoff run` on `signoff/chanfilter.toml`, `signoff/opamp.toml` and `signoff/r2r.toml`, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low). Every filter bench simulates the five op-amp cores and the eleven ladders extracted from their layouts (capacitance only), with the op-amps' resistors and capacitors, the bias block and the top level as schematics; the op-amp benches simulate the extracted core. signoff words these rows as met on the schematic all the same. The worst value is given with its corner.
+The figures come from `.ci/run` in a clean clone of this revision, which ran `signoff run` on `signoff/chanfilter.toml`, `signoff/opamp.toml` and `signoff/r2r.toml`, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low). Every filter bench simulates the five op-amp cores and the eleven ladders extracted from their layouts (capacitance only), with the op-amps' resistors and capacitors, the bias block and the top level as schematics; the op-amp benches simulate the extracted core. signoff words these rows as met on the schematic all the same. The worst value is given with its corner. It is the value with the least margin to the row's limit (negative past it), and for a row with both limits the value with the least margin to either bound, as in the datasheet.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -136,7 +147,7 @@ The figures come from `.ci/run` in a clean clone of this revision, which ran `si
 | power-down supply current | at most 20 uA | 2.74 uA | ff_hot |
 | active power | at most 24 mW | 21.9 mW | tt |
 | 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.068 dB | tt |
-| gain at 1 MHz | -1.0 to +0.5 dB | -0.27 dB | ss_cold_low |
+| gain at 1 MHz | -1.0 to +0.5 dB | -0.061 dB | ss_cold |
 | op-amp phase margin | at least 45 deg | 61.4 deg | ss_cold_low |
 | CMFB phase margin, each loop | at least 45 deg | 72.4 deg | ss_cold |
 | bias start after enable or supply ramp | at most 1 us | 0.053 us | ss_cold_low |
