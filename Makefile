@@ -4,7 +4,7 @@ BENCHES := tone wakeup code0 tune ac noise iip3 opamp_ac opamp_tran bias r2r pd 
 CODE ?=
 BW ?= 10
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-OPAMP_GDS := build/layout/opamp_core.gds
+OPAMP_GDS := build/layout/opamp.gds
 LADDERS := r2r_1136 r2r_2087 r2r_2500 r2r_2995
 GDS := $(OPAMP_GDS) $(LADDERS:%=build/layout/%.gds)
 
@@ -48,7 +48,7 @@ layout:
 	$(PYTHON) layout/opamp.py $(OPAMP_GDS)
 	for cell in $(LADDERS); do $(PYTHON) layout/r2r.py $$cell build/layout/$$cell.gds || exit 1; done
 
-$(OPAMP_GDS): layout/opamp.py circuits/opamp_core.spice
+$(OPAMP_GDS): layout/opamp.py circuits/opamp.spice
 	$(PYTHON) layout/opamp.py $@
 
 build/layout/r2r_%.gds: layout/r2r.py layout/opamp.py circuits/r2r.spice
@@ -59,7 +59,7 @@ layout_png: layout
 	klayout -zz -r layout/render.py -rd gds=build/layout/r2r_2500.gds -rd png=doc/r2r_layout.png
 
 extract: layout
-	signoff extract signoff/opamp.toml opamp_core
+	signoff extract signoff/opamp.toml opamp
 	signoff extract signoff/r2r.toml $(LADDERS)
 
 datasheet:

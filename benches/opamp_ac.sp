@@ -1,5 +1,4 @@
 op-amp loop gain, loaded gain, CMFB margins and noise
-.include circuits/opamp.spice
 
 * SUPPLY, REFERENCES AND BIAS
 * Every copy takes its ibias from the project's bias block, so the corners show the
@@ -97,11 +96,11 @@ set num_threads=1
 let failed = 0
 
 * INPUT PAIR HEADROOM
-* Node voltages only, so the figure holds on the extracted core.
+* Node voltages only, so the figure holds on the extracted op-amp.
 op
-let vdspair = v(xb.xcore.f1p) - v(xb.xcore.tail)
-if v(xb.xcore.f1n) < v(xb.xcore.f1p)
-  let vdspair = v(xb.xcore.f1n) - v(xb.xcore.tail)
+let vdspair = v(xb.f1p) - v(xb.tail)
+if v(xb.f1n) < v(xb.f1p)
+  let vdspair = v(xb.f1n) - v(xb.tail)
 end
 set pairvds = "$&vdspair"
 

@@ -5,8 +5,8 @@ import re
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "circuits" / "opamp_core.spice"
-CELL = "opamp_core"
+NETLIST = ROOT / "circuits" / "opamp.spice"
+CELL = "opamp"
 
 # PLACEMENT
 # Rows run from top to bottom and every row is centred on the symmetry axis. A row holds
@@ -44,12 +44,23 @@ ROWS = [
      [("mtail", 20, MIRROR), ("moffn3", 1)]],
 ]
 
+# Resistor rows sit below the transistor rows. Each entry is an array of one resistor, or of
+# a matched pair interleaved segment by segment, with a dummy segment at each end.
+RESISTOR_ROWS = [
+    [("rtail",)],
+    [("rcm1", "rcm2"), ("rsense1", "rsense2")],
+]
+# Capacitors from the top of the cell down, each across the whole width.
+CAPACITORS = ["ccomp1", "ccomp2", "ccm1", "ccm2", "cbias", "csense"]
+DUMMY_NET = "vss"
+
 # LAYERS
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20), "capm2": (97, 44),
 }
 LABELS = {"met2": (69, 5), "met3": (70, 5)}
 PINS = {"met2": (69, 16), "met3": (70, 16)}
@@ -100,7 +111,7 @@ def nm(value):
 
 def read_netlist(path):
     text = re.sub(r"\n\+", " ", path.read_text())
-    ports, devices = None, {}
+    ports, devices, passives = None, {}, {}
     for line in text.splitlines():
         line = line.split("$")[0].strip()
         if not line or line.startswith("*"):
@@ -119,15 +130,20 @@ def read_netlist(path):
                     params[key.lower()] = float(value)
                 else:
                     plain.append(word)
-            if len(plain) != 5 or "fet" not in plain[4]:
-                raise ValueError(f"{path}: not a MOSFET: {line}")
             if "w" not in params or "l" not in params:
                 raise ValueError(f"{path}: no w or l: {line}")
             name = words[0][1:].lower()
-            devices[name] = Device(name, plain[:4], plain[4], params)
+            if len(plain) == 5 and "fet" in plain[4]:
+                devices[name] = Device(name, plain[:4], plain[4], params)
+            elif len(plain) == 4 and "res_high_po" in plain[3]:
+                passives[name] = Segment(name, plain[:3], params)
+            elif len(plain) == 3 and "cap_mim_m3_2" in plain[2]:
+                passives[name] = Capacitor(name, plain[:2], params)
+            else:
+                raise ValueError(f"{path}: neither a MOSFET, a res_high_po nor a cap_mim_m3_2: {line}")
     if ports is None:
         raise ValueError(f"{path}: no .subckt {CELL}")
-    return ports, devices
+    return ports, devices, passives
 
 
 def check_placement(devices):
@@ -157,6 +173,7 @@ class Drawing:
         self.shapes = {layer: db.Region() for layer in LAYERS}
         self.texts = []
         self.islands = []  # (device, diffusion box)
+        self.trunks = {}  # net: (x, low, high) of its met3 trunk
 
     def box(self, layer, x1, y1, x2, y2):
         self.shapes[layer].insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -344,6 +361,238 @@ def draw_row(row, devices):
     return drawing, pins, height
 
 
+# PASSIVES
+# res_high_po at 0.35 um, heads as the kit's Magic generator draws res_high_po_0p35: one
+# 0.19 x 2.0 um licon slot per head, and Magic extracts l as the POLYRES length.
+RES_WIDTH = 350
+RES_PITCH = 830
+RES_HEAD = 2080         # poly beyond POLYRES
+RES_SLOT = (190, 2000)
+RES_LI = (80, 2080)     # li from POLYRES edge, inward and outward
+RES_MET1 = (55, 2050)
+RES_MET1_HALF = 125
+RES_RPM = (460, 200)
+RES_PSDM = 110
+RES_NPC = 95
+JOIN_GAP = 500          # head end to the first level of serpentine joins
+ARRAY_GAP = 2000
+
+# cap_mim_m3_2 as the kit's Magic generator draws it
+CAP_PLATE = 400         # met4 beyond CAPM2
+CAP_TOP_INSET = 80      # met5 inside CAPM2
+VIA4 = 800
+VIA4_INSET = 500
+VIA4_SPACE = 800
+CAP_GAP = 5000          # CAPM2 to CAPM2, room for the skirt and the top-plate pad below each
+SKIRT = 800             # bottom plate below CAPM2, where its via3 lands
+SKIRT_VIA = 550         # via3 centre below CAPM2
+PAD = 1200
+PAD_DEPTH = 2600        # top-plate pad centre below CAPM2
+VIA3 = 200
+
+
+class Segment:
+    def __init__(self, name, nets, params):
+        self.name = name
+        self.first, self.second, self.bulk = nets
+        self.width = nm(params["w"])
+        self.length = nm(params["l"])
+
+
+class Capacitor:
+    def __init__(self, name, nets, params):
+        self.name = name
+        self.top, self.bottom = nets
+        self.width = nm(params["w"])
+        self.length = nm(params["l"])
+
+
+def resistor_arrays(passives):
+    """Each resistor's segments in chain order, named NAME_1, NAME_2, ..."""
+    chains = {}
+    for name, device in passives.items():
+        if isinstance(device, Segment):
+            base, _, index = name.rpartition("_")
+            if not base or not index.isdigit():
+                raise ValueError(f"{name}: a resistor segment is named NAME_INDEX")
+            chains.setdefault(base, {})[int(index)] = device
+    lengths = {device.length for chain in chains.values() for device in chain.values()}
+    widths = {device.width for chain in chains.values() for device in chain.values()}
+    if len(lengths) > 1 or widths - {RES_WIDTH}:
+        raise ValueError(f"resistor segments must share one length and be {RES_WIDTH} nm wide")
+    placed = [name for row in RESISTOR_ROWS for array in row for name in array]
+    if sorted(placed) != sorted(chains):
+        raise ValueError(f"resistors placed {sorted(placed)}, in the netlist {sorted(chains)}")
+    result = {}
+    for base, chain in chains.items():
+        if sorted(chain) != list(range(1, len(chain) + 1)):
+            raise ValueError(f"{base}: segments are not numbered 1 to {len(chain)}")
+        ordered = [chain[index] for index in sorted(chain)]
+        for before, after in zip(ordered, ordered[1:]):
+            if before.second != after.first:
+                raise ValueError(f"{after.name} does not continue {before.name}")
+        for segment in ordered:
+            if segment.bulk != DUMMY_NET:
+                raise ValueError(f"{segment.name}: body on {segment.bulk}, expected {DUMMY_NET}")
+        result[base] = ordered
+    return result
+
+
+def draw_segment(drawing, x, bottom, length):
+    """One vertical segment, POLYRES from bottom to bottom + length, centred on x."""
+    half = RES_WIDTH // 2
+    top = bottom + length
+    poly = db.Box(x - half, bottom - RES_HEAD, x + half, top + RES_HEAD)
+    drawing.box("poly", poly.left, poly.bottom, poly.right, poly.top)
+    drawing.box("polyres", x - half, bottom, x + half, top)
+    enlarged = poly.enlarged(RES_NPC, RES_NPC)
+    drawing.box("npc", enlarged.left, enlarged.bottom, enlarged.right, enlarged.top)
+    for edge, outward in ((top, 1), (bottom, -1)):
+        drawing.box("licon", x - RES_SLOT[0] // 2, edge, x + RES_SLOT[0] // 2, edge + outward * RES_SLOT[1])
+        drawing.box("li", x - half, edge - outward * RES_LI[0], x + half, edge + outward * RES_LI[1])
+        met1 = sorted((edge - outward * RES_MET1[0], edge + outward * RES_MET1[1]))
+        drawing.box("met1", x - RES_MET1_HALF, met1[0], x + RES_MET1_HALF, met1[1])
+        for cut_y in cut_positions(met1[0] + 65, met1[1] - 65, CUT, 190):
+            drawing.square("mcon", x, cut_y, CUT)
+
+
+def array_order(array, arrays):
+    """Segments left to right, None for a dummy, with pairs interleaved."""
+    chains = [arrays[name] for name in array]
+    if len({len(chain) for chain in chains}) != 1:
+        raise ValueError(f"{array}: interleaved resistors need one segment count")
+    order = [None]
+    for segments in zip(*chains):
+        order += segments
+    return order + [None]
+
+
+def head_nets(chain):
+    """(top net, bottom net) of every segment, so that each joins the next at one end."""
+    ends = []
+    for index, segment in enumerate(chain):
+        if index % 2 == 0:
+            ends.append((segment.second, segment.first))
+        else:
+            ends.append((segment.first, segment.second))
+    return ends
+
+
+def draw_resistor_row(row, arrays, ports, devices, passives):
+    """Resistor arrays side by side, bottom at y = 0 and centred on x = 0."""
+    length = next(iter(arrays.values()))[0].length
+    outside = set(ports)
+    for device in devices.values():
+        outside.update((device.drain, device.gate, device.source, device.bulk))
+    for device in passives.values():
+        if isinstance(device, Capacitor):
+            outside.update((device.top, device.bottom))
+
+    heads = []  # (net, x, up)
+    widths = [len(array_order(array, arrays)) * RES_PITCH for array in row]
+    x = snap(-(sum(widths) + ARRAY_GAP * (len(row) - 1)) // 2)
+    for array, width in zip(row, widths):
+        order = array_order(array, arrays)
+        ends = {}
+        for name in array:
+            for segment, (top_net, bottom_net) in zip(arrays[name], head_nets(arrays[name])):
+                ends[segment.name] = (top_net, bottom_net)
+        for index, segment in enumerate(order):
+            centre = x + RES_PITCH // 2 + index * RES_PITCH
+            top_net, bottom_net = ends[segment.name] if segment else (DUMMY_NET, DUMMY_NET)
+            heads += [(top_net, centre, True), (bottom_net, centre, False)]
+        x += width + ARRAY_GAP
+
+    # serpentine joins on met2 levels beside the heads, packed where they do not overlap
+    joins = {True: {}, False: {}}
+    pins = []
+    for net, x, up in heads:
+        if net in outside:
+            pins.append((net, x, up))
+        else:
+            joins[up].setdefault(net, []).append(x)
+    levels = {}
+    for up in (True, False):
+        rows = []
+        for net, xs in sorted(joins[up].items(), key=lambda item: min(item[1])):
+            if len(xs) != 2:
+                raise ValueError(f"{net} joins {len(xs)} heads")
+            span = (min(xs) - 300, max(xs) + 300)
+            for level, used in enumerate(rows):
+                if all(span[0] > other[1] + 200 or span[1] < other[0] - 200 for other in used):
+                    used.append(span)
+                    break
+            else:
+                level = len(rows)
+                rows.append([span])
+            joins[up][net] = (xs, level)
+        levels[up] = len(rows)
+
+    drawing = Drawing()
+    bottom = RES_HEAD + JOIN_GAP + levels[False] * TRACK_PITCH
+    head_top = bottom + length + RES_HEAD
+    height = head_top + JOIN_GAP + levels[True] * TRACK_PITCH
+    for net, x, up in heads:
+        if up:
+            draw_segment(drawing, x, bottom, length)
+    poly = drawing.shapes["poly"].bbox()
+    drawing.box("rpm", poly.left - RES_RPM[0], poly.bottom - RES_RPM[1], poly.right + RES_RPM[0], poly.top + RES_RPM[1])
+    drawing.box("psdm", poly.left - RES_PSDM, poly.bottom - RES_PSDM, poly.right + RES_PSDM, poly.top + RES_PSDM)
+    for up in (True, False):
+        for net, (xs, level) in joins[up].items():
+            y = head_top + JOIN_GAP + TRACK // 2 + level * TRACK_PITCH if up \
+                else bottom - RES_HEAD - JOIN_GAP - TRACK // 2 - level * TRACK_PITCH
+            for x in xs:
+                start = head_top - 300 if up else bottom - RES_HEAD + 300
+                end = y + (VIA1 // 2 + 125 if up else -VIA1 // 2 - 125)
+                drawing.box("met1", x - STRAP // 2, start, x + STRAP // 2, end)
+                drawing.square("via1", x, y, VIA1)
+            drawing.box("met2", min(xs) - 300, y - TRACK // 2, max(xs) + 300, y + TRACK // 2)
+    row_pins = [Pin(net, x, up, head_top - 300 if up else bottom - RES_HEAD + 300) for net, x, up in pins]
+    return drawing, row_pins, height
+
+
+def draw_capacitors(top, passives):
+    """MIM capacitors stacked down from the top of the cell, each plate tied to its net's trunk."""
+    box = top.shapes["met2"].bbox() + top.shapes["met3"].bbox()
+    names = [name for name, device in passives.items() if isinstance(device, Capacitor)]
+    if sorted(names) != sorted(CAPACITORS):
+        raise ValueError(f"capacitors placed {sorted(CAPACITORS)}, in the netlist {sorted(names)}")
+    upper = box.top - CAP_PLATE
+    for name in CAPACITORS:
+        cap = passives[name]
+        half = cap.width // 2
+        lower = upper - cap.length
+        top.box("capm2", -half, lower, half, upper)
+        top.box("met4", -half - CAP_PLATE, lower - SKIRT, half + CAP_PLATE, upper + CAP_PLATE)
+        top.box("met5", -half + CAP_TOP_INSET, lower + CAP_TOP_INSET, half - CAP_TOP_INSET, upper - CAP_TOP_INSET)
+        for x in cut_positions(-half + VIA4_INSET, half - VIA4_INSET, VIA4, VIA4_SPACE):
+            for y in cut_positions(lower + VIA4_INSET, upper - VIA4_INSET, VIA4, VIA4_SPACE):
+                top.square("via4", x, y, VIA4)
+
+        # bottom plate down to its trunk
+        x = trunk_at(top, cap.bottom, lower - SKIRT_VIA, name)
+        top.square("via3", x, lower - SKIRT_VIA, VIA3)
+
+        # top plate through a met4 pad below the skirt
+        y = lower - PAD_DEPTH
+        x = trunk_at(top, cap.top, y, name)
+        top.square("met4", x, y, PAD)
+        top.square("via4", x, y, VIA4)
+        top.square("via3", x, y, VIA3)
+        top.box("met5", x - 800, y - VIA4 // 2 - 310, x + 800, lower + CAP_TOP_INSET + 800)
+        upper = lower - CAP_GAP
+
+
+def trunk_at(top, net, y, name):
+    if net not in top.trunks:
+        raise ValueError(f"{name}: {net} has no met3 trunk")
+    x, low, high = top.trunks[net]
+    if not low + 300 <= y <= high - 300:
+        raise ValueError(f"{name}: the {net} trunk ends at {low / 1000:.2f} to {high / 1000:.2f} um, the plate needs it at {y / 1000:.2f} um")
+    return x
+
+
 # ROUTING
 # Every row has a channel above it for its up straps and one below for its down straps,
 # each with one met2 track for every net that reaches it, so straps from two rows never
@@ -355,13 +604,15 @@ class Track:
 
 
 def build(netlist):
-    ports, devices = read_netlist(netlist)
+    ports, devices, passives = read_netlist(netlist)
     check_placement(devices)
+    arrays = resistor_arrays(passives)
     top = Drawing()
     tracks = []
     cursor = 0
-    for row in ROWS:
-        drawing, pins, height = draw_row(row, devices)
+    drawn_rows = [draw_row(row, devices) for row in ROWS]
+    drawn_rows += [draw_resistor_row(row, arrays, ports, devices, passives) for row in RESISTOR_ROWS]
+    for drawing, pins, height in drawn_rows:
         up_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if pin.up})]
         down_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if not pin.up})]
         for track in up_tracks:
@@ -394,12 +645,18 @@ def build(netlist):
     for track in tracks:
         nets.setdefault(track.net, []).append(track)
     spans = []
-    for net in sorted(nets, key=lambda name: -(max(t.y for t in nets[name]) - min(t.y for t in nets[name]))):
+    # a capacitor plate can land anywhere down the cell, so its nets take trunks of full height
+    plates = {net for device in passives.values() if isinstance(device, Capacitor) for net in (device.top, device.bottom)}
+    bottom = min(track.y for track in tracks) - TRACK // 2 - 100
+    ceiling = max(track.y for track in tracks) + TRACK // 2 + 100
+    for net in sorted(nets, key=lambda name: (name not in plates, min(t.y for t in nets[name]) - max(t.y for t in nets[name]))):
         net_tracks = nets[net]
-        if len(net_tracks) < 2:
+        if len(net_tracks) < 2 and net not in plates:
             continue
         low = min(track.y for track in net_tracks) - TRACK // 2 - 100
         high = max(track.y for track in net_tracks) + TRACK // 2 + 100
+        if net in plates:
+            low, high = bottom, ceiling
         xs = [x for track in net_tracks for x in track.xs]
         x = free_slot(snap(sum(xs) // len(xs)), low, high, spans)
         spans.append((x, low, high))
@@ -408,6 +665,7 @@ def build(netlist):
             top.square("via2", x, track.y, VIA2)
             track.xs.append(x)
         trunks[net] = (x, high - TRUNK)
+        top.trunks[net] = (x, low, high)
 
     for track in tracks:
         top.box("met2", min(track.xs) - 300, track.y - TRACK // 2, max(track.xs) + 300, track.y + TRACK // 2)
@@ -422,6 +680,7 @@ def build(netlist):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ValueError(f"ports with no device: {missing}")
+    draw_capacitors(top, passives)
     return top
 
 

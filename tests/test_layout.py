@@ -8,7 +8,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "layout"))
 import opamp  # noqa: E402
 
-CORE = ROOT / "circuits" / "opamp_core.spice"
+CORE = ROOT / "circuits" / "opamp.spice"
 
 
 @pytest.fixture(scope="module")
@@ -26,7 +26,7 @@ def centroid(drawing, name):
 
 
 def test_netlist_gives_finger_sizes():
-    ports, devices = opamp.read_netlist(CORE)
+    ports, devices, _ = opamp.read_netlist(CORE)
     assert ports[:4] == ["inp", "inn", "outp", "outn"] and ports[-2:] == ["vdd", "vss"]
     pair = devices["min1"]
     assert (pair.drain, pair.gate, pair.source, pair.bulk) == ("f1p", "inp", "tail", "vss")
@@ -36,7 +36,7 @@ def test_netlist_gives_finger_sizes():
 
 
 def test_every_device_is_drawn_with_its_width(drawing):
-    _, devices = opamp.read_netlist(CORE)
+    _, devices, _ = opamp.read_netlist(CORE)
     for name, device in devices.items():
         _, _, area = centroid(drawing, name)
         gate_width = sum(box.height() for dev, box in drawing.islands if dev == name)
@@ -73,21 +73,21 @@ def test_split_devices_are_symmetric_about_the_axis(drawing, name):
 
 
 def test_every_net_is_labelled_and_every_port_pinned(drawing):
-    ports, devices = opamp.read_netlist(CORE)
+    ports, devices, _ = opamp.read_netlist(CORE)
     nets = {net for device in devices.values()
             for net in (device.drain, device.gate, device.source, device.bulk)}
     labels = {net: port for net, _, _, _, port in drawing.texts}
-    assert set(labels) == nets
+    assert nets <= set(labels)
     assert {net for net, port in labels.items() if port} == set(ports)
     assert {"tail", "f1p", "f1n", "nrep", "tailff", "cm2mir"} <= set(labels)
 
 
 def test_placement_must_name_every_device(tmp_path):
     extra = CORE.read_text().replace(
-        ".ends opamp_core",
+        ".ends opamp",
         "xmspare vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-        ".ends opamp_core")
-    netlist = tmp_path / "opamp_core.spice"
+        ".ends opamp")
+    netlist = tmp_path / "opamp.spice"
     netlist.write_text(extra)
     with pytest.raises(ValueError, match="mspare"):
         opamp.build(netlist)
@@ -96,7 +96,7 @@ def test_placement_must_name_every_device(tmp_path):
 def test_placement_must_match_finger_count(tmp_path):
     text = CORE.read_text()
     assert "w=152 l=0.35 nf=16 " in text
-    netlist = tmp_path / "opamp_core.spice"
+    netlist = tmp_path / "opamp.spice"
     netlist.write_text(text.replace("w=152 l=0.35 nf=16 ", "w=142.5 l=0.35 nf=15 ", 1))
     with pytest.raises(ValueError, match="nf=15"):
         opamp.build(netlist)
@@ -105,17 +105,44 @@ def test_placement_must_match_finger_count(tmp_path):
 def test_body_off_the_ring_rail_fails(tmp_path):
     text = CORE.read_text()
     assert "xmcs1 outp d1p vdd vdd " in text
-    netlist = tmp_path / "opamp_core.spice"
+    netlist = tmp_path / "opamp.spice"
     netlist.write_text(text.replace("xmcs1 outp d1p vdd vdd ", "xmcs1 outp d1p vdd outp "))
     with pytest.raises(ValueError, match="mcs1: body on outp"):
         opamp.build(netlist)
 
 
 def test_garbled_netlist_fails(tmp_path):
-    netlist = tmp_path / "opamp_core.spice"
-    netlist.write_text(CORE.read_text().replace(".subckt opamp_core", ".subckt opamp_other"))
+    netlist = tmp_path / "opamp.spice"
+    netlist.write_text(CORE.read_text().replace(".subckt opamp ", ".subckt opamp_other "))
     with pytest.raises(ValueError):
         opamp.build(netlist)
     netlist.write_text(CORE.read_text()[:200])
     with pytest.raises(ValueError):
+        opamp.build(netlist)
+
+
+def test_resistors_are_serpentines_of_one_length():
+    _, _, passives = opamp.read_netlist(CORE)
+    arrays = opamp.resistor_arrays(passives)
+    assert {name: len(chain) for name, chain in arrays.items()} == \
+        {"rtail": 41, "rcm1": 11, "rcm2": 11, "rsense1": 9, "rsense2": 9}
+    order = opamp.array_order(("rcm1", "rcm2"), arrays)
+    assert order[0] is None and order[-1] is None
+    assert [segment.name.split("_")[0] for segment in order[1:5]] == ["rcm1", "rcm2", "rcm1", "rcm2"]
+
+
+def test_capacitors_are_drawn_at_their_netlist_size(drawing):
+    _, _, passives = opamp.read_netlist(CORE)
+    plates = sorted((box.width(), box.height()) for box in drawing.shapes["capm2"].merged().each()
+                    for box in [box.bbox()])
+    sizes = sorted((cap.width, cap.length) for cap in passives.values() if isinstance(cap, opamp.Capacitor))
+    assert plates == sizes
+
+
+def test_broken_serpentine_fails(tmp_path):
+    text = CORE.read_text()
+    assert "xrcm1_5 rcm1_4 rcm1_5 " in text
+    netlist = tmp_path / "opamp.spice"
+    netlist.write_text(text.replace("xrcm1_5 rcm1_4 rcm1_5 ", "xrcm1_5 rcm1_3 rcm1_5 "))
+    with pytest.raises(ValueError, match="rcm1_5 does not continue"):
         opamp.build(netlist)

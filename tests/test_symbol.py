@@ -166,7 +166,7 @@ def test_xschem_netlists_one_instance_in_subckt_order(tmp_path):
 
     # An empty .subckt written by xschem would shadow the hand-written one.
     assert not re.search(r"^\.subckt chanfilter\b", text, re.M | re.I)
-    for block in ("opamp_core", "opamp", "bias", "r2r", "chanfilter"):
+    for block in ("opamp", "bias", "r2r", "chanfilter"):
         assert f".include {SUBCIRCUIT.parent / block}.spice" in text
 
 

@@ -307,3 +307,9 @@ Fix: the bias block carries a replica of one op-amp's ibias node and tail networ
 ## Active power over its budget at tt
 
 With the tail replica the active power at tt read 22.019 mW against the budget of 22.0 mW (the specification's row is 24 mW). The reference resistor went from l=11.3 to l=11.35, which lowers the reference current and every op-amp's current by 0.8% (19.82 uA at tt); the power at tt then read 21.86 mW and the least in-place loop margin at ss_cold_low moved from 45.12 to 45.16 deg (`power` at tt and `loops` at ss_cold_low).
+
+## The lowest MIM plate found no sense trunk under it
+
+The op-amp's capacitors are cap_mim_m3_2 stacked down the cell, and each plate reaches its net through a via3 onto that net's met3 trunk in the gap below the capacitor. With the trunks spanning only their own tracks, the first drawing of the whole op-amp stopped at csense: its top-plate pad sat at -204.1 um, and the vsense trunk ended at -188.1 um (ibias at -185.7 um, vdd at -59.6 um), so no order of the six capacitors let every plate land.
+
+Fix: the nets of capacitor plates take met3 trunks over the full height of the cell, placed before every other trunk. The cell stayed 52.3 um wide, and DRC, LVS (122 devices, 10 ports) and opamp_ugf passed on the extracted cell (`signoff run signoff/opamp.toml -j 2`).
