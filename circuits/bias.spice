@@ -9,15 +9,15 @@ xm2b pgate ngate nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xm2c pgate ngate nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
 xm2d pgate ngate nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
 xrcore nres vss vss sky130_fd_pr__res_high_po w=0.69 l=11.35 $ 5.7 kOhm, sets 19.8 uA at tt
-xm3 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to keep m2 saturated at ss_cold
-xm4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as m3
+xm3 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ wide to keep m2 saturated at ss_cold
+xm4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ same as m3
 
 * OUTPUTS
-xmo1 ibias1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1:1 with m4, large area for matching
-xmo2 ibias2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
-xmo3 ibias3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
-xmo4 ibias4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
-xmo5 ibias5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as xmo1
+xmo1 ibias1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 1:1 with m4, large area for matching
+xmo2 ibias2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xmo1
+xmo3 ibias3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xmo1
+xmo4 ibias4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xmo1
+xmo5 ibias5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xmo1
 
 * POWER-DOWN
 xmpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds pgate at vdd
@@ -34,13 +34,18 @@ xmsten nstart en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * READY DETECTOR
 * Quarter-scale replica of the m2 side with a larger resistor. It balances at half the core
 * current, so sense rises once the core passes half its settled value.
-xmrp sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quarter copy of m4
+xmrp sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ quarter copy of m4
 xmrn sense ngate nready vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of m2
-xrready nready vss vss sky130_fd_pr__res_high_po w=0.69 l=66 $ 30.9 kOhm, threshold at half current
+xrready1 nready rready1 vss sky130_fd_pr__res_high_po w=0.69 l=10.07 $ 30.9 kOhm in six segments, heads included
+xrready2 rready1 rready2 vss sky130_fd_pr__res_high_po w=0.69 l=10.07
+xrready3 rready2 rready3 vss sky130_fd_pr__res_high_po w=0.69 l=10.07
+xrready4 rready3 rready4 vss sky130_fd_pr__res_high_po w=0.69 l=10.07
+xrready5 rready4 rready5 vss sky130_fd_pr__res_high_po w=0.69 l=10.07
+xrready6 rready5 vss vss sky130_fd_pr__res_high_po w=0.69 l=10.07
 xmroff sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds sense low
 * The detector's net current charges csense, which holds ready low until the op-amps have
 * charged their ibias nodes. Both scale with the reference current.
-xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xcsense sense vss sky130_fd_pr__cap_mim_m3_2 w=22 l=22 $ 1 pF
 
 * TAIL REPLICA
 * One op-amp's ibias node and pair tail gate at an eighth of the current, with an eighth
@@ -49,8 +54,55 @@ xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 * before the tails were on.
 xmo6 ibr pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=2 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ an eighth of xmo1's current, where w=4 gave a seventh
 xmbr ibr ibr vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.7 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ W/L an eighth of mbias, long to match xmts
-xcbr ibr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.83 pF, an eighth of xcbias and the sink gates
-xrtr ibr tgr vss sky130_fd_pr__res_high_po w=0.35 l=2592 $ 2.4 MOhm, eight times xrtail
+xcbr ibr vss sky130_fd_pr__cap_mim_m3_2 w=20 l=20 $ 0.83 pF, an eighth of xcbias and the sink gates
+xrtr1 ibr rtr1 vss sky130_fd_pr__res_high_po w=0.35 l=53.055 $ 2.4 MOhm in 48 segments, eight times xrtail
+xrtr2 rtr1 rtr2 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr3 rtr2 rtr3 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr4 rtr3 rtr4 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr5 rtr4 rtr5 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr6 rtr5 rtr6 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr7 rtr6 rtr7 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr8 rtr7 rtr8 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr9 rtr8 rtr9 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr10 rtr9 rtr10 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr11 rtr10 rtr11 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr12 rtr11 rtr12 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr13 rtr12 rtr13 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr14 rtr13 rtr14 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr15 rtr14 rtr15 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr16 rtr15 rtr16 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr17 rtr16 rtr17 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr18 rtr17 rtr18 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr19 rtr18 rtr19 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr20 rtr19 rtr20 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr21 rtr20 rtr21 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr22 rtr21 rtr22 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr23 rtr22 rtr23 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr24 rtr23 rtr24 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr25 rtr24 rtr25 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr26 rtr25 rtr26 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr27 rtr26 rtr27 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr28 rtr27 rtr28 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr29 rtr28 rtr29 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr30 rtr29 rtr30 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr31 rtr30 rtr31 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr32 rtr31 rtr32 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr33 rtr32 rtr33 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr34 rtr33 rtr34 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr35 rtr34 rtr35 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr36 rtr35 rtr36 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr37 rtr36 rtr37 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr38 rtr37 rtr38 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr39 rtr38 rtr39 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr40 rtr39 rtr40 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr41 rtr40 rtr41 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr42 rtr41 rtr42 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr43 rtr42 rtr43 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr44 rtr43 rtr44 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr45 rtr44 rtr45 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr46 rtr45 rtr46 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr47 rtr46 rtr47 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr48 rtr47 tgr vss sky130_fd_pr__res_high_po w=0.35 l=53.055
 xmbroff ibr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the op-amp's ibias switch
 xmtroff tgr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the op-amp's tailg switch
 
