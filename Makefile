@@ -5,6 +5,7 @@ CODE ?=
 BW ?= 10
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 OPAMP_GDS := build/layout/opamp_core.gds
+BIAS_GDS := build/layout/bias.gds
 LADDERS := r2r_1136 r2r_2087 r2r_2500 r2r_2995
 GDS := $(OPAMP_GDS) $(LADDERS:%=build/layout/%.gds)
 
@@ -46,10 +47,14 @@ crossings: $(GDS)
 
 layout:
 	$(PYTHON) layout/opamp.py $(OPAMP_GDS)
+	$(PYTHON) layout/bias.py $(BIAS_GDS)
 	for cell in $(LADDERS); do $(PYTHON) layout/r2r.py $$cell build/layout/$$cell.gds || exit 1; done
 
 $(OPAMP_GDS): layout/opamp.py circuits/opamp_core.spice
 	$(PYTHON) layout/opamp.py $@
+
+$(BIAS_GDS): layout/bias.py layout/opamp.py circuits/bias.spice
+	$(PYTHON) layout/bias.py $@
 
 build/layout/r2r_%.gds: layout/r2r.py layout/opamp.py circuits/r2r.spice
 	$(PYTHON) layout/r2r.py r2r_$* $@
@@ -57,9 +62,11 @@ build/layout/r2r_%.gds: layout/r2r.py layout/opamp.py circuits/r2r.spice
 layout_png: layout
 	klayout -zz -r layout/render.py -rd gds=$(OPAMP_GDS) -rd png=doc/opamp_layout.png
 	klayout -zz -r layout/render.py -rd gds=build/layout/r2r_2500.gds -rd png=doc/r2r_layout.png
+	klayout -zz -r layout/render.py -rd gds=$(BIAS_GDS) -rd png=doc/bias_layout.png
 
 extract: layout
 	signoff extract signoff/opamp.toml opamp_core
+	signoff extract signoff/bias.toml bias
 	signoff extract signoff/r2r.toml $(LADDERS)
 
 datasheet:

@@ -119,3 +119,49 @@ def test_garbled_netlist_fails(tmp_path):
     netlist.write_text(CORE.read_text()[:200])
     with pytest.raises(ValueError):
         opamp.build(netlist)
+
+
+# BIAS
+import bias  # noqa: E402
+
+BIAS = ROOT / "circuits" / "bias.spice"
+
+
+@pytest.fixture(scope="module")
+def bias_drawing():
+    return bias.build(BIAS)
+
+
+def test_bias_draws_every_device_of_its_netlist(bias_drawing):
+    _, devices = bias.read_netlist(BIAS)
+    resistors = [device.name for device, _ in bias_drawing.resistors if device]
+    for name, device in devices.items():
+        if isinstance(device, opamp.Device):
+            fingers = sum(entry[1] for row in bias.ROWS for group in row for entry in group if entry[0] == name)
+            assert fingers == device.nf
+            assert centroid(bias_drawing, name)[2] > 0
+        elif isinstance(device, bias.Resistor):
+            assert resistors.count(name) == 1
+            body = next(box for drawn, box in bias_drawing.resistors if drawn and drawn.name == name)
+            assert (body.width(), body.height()) == (device.width, device.length)
+    capacitors = {device.name: box for device, box in bias_drawing.capacitors}
+    for name in ("csense", "cbr"):
+        assert (capacitors[name].width(), capacitors[name].height()) == (devices[name].width, devices[name].length)
+
+
+def test_bias_core_and_mirror_are_common_centroid(bias_drawing):
+    unit = centroid(bias_drawing, "m1")
+    copies = [centroid(bias_drawing, name) for name in ("m2a", "m2b", "m2c", "m2d")]
+    assert abs(sum(x for x, _, _ in copies) / 4 - unit[0]) < 1
+    for name in ("m3", "m4", "mo1", "mo2", "mo3", "mo4", "mo5"):
+        assert abs(centroid(bias_drawing, name)[0]) < 1
+
+
+def test_bias_chain_of_mixed_segments_fails(tmp_path):
+    text = BIAS.read_text()
+    assert "xrtr2 rtr1 rtr2 vss sky130_fd_pr__res_high_po w=0.35 l=53.055" in text
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(text.replace("xrtr2 rtr1 rtr2 vss sky130_fd_pr__res_high_po w=0.35 l=53.055",
+                                    "xrtr2 rtr1 rtr2 vss sky130_fd_pr__res_high_po w=0.35 l=50"))
+    with pytest.raises(ValueError, match="chain rtr1"):
+        bias.build(netlist)

@@ -10,7 +10,7 @@ LADDERS = ["r2r_1136", "r2r_2087", "r2r_2500", "r2r_2995"]
 FILES = {"chanfilter": ["chanfilter"], "opamp": ["opamp"], "opamp_core": ["opamp_core"], "bias": ["bias"],
          "r2r": LADDERS}
 BLOCKS = [name for names in FILES.values() for name in names]
-KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po|cap_mim_m3_1)$")
+KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po|cap_mim_m3_1|cap_mim_m3_2)$")
 MOSFET = re.compile(r"fet_01v8")
 
 

@@ -307,3 +307,7 @@ Fix: the bias block carries a replica of one op-amp's ibias node and tail networ
 ## Active power over its budget at tt
 
 With the tail replica the active power at tt read 22.019 mW against the budget of 22.0 mW (the specification's row is 24 mW). The reference resistor went from l=11.3 to l=11.35, which lowers the reference current and every op-amp's current by 0.8% (19.82 uA at tt); the power at tt then read 21.86 mW and the least in-place loop margin at ss_cold_low moved from 45.12 to 45.16 deg (`power` at tt and `loops` at ss_cold_low).
+
+## Ready detector never fired once the mirror was split into fingers
+
+To draw the bias mirror common-centroid, xm3, xm4 and the five outputs went from one 32 um finger to eight 4 um fingers (nf=8, same W and L). The ready detector's pfet xmrp stayed a single 8 um finger, so its current no longer tracked xm4 by the designed quarter. On the schematic (`signoff sim signoff/bias.toml bias --schematic`) ready then rose 0.2 us later at tt and never within the 5 us run at ss_cold. xmrp is now drawn at nf=2, with the same 4 um finger as xm4, and ready rises at 1.28 us at tt and 1.76 us at ss_cold on the schematic, against 1.31 and 1.78 us before the split.
