@@ -49,13 +49,15 @@ xcsense sense vss sky130_fd_pr__cap_mim_m3_2 w=22 l=22 $ 1 pF
 
 * TAIL REPLICA
 * One op-amp's ibias node and pair tail gate at an eighth of the current, with an eighth
-* of the ramp capacitance and eight times xrtail. The present detector scales with the
-* reference current, but the tail gate lags ibias by a fixed RC, so at ff_hot ready came
-* before the tails were on.
+* of the ramp capacitance. The present detector scales with the reference current, but the
+* tail gate lags ibias by a fixed RC, so at ff_hot ready came before the tails were on.
+* The replica's tail RC is twice xrtail with xmtr's gate, not eight times xrtail with an
+* eighth of the gate. Drawn at 2.4 MOhm, the resistor's own 146 fF to the substrate
+* delayed ready by 0.4 to 0.7 us, 2.45 us after en at ss_cold.
 xmo6 ibr pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=2 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ an eighth of xmo1's current, where w=4 gave a seventh
 xmbr ibr ibr vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.7 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ W/L an eighth of mbias, long to match xmts
 xcbr ibr vss sky130_fd_pr__cap_mim_m3_2 w=20 l=20 $ 0.83 pF, an eighth of xcbias and the sink gates
-xrtr1 ibr rtr1 vss sky130_fd_pr__res_high_po w=0.35 l=53.055 $ 2.4 MOhm in 48 segments, eight times xrtail
+xrtr1 ibr rtr1 vss sky130_fd_pr__res_high_po w=0.35 l=53.055 $ 600 kOhm in 12 segments, twice xrtail
 xrtr2 rtr1 rtr2 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
 xrtr3 rtr2 rtr3 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
 xrtr4 rtr3 rtr4 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
@@ -66,43 +68,7 @@ xrtr8 rtr7 rtr8 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
 xrtr9 rtr8 rtr9 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
 xrtr10 rtr9 rtr10 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
 xrtr11 rtr10 rtr11 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr12 rtr11 rtr12 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr13 rtr12 rtr13 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr14 rtr13 rtr14 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr15 rtr14 rtr15 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr16 rtr15 rtr16 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr17 rtr16 rtr17 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr18 rtr17 rtr18 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr19 rtr18 rtr19 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr20 rtr19 rtr20 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr21 rtr20 rtr21 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr22 rtr21 rtr22 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr23 rtr22 rtr23 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr24 rtr23 rtr24 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr25 rtr24 rtr25 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr26 rtr25 rtr26 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr27 rtr26 rtr27 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr28 rtr27 rtr28 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr29 rtr28 rtr29 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr30 rtr29 rtr30 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr31 rtr30 rtr31 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr32 rtr31 rtr32 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr33 rtr32 rtr33 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr34 rtr33 rtr34 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr35 rtr34 rtr35 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr36 rtr35 rtr36 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr37 rtr36 rtr37 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr38 rtr37 rtr38 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr39 rtr38 rtr39 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr40 rtr39 rtr40 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr41 rtr40 rtr41 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr42 rtr41 rtr42 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr43 rtr42 rtr43 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr44 rtr43 rtr44 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr45 rtr44 rtr45 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr46 rtr45 rtr46 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr47 rtr46 rtr47 vss sky130_fd_pr__res_high_po w=0.35 l=53.055
-xrtr48 rtr47 tgr vss sky130_fd_pr__res_high_po w=0.35 l=53.055
+xrtr12 rtr11 tgr vss sky130_fd_pr__res_high_po w=0.35 l=53.055
 xmbroff ibr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the op-amp's ibias switch
 xmtroff tgr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the op-amp's tailg switch
 
@@ -111,7 +77,7 @@ xmtroff tgr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * xmts and xmbr left ready low for good in 6 of 40 samples at ss_cold. At 0.75 the
 * replica gate is still 1.5 to 4% from its final voltage, so xmtr makes the replica tail 1.4
 * to 1.6 times slower than the op-amps', which are then within about 1%.
-xmtr vss tgr vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate only, sets the replica's tail time constant
+xmtr vss tgr vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate only, sets the replica's tail time constant with xrtr
 xmts tailwait tgr vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.7 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ copy of xmbr, large area for matching
 xmtref tailref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.55 l=2 ad=0.74 as=0.74 pd=5.68 ps=5.68 $ 0.75 of xmo6
 * The reference is cut while ready is high, so the detector draws no current after

@@ -39,7 +39,7 @@ ROWS = [
 ]
 RESISTOR_ROWS = [
     [["rcore"], ["rready1", "rready2", "rready3", "rready4", "rready5", "rready6"]],
-    [["rtr%d" % index for index in range(1, 25)], ["rtr%d" % index for index in range(25, 49)]],
+    [["rtr%d" % index for index in range(1, 13)]],
 ]
 CAPACITORS = ["csense", "cbr"]
 

@@ -311,3 +311,7 @@ With the tail replica the active power at tt read 22.019 mW against the budget o
 ## Ready detector never fired once the mirror was split into fingers
 
 To draw the bias mirror common-centroid, xm3, xm4 and the five outputs went from one 32 um finger to eight 4 um fingers (nf=8, same W and L). The ready detector's pfet xmrp stayed a single 8 um finger, so its current no longer tracked xm4 by the designed quarter. On the schematic (`signoff sim signoff/bias.toml bias --schematic`) ready then rose 0.2 us later at tt and never within the 5 us run at ss_cold. xmrp is now drawn at nf=2, with the same 4 um finger as xm4, and ready rises at 1.28 us at tt and 1.76 us at ss_cold on the schematic, against 1.31 and 1.78 us before the split.
+
+## Drawn tail replica delayed ready
+
+The first drawing of the bias block kept the tail replica's 2.4 MOhm resistor as 48 segments of 53 um. Extracted, the chain carried 146 fF to the substrate along its length, so the replica's tail gate lagged by about 0.2 us more, and through the detector's slow approach to its threshold ready rose 0.4 to 0.7 us later than on the schematic, 2.45 us after en at ss_cold, which left no room in the 2.5 us wake-up. The replica needs only the op-amps' tail time constant, not their resistor ratio, so xrtr is now 600 kOhm (12 segments) and xmtr has a 6 um gate in place of 0.5 um. Extracted, ready rises 1.27 us after en at tt, 1.76 at ss_cold, 0.98 at ff_hot and 1.19 at ss_cold_low (`signoff sim` of the bias bench with the bias layout key, against 1.28, 1.76, 0.95 and 1.09 on the earlier schematic).
