@@ -3,8 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-spice_sym_def="tcleval(.include [abs_sym_path opamp_core.spice]
-.include [abs_sym_path opamp.spice]
+spice_sym_def="tcleval(.include [abs_sym_path opamp.spice]
 .include [abs_sym_path bias.spice]
 .include [abs_sym_path r2r.spice]
 .include [abs_sym_path chanfilter.spice])"

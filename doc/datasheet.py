@@ -27,7 +27,8 @@ NETLIST = ROOT / "circuits" / "chanfilter.spice"
 LAYOUT_PNG = ROOT / "doc" / "opamp_layout.png"
 LADDER_PNG = ROOT / "doc" / "r2r_layout.png"
 MODEL_BENCH = "model"
-OPAMP_CELL = "opamp_core"
+OPAMP_CELL = "opamp"
+BIAS_CELL = "bias"
 LADDER_CELLS = ("r2r_1136", "r2r_2087", "r2r_2500", "r2r_2995")
 TYPICAL = "tt"
 FIELDS = ["row", "where", "value", "unit", "netlist"]
@@ -74,7 +75,8 @@ WHERE = re.compile(r"^(?P<corner>\w+)(?:(?: sample |#)(?P<sample>\d+)"
                    r"|, (?P<statistic>\S+) of (?P<count>\d+) samples)?$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FILTER_DECK = re.compile(r"^\.include\s+\S*circuits/chanfilter\.spice\s*$", re.M | re.I)
-OPAMP_DECK = re.compile(r"^\.include\s+\S*circuits/(chanfilter|opamp)\.spice\s*$", re.M | re.I)
+OPAMP_CALL = re.compile(r"^x.*\sopamp\s*$", re.M | re.I)
+BIAS_CALL = re.compile(r"^x.*\sbias\s*$", re.M | re.I)
 LADDER_CALL = re.compile(r"\s(r2r_\d+)\s*$", re.M)
 
 
@@ -170,8 +172,11 @@ def extracted_parts(text, config):
     """The drawn blocks that a deck simulates from their layout, as words."""
     cells = drawn(config)
     parts = []
-    if OPAMP_DECK.search(text) and OPAMP_CELL in cells:
+    whole = FILTER_DECK.search(text)
+    if (whole or OPAMP_CALL.search(text)) and OPAMP_CELL in cells:
         parts.append("op-amp")
+    if (whole or BIAS_CALL.search(text)) and BIAS_CELL in cells:
+        parts.append("bias")
     ladders = set(LADDER_CELLS) if FILTER_DECK.search(text) else set(LADDER_CALL.findall(text))
     if ladders and ladders <= cells:
         parts.append("ladders" if len(ladders) > 1 else "ladder")
@@ -184,9 +189,11 @@ def named_parts(cells, config):
     parts = []
     if OPAMP_CELL in cells:
         parts.append("op-amp")
+    if BIAS_CELL in cells:
+        parts.append("bias")
     if set(LADDER_CELLS) <= cells:
         parts.append("ladders")
-    return "extracted " + " and ".join(parts) if parts else "schematic"
+    return "extracted " + listed(parts) if parts else "schematic"
 
 
 def source(name, spec, config):
@@ -203,7 +210,7 @@ def source(name, spec, config):
     if not deck.is_file():
         raise DatasheetError(f"{deck}: missing")
     parts = extracted_parts(deck.read_text(), config)
-    return "extracted " + " and ".join(parts) if parts else "schematic"
+    return "extracted " + listed(parts) if parts else "schematic"
 
 
 # VALUES OF THE RUN
@@ -739,7 +746,8 @@ def render(config, build, out_dir, rows, models, waves, interface):
     cells = drawn(config)
     extracted = OPAMP_CELL in cells
     ladders = set(LADDER_CELLS) <= cells
-    filter_parts = " and ".join((["op-amp"] if extracted else []) + (["ladders"] if ladders else []))
+    filter_parts = listed((["op-amp"] if extracted else []) + (["bias"] if BIAS_CELL in cells else [])
+                          + (["ladders"] if ladders else []))
     transistors = (f"the transistor filter with the extracted {filter_parts}" if filter_parts
                    else "the transistor filter as a schematic")
     codes = listed(f"{model['code']:.0f} at {corner}" for corner, model in models.items())

@@ -51,7 +51,7 @@ def build(tmp_path):
     (folder / "report.json").write_text(json.dumps({"figures": {"spec.noise": 89.5}}))
     (tmp_path / "opamp").mkdir()
     (tmp_path / "opamp" / "report.json").write_text(
-        json.dumps({"figures": {"opamp_core.area_um2": 8912.18, "spec.opamp_ugf": 205.3}}))
+        json.dumps({"figures": {"opamp.area_um2": 8912.18, "spec.opamp_ugf": 205.3}}))
     return folder
 
 
@@ -240,7 +240,7 @@ def test_a_pending_row_may_lack_a_corner(build):
 
 def test_source_without_a_layout_is_schematic(build, tmp_path):
     config = tmp_path / "config.toml"
-    config.write_text(CONFIG.read_text().replace('layout = "build/layout/opamp_core.gds"\n', ""))
+    config.write_text(CONFIG.read_text().replace('layout = "build/layout/opamp.gds"\n', ""))
     rows = table(build, config)
     assert rows["rejection"]["source"] == "schematic"
     assert rows["model_cutoff"]["source"] == "model"
@@ -277,7 +277,7 @@ def test_datasheet_is_written(build, tmp_path):
     assert "| Enable edge to output within 1% of final, 10 MHz code | 1.391 us (tt), 1.14 us (ff_hot) |" in text
     assert "1.447 us (ss_hot_high), 1.629 us (ff_cold_high)" in text
     assert "| Shortest off time between frames | not measured |" in text
-    assert "| Area, opamp_core | 8912 um2 |" in text
+    assert "| Area, opamp | 8912 um2 |" in text
     assert "| Area, bias | not drawn |" in text
     assert "| Area, chanfilter (top level) | not drawn |" in text
     assert "| vcm source resistance | 301 kOhm (602 and 602 kOhm" in text
@@ -300,30 +300,34 @@ LADDER = "xdut inp inn outp outn dump code0 code1\n+ codeb0 codeb1 0 r2r_2500\n"
 
 
 @pytest.mark.parametrize("text, cells, expected", [
-    (FILTER, ["opamp_core", *LADDERS], ["op-amp", "ladders"]),
-    (FILTER, ["opamp_core"], ["op-amp"]),
-    (FILTER, ["opamp_core", *LADDERS[:3]], ["op-amp"]),
+    (FILTER, ["opamp", *LADDERS], ["op-amp", "ladders"]),
+    (FILTER, ["opamp"], ["op-amp"]),
+    (FILTER, ["opamp", *LADDERS[:3]], ["op-amp"]),
     (FILTER, list(LADDERS), ["ladders"]),
-    (".include circuits/opamp.spice\n", ["opamp_core", *LADDERS], ["op-amp"]),
+    ("xa inp inn outp outn vcm ib en enb vdd 0 opamp\n", ["opamp", *LADDERS], ["op-amp"]),
+    ("xb en enb i1 i2 i3 i4 i5 ready vdd 0 bias\n", ["opamp", "bias"], ["bias"]),
+    ("xa inp inn outp outn vcm ib en enb vdd 0 opamp\nxb en enb i1 i2 i3 i4 i5 ready vdd 0 bias\n",
+     ["opamp", "bias"], ["op-amp", "bias"]),
+    (FILTER, ["opamp", "bias", *LADDERS], ["op-amp", "bias", "ladders"]),
     (LADDER, ["r2r_2500"], ["ladder"]),
-    (LADDER, ["opamp_core", "r2r_1136"], []),
-    ("* no block\n", ["opamp_core", *LADDERS], []),
+    (LADDER, ["opamp", "r2r_1136"], []),
+    ("* no block\n", ["opamp", *LADDERS], []),
 ])
 def test_extracted_parts_of_a_deck(text, cells, expected):
     config = {"cells": {name: {"name": name, "layout": f"build/layout/{name}.gds"} for name in cells}}
-    config["cells"]["bias"] = {"name": "bias"}
+    config["cells"].setdefault("bias", {"name": "bias"})
     assert datasheet.extracted_parts(text, config) == expected
 
 
 @pytest.mark.parametrize("cells, expected", [
-    (["opamp_core", "bias", *LADDERS], "extracted op-amp and ladders"),
+    (["opamp", "bias", *LADDERS], "extracted op-amp and ladders"),
     (["bias", *LADDERS], "extracted ladders"),
-    (["opamp_core", *LADDERS[:2]], "extracted op-amp"),
+    (["opamp", *LADDERS[:2]], "extracted op-amp"),
     (["bias"], "schematic"),
 ])
 def test_source_of_a_command_bench(cells, expected):
     config = {"path": "chanfilter.toml",
-              "cells": {name: {"name": name, "layout": f"build/layout/{name}.gds"} for name in ["opamp_core", *LADDERS]},
+              "cells": {name: {"name": name, "layout": f"build/layout/{name}.gds"} for name in ["opamp", *LADDERS]},
               "benches": {"loops": {"name": "loops", "command": "python3 benches/loops.py", "cell": cells}}}
     config["cells"]["bias"] = {"name": "bias"}
     assert datasheet.source("loop_pm", {"figure": "loops.loop_pm_deg"}, config) == expected
@@ -391,24 +395,24 @@ def report(folder, figures):
 def test_areas_of_the_cells(tmp_path):
     config = datasheet.read_config(CONFIG)
     reports = [report(tmp_path / "chanfilter", {"spec.noise": 89.5}),
-               report(tmp_path / "opamp", {"opamp_core.area_um2": 8912.18, "opamp_core.wiring_fF": 1209.4})]
+               report(tmp_path / "opamp", {"opamp.area_um2": 8912.18, "opamp.wiring_fF": 1209.4})]
     rows = datasheet.cell_areas(config, reports)
-    assert [(cell, area) for cell, area, _ in rows] == [("opamp_core", 8912.18), ("bias", None), ("chanfilter", None)]
+    assert [(cell, area) for cell, area, _ in rows] == [("opamp", 8912.18), ("bias", None), ("chanfilter", None)]
     assert rows[0][2] == reports[1]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_unequal_areas_of_one_cell_fail(tmp_path, order):
-    reports = [report(tmp_path / "opamp", {"opamp_core.area_um2": 8912.18}),
-               report(tmp_path / "chanfilter", {"opamp_core.area_um2": 9100.0})][::order]
-    with pytest.raises(datasheet.DatasheetError, match="opamp_core.area_um2 is"):
+    reports = [report(tmp_path / "opamp", {"opamp.area_um2": 8912.18}),
+               report(tmp_path / "chanfilter", {"opamp.area_um2": 9100.0})][::order]
+    with pytest.raises(datasheet.DatasheetError, match="opamp.area_um2 is"):
         datasheet.read_areas(reports)
 
 
 @pytest.mark.parametrize("figures, message", [
-    ({"spec.opamp_ugf": 205.3}, "opamp_core is drawn, but no report gives opamp_core.area_um2"),
-    ({"opamp_core.area_um2": "large"}, "opamp_core.area_um2 is 'large', not a number"),
-    ({"opamp_core.area_um2": -5.0}, "not a positive area"),
+    ({"spec.opamp_ugf": 205.3}, "opamp is drawn, but no report gives opamp.area_um2"),
+    ({"opamp.area_um2": "large"}, "opamp.area_um2 is 'large', not a number"),
+    ({"opamp.area_um2": -5.0}, "not a positive area"),
 ])
 def test_a_lost_or_garbled_area_fails(build, capsys, tmp_path, figures, message):
     report(tmp_path / "opamp", figures)

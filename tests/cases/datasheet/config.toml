@@ -2,9 +2,9 @@ include = "tests/cases/datasheet/limits.toml"
 name = "chanfilter"
 
 [[cell]]
-name = "opamp_core"
+name = "opamp"
 bench = "opamp_ac"
-layout = "build/layout/opamp_core.gds"
+layout = "build/layout/opamp.gds"
 
 [[cell]]
 name = "bias"
