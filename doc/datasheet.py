@@ -26,6 +26,7 @@ CROSSINGS = ROOT / "doc" / "crossings.md"
 NETLIST = ROOT / "circuits" / "chanfilter.spice"
 LAYOUT_PNG = ROOT / "doc" / "opamp_layout.png"
 LADDER_PNG = ROOT / "doc" / "r2r_layout.png"
+BIAS_PNG = ROOT / "doc" / "bias_layout.png"
 MODEL_BENCH = "model"
 OPAMP_CELL = "opamp"
 BIAS_CELL = "bias"
@@ -755,6 +756,7 @@ def render(config, build, out_dir, rows, models, waves, interface):
                         for corner, model in models.items())
     layout = os.path.relpath(LAYOUT_PNG, out_dir.resolve())
     ladder_layout = os.path.relpath(LADDER_PNG, out_dir.resolve())
+    bias_layout = os.path.relpath(BIAS_PNG, out_dir.resolve())
 
     lines = [
         "# gusty-chanfilter datasheet",
@@ -874,13 +876,18 @@ def render(config, build, out_dir, rows, models, waves, interface):
         f"`{run}`, wakeup bench at {listed(waves)}, on {transistors}.",
         "",
         "### Layout", "",
-        f"![op-amp core layout]({layout})", "",
-        "The drawn op-amp core, rendered from the GDS of `make layout` by `make layout_png`.",
+        f"![op-amp layout]({layout})", "",
+        "The drawn op-amp, rendered from the GDS of `make layout` by `make layout_png`. Its MIM "
+        "capacitors (cap_mim_m3_2) lie over the transistor rows, and its res_high_po serpentines "
+        "below them.",
+        "",
+        f"![bias layout]({bias_layout})", "",
+        "The drawn bias block, rendered the same way.",
         "",
         f"![ladder layout]({ladder_layout})", "",
         "The drawn ladder of 2500 Ohm units, rendered the same way. The other three ladders differ "
-        "in their resistor lengths and switch widths. The bias block, the op-amp's resistors and "
-        "capacitors, the integrators' capacitors and the top level are still schematics.",
+        "in their resistor lengths and switch widths. The integrators' capacitors and leads and the "
+        "rest of the top level are still schematics.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -924,8 +931,9 @@ def build_datasheet(build, out_dir, config_path=CONFIG, pending_path=PENDING,
               for corner in corners}
     waves = {corner: read_wave(build / "spec" / "wakeup" / corner / "wakeup_wave.txt") for corner in corners}
     interface = read_interface(build, config, models, crossings_path, netlist)
-    if not LAYOUT_PNG.is_file():
-        raise DatasheetError(f"{LAYOUT_PNG}: missing")
+    for picture in (LAYOUT_PNG, BIAS_PNG, LADDER_PNG):
+        if not picture.is_file():
+            raise DatasheetError(f"{picture}: missing")
     files = {
         "datasheet.md": render(config, build, out_dir, rows, models, waves, interface).encode(),
         "datasheet_response.png": plot_response(models),

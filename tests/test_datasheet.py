@@ -288,7 +288,7 @@ def test_datasheet_is_written(build, tmp_path):
         assert data.startswith(b"\x89PNG") and len(data) < 60_000
         assert struct.unpack(">II", data[16:24]) == (640, 400)
         assert f"]({name})" in text
-    layout = text.split("![op-amp core layout](")[1].split(")")[0]
+    layout = text.split("![op-amp layout](")[1].split(")")[0]
     assert (out / layout).resolve() == datasheet.LAYOUT_PNG
 
 

@@ -2,7 +2,7 @@
 
 A hard macro on SKY130: the I-channel channel-select filter of a 5.9 GHz V2X receive baseband. It is a fifth-order, 0.5 dB Chebyshev, fully differential active-RC leapfrog ladder with 0 dB passband gain and Rs = 10 kOhm, tuned to a -3 dB cutoff of 5.0 MHz or 10 MHz by one static 8-bit code that sets every integrator resistor through a differential R-2R ladder. Five two-stage op-amps with current-reusing feedforward compensation and no Miller capacitor do the integration, a constant-gm reference on res_high_po biases them, and between frames the whole filter is power-gated with every integrator clamped to common mode. It runs from 1.62 to 1.98 V over -40 to 125 C.
 
-Every block is a hand-written SPICE subcircuit. The op-amp core (every MOSFET of the op-amp) and the four ladder leaves (one for each unit resistance of the eleven ladders) are drawn by klayout.db scripts and pass DRC and LVS, and every filter bench simulates their extracted netlists (capacitance only). The op-amp's resistors and MIM capacitors, the bias block and the top level (integrating capacitors and leads, clamps and ties, code and enable inverters, vcm divider) are still simulated as schematics with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.19% at the 5 MHz code and 0.59% at the 10 MHz code (the sign-off run named under Results, op-amp cores and ladders extracted). Both modes are held to the same rows at every corner. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
+Every block is a hand-written SPICE subcircuit. The op-amp (every device, its resistors and MIM capacitors included), the bias block and the four ladder leaves (one for each unit resistance of the eleven ladders) are drawn by klayout.db scripts and pass DRC and LVS, and every filter bench simulates their extracted netlists (capacitance only). The top level (integrating capacitors and leads, clamps and ties, code and enable inverters, vcm divider) is still simulated as a schematic with junction areas and estimated wire loads. A Python model, fitted at each corner to block runs on the same netlists, predicts the response, the noise and the code map, and agrees with the transistors' cutoff within 0.19% at the 5 MHz code and 0.59% at the 10 MHz code (the sign-off run named under Results, op-amp cores and ladders extracted). Both modes are held to the same rows at every corner. The datasheet (`doc/datasheet.md`) is generated from the sign-off run and the model.
 
 ## Block diagram
 
@@ -22,7 +22,7 @@ Each integrator is an op-amp with a MIM capacitor and a small poly lead resistor
 | Block | File | Contents |
 |---|---|---|
 | chanfilter | circuits/chanfilter.spice | five integrators, eleven ladders, clamps and ties, code and enable inverters, vcm divider, estimated wire loads of the top level |
-| opamp | circuits/opamp.spice, circuits/opamp_core.spice | the drawn core (every MOSFET) below a level that holds its resistors and MIM capacitors: folded first stage (lvt nfet pair, pfet fold sources that replicate the second stage, lvt pfet cascodes, long nfet sinks), pfet second stage, lvt feedforward pair on the outputs with its tail mirrored from a two-thirds replica of the second stage, output CMFB, wake-up and power-down devices |
+| opamp | circuits/opamp.spice | one drawn leaf with every device, its res_high_po serpentines and cap_mim_m3_2 capacitors included: folded first stage (lvt nfet pair, pfet fold sources that replicate the second stage, lvt pfet cascodes, long nfet sinks), pfet second stage, lvt feedforward pair on the outputs with its tail mirrored from a two-thirds replica of the second stage, output CMFB, wake-up and power-down devices |
 | bias | circuits/bias.spice | beta multiplier on res_high_po, start-up behind an en-controlled device, five 20 uA outputs, ready detector on the reference and on a replica of one op-amp's tail network |
 | r2r | circuits/r2r.spice | four leaves `r2r_1136`, `r2r_2087`, `r2r_2500` and `r2r_2995`, each one differential 8-bit R-2R ladder at its unit resistance with literal sizes, two lvt switches a leg in one diffusion, terminating leg on the summing node |
 
@@ -68,9 +68,15 @@ The op-amp is a fully differential two-stage amplifier with current-reusing feed
 
 The first-stage common-mode capacitors (ccm, d1 to pl) are 0.75 pF. For the differential signal pl is a virtual ground, so at 1.5 pF they loaded d1 as much as the compensation capacitors to vdd and cost about a fifth of the gain at 10 MHz. Halving them raised the loaded gain at 10 MHz from 58.5 to 70.9 at tt with no current. In the op-amp's own inverting test stage, where the input common mode follows the output common mode through the feedback resistors, the output common mode then holds a limit cycle of up to 40 mV peak to peak (ff_hot), which the `opamp_ocm_err` row reports and `signoff/pending` lists. In the filter the common modes stay steady (failure notes).
 
-The core is drawn by `layout/opamp.py` (`make layout`): rows of guard-ringed devices mirrored about one axis, the input pair as a common-centroid quad (ABBA over BAAB) with dummy poly, and one met2 track for each net in the channel of each row. It is 52 by 170 um. `doc/opamp_layout.png` is rendered from the GDS by `make layout_png`, and `doc/opamp_op.md` gives every device's current, gm/Id and Vds less Vdsat at each corner (generated by `doc/opamp_op.py` on the schematic).
+The op-amp is drawn whole by `layout/opamp.py` (`make layout`) as one leaf, 52.3 by 208.0 um (10,879 um2). The transistors sit in rows of guard-ringed devices mirrored about one axis, the input pair as a common-centroid quad (ABBA over BAAB) with dummy poly, with one met2 track for each net in the channel of each row and met3 trunks between the rows. The resistors lie below the transistor rows as vertical res_high_po segments, all 0.35 by 6.245 um, joined head to head in met2 with a dummy segment at each end of every array: rtail in 41 segments, and the two matched pairs (rcm, 11 segments each, and rsense, 9 each) interleaved segment by segment. The subcircuit uses the kit's res_high_po_0p35 model, which Magic extracts and which reads about 14% more per um than the generic res_high_po, so each resistor's segment count keeps its value within 0.3%. The six MIM capacitors (cbias and csense 50 by 60.5 um, ccomp 50 by 20.5 um, ccm 50 by 7.2 um) are cap_mim_m3_2, met4 to met5, over the transistor rows. capm would have to keep 1.34 um from the rows' met3 trunks, which left only about 5,800 um2 clear (design review, L7). Each bottom plate is on the quieter node (vss, vdd or pl), and each w and l in the subcircuit is the drawn one. The pairs of ccomp and ccm are stacked one above the other, not mirrored about the axis. Extracted, the op-amp holds 415 devices (322 MOSFET fingers, 87 resistor segments, 6 capacitors) and 2.4 pF of wiring capacitance, against 1.2 pF for the core alone, which cost 4 to 6% of its loaded gain at 5 and 10 MHz. `doc/opamp_layout.png` is rendered from the GDS by `make layout_png`, and `doc/opamp_op.md` gives every device's current, gm/Id and Vds less Vdsat at each corner (generated by `doc/opamp_op.py` on the schematic).
 
-![op-amp core layout](doc/opamp_layout.png)
+![op-amp layout](doc/opamp_layout.png)
+
+## Bias
+
+The bias block is drawn by `layout/bias.py` from its subcircuit. The beta multiplier's pfet mirror (xm3 and xm4, in 4 um fingers) is common-centroid, with halves of the outputs xmo1 and xmo2 on either side of it and xmo3 to xmo5 centred on it in the row above. xm1 sits in the middle of its four unit copies. Each resistor is a chain of vertical res_high_po segments of one width with a dummy at each end, and the detector's capacitors are cap_mim_m3_2 in a row of their own. The cell is a loose first cut, 116.4 by 205.4 um (23,904 um2), larger than the op-amp. `signoff/bias.toml` holds the extracted block alone to its start-up time (at most 0.5 us, the bias share of the wake-up) and its reference current (9 to 48 uA, which a factor of two at the slow or the fast corner leaves) at every corner.
+
+![bias layout](doc/bias_layout.png)
 
 ## Ladders
 
@@ -185,7 +191,7 @@ The whole filter also runs at 8 fixed-seed mismatch samples at tt. Each sample s
 
 ### Stability and code range
 
-The loops bench breaks each of the five op-amps' loops inside the whole filter, between the op-amp's core and its output pins, with Tian's probe (one voltage and one current injection, differential and common mode), at the 5 and 10 MHz codes of its search, at code 199, the top of the valid range, and at code 191, which has the most legs on near it. The range bench wakes the filter at codes 199 and 191 with 100 mV DC held and steps its input by 10 mV at 3 us. Both are project rows of the same `.ci/run`, with the op-amp cores and the ladders extracted:
+The loops bench breaks each of the five op-amps' loops inside the whole filter, between the op-amp's MOSFETs and its output pins, with Tian's probe (one voltage and one current injection, differential and common mode), at the 5 and 10 MHz codes of its search, at code 199, the top of the valid range, and at code 191, which has the most legs on near it. The range bench wakes the filter at codes 199 and 191 with 100 mV DC held and steps its input by 10 mV at 3 us. Both are project rows of the same `.ci/run`, with the op-amp cores and the ladders extracted:
 
 | Row | Limit | Worst | Corner | Set by |
 |---|---|---|---|---|
@@ -214,7 +220,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 PATH=$PWD/build/venv/bin:$PATH make typ test
 ```
 
-On a fresh clone of commit df7a003 with an empty HOME the set-up took 16 s and `make typ test` 880 s, most of it in the code map of codes 0 to 255. Every target that simulates draws the op-amp core and the ladder leaves first when their GDS is missing or older than their script or netlist.
+On a fresh clone of commit df7a003 with an empty HOME the set-up took 16 s and `make typ test` 880 s, most of it in the code map of codes 0 to 255. Every target that simulates draws the op-amp, the bias block and the ladder leaves first when their GDS is missing or older than their script or netlist.
 
 The test command is `make test`. It runs the project's own tests: the measurement fragments of the benches against circuits of known answer, the model (ladder two-port, op-amp fit, prototype, cutoff extraction and its files), the noise-share, crossings, operating-point and datasheet scripts, the xschem symbol, the layout script's placement and netlist reading, and a check that the blocks contain only kit devices with junction areas.
 
@@ -226,20 +232,20 @@ The test command is `make test`. It runs the project's own tests: the measuremen
 | `make tune BW=10` | the code search for that bandwidth at each corner |
 | `make check` | `signoff run` on each configuration, then `make test` |
 | `make crossings` | each block's shortest bench and the filter benches at the four crossings, two runs at once, then `doc/crossings.md` |
-| `make layout` | draws the op-amp core and the four ladder leaves to build/layout/ |
+| `make layout` | draws the op-amp, the bias block and the four ladder leaves to build/layout/ |
 | `make extract` | `signoff extract` of every drawn cell to build/extracted/ |
-| `make layout_png` | renders doc/opamp_layout.png and doc/r2r_layout.png from the GDS |
+| `make layout_png` | renders doc/opamp_layout.png, doc/bias_layout.png and doc/r2r_layout.png from the GDS |
 | `make datasheet` | `doc/datasheet.py` on the run folder build/signoff/chanfilter, writing doc/datasheet.md and its plots |
 | `make model CORNER=ss` | the model bench at ss_cold (tt, ff for ff_hot, or a corner's own name) and the model's report beside the transistor figures |
 
-`.ci/run` installs what it uses, draws the op-amp core and the ladder leaves, prints the pending list, runs `signoff run -j 8` on each configuration, writes the datasheet and then runs `make test`. On 8 cores a CI run of this revision's circuits and benches (commit 52b4b7c, before the worst-of measures moved into includes), in a clean clone with an empty HOME, took 1106 s and 100.0 CPU-minutes of user time (1.9 of system time), 958 s and 95.6 CPU-minutes of it in `signoff/chanfilter.toml`, whose filter benches run five extracted op-amp cores and eleven extracted ladders; a 2-core machine needs about 51 minutes. Of the filter's share, estimated from each run folder's first and last file times, the ac bench with its mismatch samples took about 16 minutes, the loops bench 15, wakeup 12, noise 10, range 9.5, tune 6.6, iip3 5.1, power 4.6 and the rest under 4 each. One extracted filter netlist holds 2,537 MOSFETs and 7,258 elements (2,069 and 3,717 with schematic ladders), and one extracted whole-filter AC run at tt peaks at 1.48 GB resident (`/usr/bin/time -v` on one `signoff sim` of the ac bench), so the eight runs at once of `-j 8` stay under 12 GB of the machine's 24, below the 20 GB that the project allows.
+`.ci/run` installs what it uses, draws the op-amp, the bias block and the ladder leaves, prints the pending list, runs `signoff run -j 8` on each configuration, writes the datasheet and then runs `make test`. On 8 cores a CI run of this revision's circuits and benches (commit 52b4b7c, before the worst-of measures moved into includes), in a clean clone with an empty HOME, took 1106 s and 100.0 CPU-minutes of user time (1.9 of system time), 958 s and 95.6 CPU-minutes of it in `signoff/chanfilter.toml`, whose filter benches run five extracted op-amp cores and eleven extracted ladders; a 2-core machine needs about 51 minutes. Of the filter's share, estimated from each run folder's first and last file times, the ac bench with its mismatch samples took about 16 minutes, the loops bench 15, wakeup 12, noise 10, range 9.5, tune 6.6, iip3 5.1, power 4.6 and the rest under 4 each. One extracted filter netlist holds 2,537 MOSFETs and 7,258 elements (2,069 and 3,717 with schematic ladders), and one extracted whole-filter AC run at tt peaks at 1.48 GB resident (`/usr/bin/time -v` on one `signoff sim` of the ac bench), so the eight runs at once of `-j 8` stay under 12 GB of the machine's 24, below the 20 GB that the project allows.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
 | circuits/ | one block a file, and the xschem symbol of the macro |
-| layout/ | the layout scripts of the op-amp core and the ladder leaves, and their renderer |
+| layout/ | the layout scripts of the op-amp, the bias block and the ladder leaves, and their renderer |
 | benches/ | ngspice decks, one a figure group, and their shared fragments |
 | signoff/ | the three configurations, the locked limits copies and the pending list |
 | model/ | the Python model, its bench driver and its report |
