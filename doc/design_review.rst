@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). The reviews of the first cut, of the drawn op-amp and of the next steps added R1 to R4, M1 to M3, F1, N1, B1, P1, V1, V4 and V5, and an earlier step found OC1, which L1 replaces. Drawing the ladders answered V2 and V3 and added LD1 and the layout fault PF2. The review of the 10 MHz mode added L1 to L6; the drawn op-amp core's case, first named L1 here, is now D1. Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision at its four corners, with the op-amp core and the ladders extracted.
+The plan was reviewed before design by working concrete cases through it (DR1 to DR7), and a second review of the plan added two more cases (SR1 and SR2). The reviews of the first cut, of the drawn op-amp and of the next steps added R1 to R4, M1 to M3, F1, N1, B1, P1, V1, V4 and V5, and an earlier step found OC1, which L1 replaces. Drawing the ladders answered V2 and V3 and added LD1 and the layout fault PF2. The review of the 10 MHz mode added L1 to L7; the drawn op-amp core's case, first named L1 here, is now D1, and drawing the whole op-amp and the bias block added D2 and D3. Each case below names the failing case, its severity, the fix that went into the design and the bench, row or test that covers it. Statuses are from the ``signoff run signoff/chanfilter.toml`` of this revision at its four corners, with the op-amp core and the ladders extracted.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +235,24 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - A 10 mV differential step after the wake-up in the op-amp's test stage and in the range bench, its ringing read 1 to 1.5 us later; ``benches/ringing.inc`` with its tests
      - stage_ring and the range rows; ``tests/test_measures.py`` (an RLC step of known ringing, a falling step, a step after the run)
      - the step shows the stage's oscillation at tt, ff_hot and ss_cold_low and its decay at ss_cold, where the margin is 3.0 deg; the filter's integrators ring at most 0.0056 mV pp 1 us after the step at codes 199 and 191
+   * - L7
+     - The op-amp's MIM capacitors do not fit over the core beside its met3 trunks, since capm keeps 1.34 um from unrelated met3 and only about 5,800 of the core's 8,900 um2 is clear
+     - medium
+     - The six capacitors are cap_mim_m3_2 (met4 to met5) over the transistor rows, 50 um wide, with each bottom plate on the quieter node; the cell grew only for the resistor rows below the transistors
+     - DRC of ``signoff/opamp.toml`` (KLayout and Magic's full rules) and its printed area
+     - met: DRC clean, the drawn op-amp is 52.3 by 208.0 um (10,879 um2)
+   * - D2
+     - The op-amp's resistors and MIM capacitors were schematics above the drawn core, so the wake-up, the common-mode loops and the loaded gain were judged without their wiring
+     - high
+     - The op-amp drawn whole as one leaf by ``layout/opamp.py``: res_high_po segments of one width and length, the matched pairs interleaved, dummies at the ends; the loops bench breaks the leaf's extracted netlist between its MOSFETs and its outputs
+     - LVS of the whole op-amp and opamp_ugf on the extracted cell (``signoff/opamp.toml``); every filter row with the op-amp extracted; the planted pair short and narrow tail
+     - met: LVS matches 415 extracted devices, the UGF is 201 MHz at ss_cold; the extracted leaf carries 2.4 pF of wiring against 1.2 pF for the core, its loaded gain at 5 and 10 MHz fell 4 to 6%, and the ripple at the 10 MHz code rose to 1.13 dB at ss_cold until integrator 3's lead went to 108 Ohm (failure notes)
+   * - D3
+     - The bias block was a schematic, so ready, the start-up and the reference current were judged without its wiring
+     - high
+     - The bias block drawn by ``layout/bias.py`` with its mirror common-centroid; the tail replica's resistor shortened from 2.4 MOhm to 600 kOhm with a longer xmtr gate, since the drawn 2.4 MOhm chain delayed ready by 0.4 to 0.7 us (failure notes)
+     - ``signoff/bias.toml`` (DRC, LVS, start-up and reference current on the extracted block at every corner); the filter's wake-up and tail-gate rows with the bias extracted
+     - met: the extracted bias starts within 0.13 us and gives 12.2 to 36.7 uA; the filter wakes within 1.77 us at ss_cold, and every tail gate is within 0.85% of final when ready rises
    * - S1
      - An xschem top level must place the macro with its pins in the subcircuit's order
      - low

@@ -33,8 +33,8 @@ REBUILT = {"gm_ms": 1e-3, "pole_mhz": 1e6, "go_us": 1e-6, "co_ff": 1e-15, "cin_f
            "ron_ohm": 1.0, "switch_fixed_ff": 1e-15, "switch_leg_ff": 1e-15}
 
 
-def rebuilt(record):
-    """The model filter of a record, from its fitted parameters."""
+def rebuilt(record, leads=filters.LEADS):
+    """The model filter of a record, from its fitted parameters and the given leads."""
     params = record.get("params")
     if not isinstance(params, dict):
         raise ValueError("the model record has no params")
@@ -55,12 +55,12 @@ def rebuilt(record):
     passives = filters.Passives(res_scale=values["res_scale"], cap_scale=values["cap_scale"],
                                 ron=values["ron_ohm"], switch_fixed=values["switch_fixed_ff"],
                                 switch_leg=values["switch_leg_ff"], temp=float(temp))
-    return filters.Filter(opamps=(amp,) * 5, passives=passives)
+    return filters.Filter(opamps=(amp,) * 5, passives=passives, leads=leads)
 
 
-def noise_at_code(record, code):
+def noise_at_code(record, code, leads=filters.LEADS):
     """Input-referred noise of the model at 1 MHz at any code, nV/rtHz."""
-    density, _ = rebuilt(record).noise(code, [1e6])
+    density, _ = rebuilt(record, leads).noise(code, [1e6])
     return float(density[0]) * 1e9
 
 

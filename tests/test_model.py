@@ -562,13 +562,18 @@ RECORD = {
 }
 
 
+# The record comes from a run with integrator 3's lead at 72 Ohm, three pieces in parallel.
+RECORD_LEADS = tuple(filters.res_high_po(width, length) / count
+                     for width, length, count in ((4, 1.38, 3), (4, 2.14, 2), (4, 1.38, 3), (4, 2.14, 2), (4, 1.38, 3)))
+
+
 def test_noise_at_the_model_code_matches_the_bench():
-    assert report.noise_at_code(RECORD, 47) == pytest.approx(55.85473207905322, rel=1e-9)
+    assert report.noise_at_code(RECORD, 47, RECORD_LEADS) == pytest.approx(55.85473207905322, rel=1e-9)
 
 
 def test_noise_follows_the_bit_pattern():
     # 47 has six legs on and 48 three, so the summing-node noise gain differs.
-    assert report.noise_at_code(RECORD, 48) == pytest.approx(73.22, rel=1e-3)
+    assert report.noise_at_code(RECORD, 48, RECORD_LEADS) == pytest.approx(73.22, rel=1e-3)
 
 
 def test_noise_scales_with_the_opamp_noise():

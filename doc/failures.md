@@ -320,3 +320,7 @@ To draw the bias mirror common-centroid, xm3, xm4 and the five outputs went from
 ## Drawn tail replica delayed ready
 
 The first drawing of the bias block kept the tail replica's 2.4 MOhm resistor as 48 segments of 53 um. Extracted, the chain carried 146 fF to the substrate along its length, so the replica's tail gate lagged by about 0.2 us more, and through the detector's slow approach to its threshold ready rose 0.4 to 0.7 us later than on the schematic, 2.45 us after en at ss_cold, which left no room in the 2.5 us wake-up. The replica needs only the op-amps' tail time constant, not their resistor ratio, so xrtr is now 600 kOhm (12 segments) and xmtr has a 6 um gate in place of 0.5 um. Extracted, ready rises 1.27 us after en at tt, 1.76 at ss_cold, 0.98 at ff_hot and 1.19 at ss_cold_low (`signoff sim` of the bias bench with the bias layout key, against 1.28, 1.76, 0.95 and 1.09 on the earlier schematic).
+
+## Drawn op-amp raised the 10 MHz ripple at ss_cold
+
+With the whole op-amp drawn, its extracted wiring grew from 1.2 to 2.4 pF, mostly where the capacitors' bottom plates and the resistor rows meet the trunks, and its loaded gain at 5 and 10 MHz fell 4 to 6%. The larger phase error of the integrators raised the ripple at the 10 MHz code to 1.13 dB at ss_cold (code 159, `signoff run signoff/chanfilter.toml` before this fix), against 1 dB. Integrator 3's lead went from 72 to 108 Ohm (two w=4 l=1.38 pieces in parallel instead of three), since its loop was not the one that set the least margin. The ripple at the 10 MHz code then read 0.59 dB at ss_cold, 0.86 at tt and 0.79 at ff_hot (`signoff sim` of the ac bench at each corner, no mismatch samples). Raising the leads of integrators 1, 3 and 5 together gave 0.62 dB at ss_cold and was not kept, since integrator 1 sets the least loop margin.
