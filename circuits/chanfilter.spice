@@ -66,10 +66,12 @@ xcap2p sn2 lp2 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36 $ C2 4.143 pF
 xcap2n sp2 ln2 sky130_fd_pr__cap_mim_m3_1 w=45.36 l=45.36
 
 xamp3 sp3 sn3 op3 on3 vcm ib3 en enb vdd vss opamp
-xlead3pa op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=1.38 $ two in parallel, 108 Ohm
-xlead3pb op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=1.38
-xlead3na on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=1.38
-xlead3nb on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=1.38
+xlead3pa op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=2.14 $ three in parallel, 92 Ohm
+xlead3pb op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead3pc op3 lp3 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead3na on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead3nb on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=2.14
+xlead3nc on3 ln3 vss sky130_fd_pr__res_high_po w=4 l=2.14
 xcap3p sn3 lp3 sky130_fd_pr__cap_mim_m3_1 w=65.28 l=65.28 $ C3 8.562 pF
 xcap3n sp3 ln3 sky130_fd_pr__cap_mim_m3_1 w=65.28 l=65.28
 

@@ -246,7 +246,7 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - high
      - The op-amp drawn whole as one leaf by ``layout/opamp.py``: res_high_po segments of one width and length, the matched pairs interleaved, dummies at the ends; the loops bench breaks the leaf's extracted netlist between its MOSFETs and its outputs
      - LVS of the whole op-amp and opamp_ugf on the extracted cell (``signoff/opamp.toml``); every filter row with the op-amp extracted; the planted pair short and narrow tail
-     - met: LVS matches 415 extracted devices, the UGF is 201 MHz at ss_cold; the extracted leaf carries 2.4 pF of wiring against 1.2 pF for the core, its loaded gain at 5 and 10 MHz fell 4 to 6%, and the ripple at the 10 MHz code rose to 1.13 dB at ss_cold until integrator 3's lead went to 108 Ohm (failure notes)
+     - met: LVS matches 415 extracted devices, the UGF is 201 MHz at ss_cold; the extracted leaf carries 2.4 pF of wiring against 1.2 pF for the core, its loaded gain at 5 and 10 MHz fell 4 to 6%, and the ripple at the 10 MHz code rose to 1.13 dB at ss_cold until integrator 3's lead went to 92 Ohm (failure notes)
    * - D3
      - The bias block was a schematic, so ready, the start-up and the reference current were judged without its wiring
      - high

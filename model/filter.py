@@ -15,7 +15,7 @@ CAPS = (5.748e-12, 4.143e-12, 8.562e-12, 4.143e-12, 5.748e-12)
 
 # LEAD RESISTORS
 # res_high_po pieces (w, l, count) in parallel on each side of each integrator.
-LEAD_PIECES = ((4, 1.38, 3), (4, 2.14, 2), (4, 1.38, 2), (4, 2.14, 2), (4, 1.38, 3))
+LEAD_PIECES = ((4, 1.38, 3), (4, 2.14, 2), (4, 2.14, 3), (4, 2.14, 2), (4, 1.38, 3))
 
 
 def res_high_po(width, length):

@@ -323,4 +323,4 @@ The first drawing of the bias block kept the tail replica's 2.4 MOhm resistor as
 
 ## Drawn op-amp raised the 10 MHz ripple at ss_cold
 
-With the whole op-amp drawn, its extracted wiring grew from 1.2 to 2.4 pF, mostly where the capacitors' bottom plates and the resistor rows meet the trunks, and its loaded gain at 5 and 10 MHz fell 4 to 6%. The larger phase error of the integrators raised the ripple at the 10 MHz code to 1.13 dB at ss_cold (code 159, `signoff run signoff/chanfilter.toml` before this fix), against 1 dB. Integrator 3's lead went from 72 to 108 Ohm (two w=4 l=1.38 pieces in parallel instead of three), since its loop was not the one that set the least margin. The ripple at the 10 MHz code then read 0.59 dB at ss_cold, 0.86 at tt and 0.79 at ff_hot (`signoff sim` of the ac bench at each corner, no mismatch samples). Raising the leads of integrators 1, 3 and 5 together gave 0.62 dB at ss_cold and was not kept, since integrator 1 sets the least loop margin.
+With the whole op-amp drawn, its extracted wiring grew from 1.2 to 2.4 pF, mostly where the capacitors' bottom plates and the resistor rows meet the trunks, and its loaded gain at 5 and 10 MHz fell 4 to 6%. The larger phase error of the integrators raised the ripple at the 10 MHz code to 1.13 dB at ss_cold (code 159, `signoff run signoff/chanfilter.toml` before this fix), against 1 dB. Integrator 3's lead, whose loop does not set the least margin, went from 72 Ohm to 92 Ohm (three w=4 l=2.14 pieces in parallel instead of three of l=1.38). At 108 Ohm (two pieces of l=1.38) the ripple at the 10 MHz code read 0.59 dB at ss_cold but 0.86 at tt, and up to 0.98 dB over the eight mismatch samples at tt. At 92 Ohm it read 0.84 dB at ss_cold and 0.74 at tt, and at most 0.86 dB over the samples at tt (`signoff sim` of the ac bench, samples only at tt). Raising the leads of integrators 1, 3 and 5 together to 108 Ohm gave 0.62 dB at ss_cold and was not kept, since integrator 1 sets the least loop margin.
