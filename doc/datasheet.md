@@ -26,69 +26,106 @@ The macro is the I-channel channel-select filter of a 5.9 GHz V2X receive baseba
 
 The valid codes are 0 to 199. Code 199 lies 12% above the highest 10 MHz code found at any corner or crossing (177), and the rows range_wake, range_wake_legs, range_ring and range_ring_legs judge the wake-up and a 10 mV step at code 199 and at code 191, which has the most legs on near it, beside the loop margins at both codes. Codes from 200 up are not judged, and code 255 oscillated rail to rail at ss_cold_low in the design review. The code may change only while en is low: a change while the filter is on was not simulated, the legs that switch kick the summing nodes, and a code word whose bits do not change at one instant passes through other codes, which may lie above 199.
 
+## Interface
+
+The timing and supply figures are from `signoff run signoff/chanfilter.toml` on the transistor filter with the extracted op-amp, bias and ladders. The areas are those that the sign-off reports of the drawn cells give, and a cell with no layout is marked not drawn.
+
+| Item | Value | From |
+|---|---|---|
+| Enable edge to output within 1% of final, 5 MHz code | 1.579 us (tt), 1.77 us (ss_cold), 1.279 us (ff_hot), 1.243 us (ss_cold_low) | wakeup bench (`wakeup.wake_us`), the transistor filter with the extracted op-amp, bias and ladders |
+| Enable edge to output within 1% of final, 10 MHz code | 1.358 us (tt), 1.771 us (ss_cold), 1.017 us (ff_hot), 1.201 us (ss_cold_low) | wakeup bench (`wakeup.wake10_us`), the transistor filter with the extracted op-amp, bias and ladders |
+| Enable edge to output within 1% of final, 5 MHz code, at the crossings | 1.447 us (ss_hot_high), 1.172 us (ff_hot_low_vdd), 1.149 us (ss_cold_low), 1.629 us (ff_cold_high) | `doc/crossings.md` (`wakeup.wake_us`), written by `make crossings` from its own runs, apart from the sign-off run |
+| Shortest off time between frames | not measured | no bench turns the filter off and on again |
+| Code change | only while en is low | a change while en is high was not simulated |
+| Input common mode | VDD/2 | the benches' source, no other common mode was simulated |
+| Source impedance | 50 Ohm a side | the benches' source and the model |
+| Output load | 10 kOhm differential and 1 pF a side | the benches' load and the model |
+| Supply current, active | 12.15 mA (tt), 7.43 mA (ss_cold), 22.46 mA (ff_hot), 12.04 mA (ss_cold_low) | power bench (`power.pdd_mw` over the corner's supply), the transistor filter with the extracted op-amp, bias and ladders |
+| Supply current, power-down | 2.74 uA (ff_hot) | pd bench (`pd.idd_ua`) at the corners of its row, the transistor filter with the extracted op-amp, bias and ladders |
+| vcm source resistance | 301 kOhm (602 and 602 kOhm to vdd and vss, on in power-down) | res_high_po of `circuits/chanfilter.spice` at tt and 27 C, by the model's resistor formula |
+| Area, opamp | 10879 um2 | `build/signoff/opamp/report.json` (`opamp.area_um2`) |
+| Area, bias | 23904 um2 | `build/signoff/bias/report.json` (`bias.area_um2`) |
+| Area, r2r_1136 | 18021 um2 | `build/signoff/r2r/report.json` (`r2r_1136.area_um2`) |
+| Area, r2r_2087 | 15743 um2 | `build/signoff/r2r/report.json` (`r2r_2087.area_um2`) |
+| Area, r2r_2500 | 14594 um2 | `build/signoff/r2r/report.json` (`r2r_2500.area_um2`) |
+| Area, r2r_2995 | 13848 um2 | `build/signoff/r2r/report.json` (`r2r_2995.area_um2`) |
+| Area, chanfilter (top level) | not drawn |  |
+| Pin sides | not drawn | the top level is not drawn, and no pin side is planned for it yet |
+
+## Cutoff codes
+
+The 5 and 10 MHz codes are those that the tune bench's search picked on the transistor filter with the extracted op-amp, bias and ladders, from `signoff run signoff/chanfilter.toml`. The model's picks from its own code map are given beside them. A code for the macro is taken from the tune bench's columns.
+
+| Corner | 5 MHz code | Model's 5 MHz code | 10 MHz code | Model's 10 MHz code |
+|---|---|---|---|---|
+| tt | 66 | 65 | 132 | 131 |
+| ss_cold | 81 | 81 | 159 | 161 |
+| ff_hot | 53 | 53 | 106 | 106 |
+| ss_cold_low | 48 | 47 | 95 | 96 |
+
 ## Specification
 
 Every row was judged by `signoff run signoff/chanfilter.toml` at the corners above, or at those that the row names. A row with mismatch samples is run at the typical corner. The worst figure is the least value for a row with a lower limit alone, the greatest for an upper limit or none, and for a row with both limits the value with the least margin to either bound. A row judged by its sigma gives the sample standard deviation (n - 1 in the denominator) of its mismatch samples, and every other sampled row gives its worst sample.
 
-The source says what the row's bench simulated. The filter benches simulate the op-amp and ladders extracted from their layouts (capacitance only) with the rest of the circuit as a schematic. The op-amp benches simulate the extracted op-amp core. The ladder bench simulates one extracted ladder. The bias bench simulates its schematic, and the model row compares the Python model with the transistor filter. Rows on the pending list are marked pending.
+The source says what the row's bench simulated. The filter benches simulate the op-amp, bias and ladders extracted from their layouts (capacitance only) with the rest of the circuit as a schematic. The op-amp benches simulate the extracted op-amp core. The ladder bench simulates one extracted ladder. The bias bench simulates its schematic, and the model row compares the Python model with the transistor filter. Rows on the pending list are marked pending.
 
 | Row | About | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| `wakeup` | enable to output within 1% of final, 100 mV differential DC input held, 5 MHz code | at most 2.5 us | 1.791 us | ss_cold | extracted op-amp and ladders | met |
-| `cutoff_5mhz` | cutoff error of the best code for 5.0 MHz | at most 3% | 0.4828% | ff_hot | extracted op-amp and ladders | met |
-| `cutoff_10mhz` | cutoff error of the best code for 10.0 MHz | at most 3% | 0.4558% | ff_hot | extracted op-amp and ladders | met |
-| `rejection` | rejection at twice the cutoff, 5 MHz code | at least 38 dB | 44.3 dB | ff_hot | extracted op-amp and ladders | met |
-| `opamp_ugf` | op-amp unity-gain frequency into 2 pF differential, extracted once drawn | at least 120 MHz | 205.3 MHz | ss_cold | extracted op-amp | met |
-| `noise` | input-referred noise at 1 MHz, 5 MHz code, .noise on the filter with the extracted op-amp | at most 110 nV/rtHz | 89.58 nV/rtHz | ff_hot | extracted op-amp and ladders | met |
-| `pd_current` | power-down supply current, from a transient | at most 20 uA | 2.741 uA | ff_hot | extracted op-amp and ladders | met |
-| `active_power` | active supply power, from a transient | at most 24 mW | 21.86 mW | tt | extracted op-amp and ladders | met |
-| `model_cutoff` | model cutoff against the transistor filter at the same corner and code | at most 3% | 0.1878% | ss_cold_low | model | met |
-| `tone_typ` | whole filter, transient, 1 MHz tone after the enable edge, 5 MHz code | -1 to 0.5 dB | -0.06836 dB | tt | extracted op-amp and ladders | met |
-| `passband` | gain at 1 MHz, 5 MHz code | -1 to 0.5 dB | -0.06105 dB | ss_cold | extracted op-amp and ladders | met |
-| `opamp_pm` | op-amp differential phase margin into 2 pF differential | at least 45 deg | 61.39 deg | ss_cold_low | extracted op-amp | met |
-| `cmfb_pm` | phase margin of each common-mode feedback loop | at least 45 deg | 72.44 deg | ss_cold | extracted op-amp | met |
-| `bias_start` | reference current above half its design value after enable, and after a supply ramp | at most 1 us | 0.05276 us | ss_cold_low | schematic | met |
-| `iip3` | out-of-band IIP3, tones at 11 and 21 MHz, 5 MHz code | at least 10 dBV | 33.05 dBV | tt | extracted op-amp and ladders | met (stretch) |
-| `ripple` | passband ripple, 5 MHz code | at most 1 dB | 0.757 dB | ff_hot | extracted op-amp and ladders | met (stretch) |
-| `opamp_offset` | op-amp input offset, untrimmed, fixed-seed mismatch | none | 1.12 mV | tt, sigma of 16 samples | extracted op-amp | measured (stretch) |
-| `wakeup_vcm` | largest move of vcm after the enable edge | at most 20 mV | 11.16 mV | ff_hot | extracted op-amp and ladders | met |
-| `wakeup_ocm` | output common mode off vcm at the end of the wake-up run | at most 50 mV | 20.73 mV | ff_hot | extracted op-amp and ladders | met |
-| `wakeup_ocm_peak` | largest deviation of any of the five integrators' output common mode from vcm, from the enable edge on | at most 150 mV | 127.5 mV | ss_cold_low | extracted op-amp and ladders | met |
-| `wakeup_tail_gate` | largest distance of the five op-amps' pair tail gates from their final voltage when ready rises | at most 2% | 0.9341% | ff_hot | extracted op-amp and ladders | met |
-| `opamp_pair_vds` | drain-source voltage of the op-amp input pair, the lower side, from node voltages | at least 350 mV | 916 mV | ff_hot | extracted op-amp | met |
-| `opamp_ocm_err` | op-amp output common mode off vcm in an inverting stage, largest deviation over 1 to 3 us after the enable edge | at most 25 mV | 34.33 mV | ff_hot | extracted op-amp | missed (pending) |
-| `opamp_gain_5mhz` | op-amp gain at 5 MHz into 0.8 kOhm a side and 2 pF differential | at least 30 V/V | 88.34 V/V | ss_cold | extracted op-amp | met |
-| `opamp_gain_10mhz` | op-amp gain at 10 MHz into 0.8 kOhm a side and 2 pF differential | at least 15 V/V | 44.11 V/V | ss_cold | extracted op-amp | met |
-| `opamp_dc_gain` | op-amp DC gain into 0.8 kOhm a side, the budget of the passband row | at least 60 dB | 54.82 dB | ss_cold | extracted op-amp | missed (pending) |
-| `opamp_noise` | op-amp input noise at 1 MHz, flicker included, the budget of the noise row | at most 3.5 nV/rtHz | 4.003 nV/rtHz | ff_hot | extracted op-amp | missed (pending) |
-| `stage_pm` | differential phase margin of the op-amp's inverting test stage, by Tian's probe at its outputs | at least 45 deg | -11.24 deg | ss_cold_low | extracted op-amp | missed (pending) |
-| `stage_ring` | differential ringing of the test stage, peak to peak, 1 to 1.5 us after a 10 mV step put in 1.5 us after the enable edge | at most 1 mV | 313.6 mV | ff_hot | extracted op-amp | missed (pending) |
-| `code0_ocm` | output common mode off vcm after wake-up at code 0, the reset value of a code register | at most 50 mV | 19.16 mV | ff_hot | extracted op-amp and ladders | met |
-| `passband_mismatch` | gain at 1 MHz, 5 MHz code, every mismatch sample | -1 to 0.5 dB | -0.00718 dB | tt sample 1 of 8 | extracted op-amp and ladders | met |
-| `ripple_mismatch` | passband ripple, 5 MHz code, every mismatch sample | at most 1 dB | 0.7171 dB | tt sample 1 of 8 | extracted op-amp and ladders | met (stretch) |
-| `rejection_mismatch` | rejection at twice the cutoff, 5 MHz code, every mismatch sample | at least 38 dB | 44.26 dB | tt sample 5 of 8 | extracted op-amp and ladders | met |
-| `cutoff_mismatch` | cutoff within 3% of 5 MHz at the code that the search picks in each mismatch sample | 4.85 to 5.15 MHz | 5.034 MHz | tt sample 1 of 8 | extracted op-amp and ladders | met |
-| `ocm_mismatch` | output common mode off vcm at the 5 MHz code, every mismatch sample | at most 50 mV | 18.88 mV | tt sample 1 of 8 | extracted op-amp and ladders | met |
-| `output_offset` | filter output offset, untrimmed, sigma of the mismatch samples; printed with no limit | none | 6.16 mV | tt, sigma of 8 samples | extracted op-amp and ladders | measured (stretch) |
-| `ripple_10mhz` | passband ripple, 10 MHz code | at most 1 dB | 0.9336 dB | ss_cold | extracted op-amp and ladders | met |
-| `passband_10mhz` | gain at 1 MHz, 10 MHz code | -1 to 0.5 dB | 0.268 dB | ss_cold | extracted op-amp and ladders | met |
-| `rejection_10mhz` | rejection at twice the cutoff, 10 MHz code | at least 38 dB | 43.18 dB | ss_cold | extracted op-amp and ladders | met |
-| `wakeup_10mhz` | enable to output within 1% of final, 100 mV differential DC input held, 10 MHz code | at most 2.5 us | 1.785 us | ss_cold | extracted op-amp and ladders | met |
-| `wakeup_ocm_peak_10mhz` | largest deviation of any integrator's output common mode from vcm, from the enable edge on, 10 MHz code | at most 150 mV | 123.4 mV | ss_cold_low | extracted op-amp and ladders | met |
-| `noise_near` | input-referred noise at 1 MHz, worst of the 5 MHz code and the codes each side of it | at most 110 nV/rtHz | 99.21 nV/rtHz | ff_hot | extracted op-amp and ladders | met |
-| `noise_10mhz` | input-referred noise at 1 MHz, 10 MHz code | at most 110 nV/rtHz | 54.73 nV/rtHz | ff_hot | extracted op-amp and ladders | met |
-| `ripple_10mhz_mismatch` | passband ripple, 10 MHz code, every mismatch sample | at most 1 dB | 0.6835 dB | tt sample 5 of 8 | extracted op-amp and ladders | met |
-| `rejection_10mhz_mismatch` | rejection at twice the cutoff, 10 MHz code, every mismatch sample | at least 38 dB | 43.58 dB | tt sample 1 of 8 | extracted op-amp and ladders | met |
-| `cutoff_10mhz_mismatch` | cutoff within 3% of 10 MHz at the code that the scan picks in each mismatch sample | 9.7 to 10.3 MHz | 10.03 MHz | tt sample 3 of 8 | extracted op-amp and ladders | met |
-| `active_power_corners` | active supply power at every corner, from a transient; printed with no limit | none | 44.41 mW | ff_hot | extracted op-amp and ladders | measured (stretch) |
-| `model_cutoff_10mhz` | model cutoff against the transistor filter at the code that the model picks for 10 MHz | at most 1% | 0.5334% | ss_cold | model | met |
-| `loop_pm` | least differential phase margin of the five integrators' loops in the filter, at four codes | at least 45 deg | 45.16 deg | ss_cold_low | extracted op-amp and ladders | met |
-| `loop_gm` | least differential gain margin of the five integrators' loops in the filter, at four codes | at least 10 dB | 31.25 dB | ss_cold_low | extracted op-amp and ladders | met |
-| `loop_cm_pm` | least common-mode phase margin of the five integrators' loops in the filter, at four codes | at least 45 deg | 72.05 deg | ss_cold_low | extracted op-amp and ladders | met |
-| `range_wake` | enable to output within 1% of final, 100 mV differential DC held, code 199 | at most 2.5 us | 1.787 us | ss_cold | extracted op-amp and ladders | met |
-| `range_wake_legs` | enable to output within 1% of final, 100 mV differential DC held, code 191 | at most 2.5 us | 1.786 us | ss_cold | extracted op-amp and ladders | met |
-| `range_ring` | largest ringing of the five integrators' outputs, peak to peak, 1 to 1.5 us after a 10 mV step, code 199 | at most 1 mV | 0.0037 mV | ss_cold | extracted op-amp and ladders | met |
-| `range_ring_legs` | largest ringing of the five integrators' outputs, peak to peak, 1 to 1.5 us after a 10 mV step, code 191 | at most 1 mV | 0.0056 mV | ss_cold | extracted op-amp and ladders | met |
+| `wakeup` | enable to output within 1% of final, 100 mV differential DC input held, 5 MHz code | at most 2.5 us | 1.77 us | ss_cold | extracted op-amp, bias and ladders | met |
+| `cutoff_5mhz` | cutoff error of the best code for 5.0 MHz | at most 3% | 0.3265% | tt | extracted op-amp, bias and ladders | met |
+| `cutoff_10mhz` | cutoff error of the best code for 10.0 MHz | at most 3% | 0.6721% | ff_hot | extracted op-amp, bias and ladders | met |
+| `rejection` | rejection at twice the cutoff, 5 MHz code | at least 38 dB | 44.23 dB | tt | extracted op-amp, bias and ladders | met |
+| `opamp_ugf` | op-amp unity-gain frequency into 2 pF differential, extracted once drawn | at least 120 MHz | 201.2 MHz | ss_cold | extracted op-amp and bias | met |
+| `noise` | input-referred noise at 1 MHz, 5 MHz code, .noise on the filter with the extracted op-amp | at most 110 nV/rtHz | 89.61 nV/rtHz | ff_hot | extracted op-amp, bias and ladders | met |
+| `pd_current` | power-down supply current, from a transient | at most 20 uA | 2.74 uA | ff_hot | extracted op-amp, bias and ladders | met |
+| `active_power` | active supply power, from a transient | at most 24 mW | 21.86 mW | tt | extracted op-amp, bias and ladders | met |
+| `model_cutoff` | model cutoff against the transistor filter at the same corner and code | at most 3% | 0.2331% | ss_cold_low | model | met |
+| `tone_typ` | whole filter, transient, 1 MHz tone after the enable edge, 5 MHz code | -1 to 0.5 dB | -0.1027 dB | tt | extracted op-amp, bias and ladders | met |
+| `passband` | gain at 1 MHz, 5 MHz code | -1 to 0.5 dB | -0.07109 dB | ss_cold | extracted op-amp, bias and ladders | met |
+| `opamp_pm` | op-amp differential phase margin into 2 pF differential | at least 45 deg | 63.07 deg | ss_cold_low | extracted op-amp and bias | met |
+| `cmfb_pm` | phase margin of each common-mode feedback loop | at least 45 deg | 72.43 deg | ss_cold | extracted op-amp and bias | met |
+| `bias_start` | reference current above half its design value after enable, and after a supply ramp | at most 1 us | 0.1237 us | ss_cold_low | extracted bias | met |
+| `iip3` | out-of-band IIP3, tones at 11 and 21 MHz, 5 MHz code | at least 10 dBV | 30.73 dBV | tt | extracted op-amp, bias and ladders | met (stretch) |
+| `ripple` | passband ripple, 5 MHz code | at most 1 dB | 0.6588 dB | tt | extracted op-amp, bias and ladders | met (stretch) |
+| `opamp_offset` | op-amp input offset, untrimmed, fixed-seed mismatch | none | 1.18 mV | tt, sigma of 16 samples | extracted op-amp and bias | measured (stretch) |
+| `wakeup_vcm` | largest move of vcm after the enable edge | at most 20 mV | 10.98 mV | ff_hot | extracted op-amp, bias and ladders | met |
+| `wakeup_ocm` | output common mode off vcm at the end of the wake-up run | at most 50 mV | 20.72 mV | ff_hot | extracted op-amp, bias and ladders | met |
+| `wakeup_ocm_peak` | largest deviation of any of the five integrators' output common mode from vcm, from the enable edge on | at most 150 mV | 130.6 mV | ss_cold_low | extracted op-amp, bias and ladders | met |
+| `wakeup_tail_gate` | largest distance of the five op-amps' pair tail gates from their final voltage when ready rises | at most 2% | 0.8503% | ff_hot | extracted op-amp, bias and ladders | met |
+| `opamp_pair_vds` | drain-source voltage of the op-amp input pair, the lower side, from node voltages | at least 350 mV | 916 mV | ff_hot | extracted op-amp and bias | met |
+| `opamp_ocm_err` | op-amp output common mode off vcm in an inverting stage, largest deviation over 1 to 3 us after the enable edge | at most 25 mV | 28.52 mV | ff_hot | extracted op-amp and bias | missed (pending) |
+| `opamp_gain_5mhz` | op-amp gain at 5 MHz into 0.8 kOhm a side and 2 pF differential | at least 30 V/V | 83.56 V/V | ss_cold | extracted op-amp and bias | met |
+| `opamp_gain_10mhz` | op-amp gain at 10 MHz into 0.8 kOhm a side and 2 pF differential | at least 15 V/V | 41.72 V/V | ss_cold | extracted op-amp and bias | met |
+| `opamp_dc_gain` | op-amp DC gain into 0.8 kOhm a side, the budget of the passband row | at least 60 dB | 54.37 dB | ss_cold | extracted op-amp and bias | missed (pending) |
+| `opamp_noise` | op-amp input noise at 1 MHz, flicker included, the budget of the noise row | at most 3.5 nV/rtHz | 4 nV/rtHz | ff_hot | extracted op-amp and bias | missed (pending) |
+| `stage_pm` | differential phase margin of the op-amp's inverting test stage, by Tian's probe at its outputs | at least 45 deg | -9.677 deg | ss_cold_low | extracted op-amp and bias | missed (pending) |
+| `stage_ring` | differential ringing of the test stage, peak to peak, 1 to 1.5 us after a 10 mV step put in 1.5 us after the enable edge | at most 1 mV | 289.9 mV | ff_hot | extracted op-amp and bias | missed (pending) |
+| `code0_ocm` | output common mode off vcm after wake-up at code 0, the reset value of a code register | at most 50 mV | 19.2 mV | ff_hot | extracted op-amp, bias and ladders | met |
+| `passband_mismatch` | gain at 1 MHz, 5 MHz code, every mismatch sample | -1 to 0.5 dB | 0.05076 dB | tt sample 7 of 8 | extracted op-amp, bias and ladders | met |
+| `ripple_mismatch` | passband ripple, 5 MHz code, every mismatch sample | at most 1 dB | 0.818 dB | tt sample 8 of 8 | extracted op-amp, bias and ladders | met (stretch) |
+| `rejection_mismatch` | rejection at twice the cutoff, 5 MHz code, every mismatch sample | at least 38 dB | 44.15 dB | tt sample 5 of 8 | extracted op-amp, bias and ladders | met |
+| `cutoff_mismatch` | cutoff within 3% of 5 MHz at the code that the search picks in each mismatch sample | 4.85 to 5.15 MHz | 5.036 MHz | tt sample 6 of 8 | extracted op-amp, bias and ladders | met |
+| `ocm_mismatch` | output common mode off vcm at the 5 MHz code, every mismatch sample | at most 50 mV | 23.33 mV | tt sample 4 of 8 | extracted op-amp, bias and ladders | met |
+| `output_offset` | filter output offset, untrimmed, sigma of the mismatch samples; printed with no limit | none | 13.04 mV | tt, sigma of 8 samples | extracted op-amp, bias and ladders | measured (stretch) |
+| `ripple_10mhz` | passband ripple, 10 MHz code | at most 1 dB | 0.8404 dB | ss_cold | extracted op-amp, bias and ladders | met |
+| `passband_10mhz` | gain at 1 MHz, 10 MHz code | -1 to 0.5 dB | 0.263 dB | ss_cold | extracted op-amp, bias and ladders | met |
+| `rejection_10mhz` | rejection at twice the cutoff, 10 MHz code | at least 38 dB | 43.04 dB | ss_cold | extracted op-amp, bias and ladders | met |
+| `wakeup_10mhz` | enable to output within 1% of final, 100 mV differential DC input held, 10 MHz code | at most 2.5 us | 1.771 us | ss_cold | extracted op-amp, bias and ladders | met |
+| `wakeup_ocm_peak_10mhz` | largest deviation of any integrator's output common mode from vcm, from the enable edge on, 10 MHz code | at most 150 mV | 125.4 mV | ss_cold_low | extracted op-amp, bias and ladders | met |
+| `noise_near` | input-referred noise at 1 MHz, worst of the 5 MHz code and the codes each side of it | at most 110 nV/rtHz | 99.24 nV/rtHz | ff_hot | extracted op-amp, bias and ladders | met |
+| `noise_10mhz` | input-referred noise at 1 MHz, 10 MHz code | at most 110 nV/rtHz | 54.74 nV/rtHz | ff_hot | extracted op-amp, bias and ladders | met |
+| `ripple_10mhz_mismatch` | passband ripple, 10 MHz code, every mismatch sample | at most 1 dB | 0.8602 dB | tt sample 5 of 8 | extracted op-amp, bias and ladders | met |
+| `rejection_10mhz_mismatch` | rejection at twice the cutoff, 10 MHz code, every mismatch sample | at least 38 dB | 43.42 dB | tt sample 7 of 8 | extracted op-amp, bias and ladders | met |
+| `cutoff_10mhz_mismatch` | cutoff within 3% of 10 MHz at the code that the scan picks in each mismatch sample | 9.7 to 10.3 MHz | 9.964 MHz | tt sample 5 of 8 | extracted op-amp, bias and ladders | met |
+| `active_power_corners` | active supply power at every corner, from a transient; printed with no limit | none | 44.47 mW | ff_hot | extracted op-amp, bias and ladders | measured (stretch) |
+| `model_cutoff_10mhz` | model cutoff against the transistor filter at the code that the model picks for 10 MHz | at most 1% | 0.7017% | ss_cold | model | met |
+| `loop_pm` | least differential phase margin of the five integrators' loops in the filter, at four codes | at least 45 deg | 46.35 deg | ss_cold_low | extracted op-amp, bias and ladders | met |
+| `loop_gm` | least differential gain margin of the five integrators' loops in the filter, at four codes | at least 10 dB | 33.24 dB | ss_cold_low | extracted op-amp, bias and ladders | met |
+| `loop_cm_pm` | least common-mode phase margin of the five integrators' loops in the filter, at four codes | at least 45 deg | 72.06 deg | ss_cold_low | extracted op-amp, bias and ladders | met |
+| `range_wake` | enable to output within 1% of final, 100 mV differential DC held, code 199 | at most 2.5 us | 1.77 us | ss_cold | extracted op-amp, bias and ladders | met |
+| `range_wake_legs` | enable to output within 1% of final, 100 mV differential DC held, code 191 | at most 2.5 us | 1.771 us | ss_cold | extracted op-amp, bias and ladders | met |
+| `range_ring` | largest ringing of the five integrators' outputs, peak to peak, 1 to 1.5 us after a 10 mV step, code 199 | at most 1 mV | 0.0033 mV | ss_cold | extracted op-amp, bias and ladders | met |
+| `range_ring_legs` | largest ringing of the five integrators' outputs, peak to peak, 1 to 1.5 us after a 10 mV step, code 191 | at most 1 mV | 0.005 mV | ss_cold | extracted op-amp, bias and ladders | met |
 
 ## Model
 
@@ -96,30 +133,41 @@ The model bench runs the Python model and the transistor filter at each corner a
 
 | Figure | Unit | tt | ss_cold | ff_hot | ss_cold_low |
 |---|---|---|---|---|---|
-| code |  | 65 | 81 | 53 | 47 |
-| model cutoff | MHz | 4.986 | 5.009 | 5.027 | 4.996 |
-| transistor cutoff | MHz | 4.983 | 5.002 | 5.037 | 4.986 |
-| cutoff error | % | 0.0556 | 0.1355 | 0.1874 | 0.1878 |
-| 10 MHz code |  | 131 | 161 | 106 | 96 |
-| model cutoff at the 10 MHz code | MHz | 10.04 | 9.997 | 9.972 | 9.972 |
-| transistor cutoff at the 10 MHz code | MHz | 10 | 9.944 | 9.962 | 9.942 |
-| cutoff error at the 10 MHz code | % | 0.3865 | 0.5334 | 0.09388 | 0.3055 |
-| model noise at 1 MHz | nV/rtHz | 60.03 | 54.79 | 89.97 | 55.85 |
-| `a0_db` |  | 56.28 | 54.73 | 55.93 | 57.29 |
-| `gbw_mhz` |  | 723.8 | 453.7 | 1154 | 1036 |
-| `pole_mhz` |  | 1.111 | 0.8324 | 1.845 | 1.415 |
-| `gm_ms` |  | 990.7 | 786.8 | 1068 | 1120 |
-| `go_us` |  | 270.5 | 193.5 | 456.5 | 279.9 |
-| `co_ff` |  | 759.4 | 586.2 | 1032 | 925 |
-| `cin_ff` |  | 1807 | 1629 | 2065 | 1756 |
-| `cx_ff` |  | 55.42 | 53.79 | 56.6 | 53.79 |
-| `vos_uv` |  | -3.197e-07 | 6.661e-09 | -6.14e-08 | -2.331e-09 |
-| `opamp_vn1m_nv` |  | 3.864 | 3.836 | 4.002 | 3.214 |
+| model's 5 MHz code |  | 65 | 81 | 53 | 47 |
+| model cutoff | MHz | 4.979 | 5 | 5.02 | 4.992 |
+| transistor cutoff | MHz | 4.974 | 4.991 | 5.027 | 4.98 |
+| cutoff error | % | 0.1031 | 0.198 | 0.1307 | 0.2331 |
+| model's 10 MHz code |  | 131 | 161 | 106 | 96 |
+| model cutoff at the model's 10 MHz code | MHz | 10.03 | 9.991 | 9.961 | 9.965 |
+| transistor cutoff at the model's 10 MHz code | MHz | 9.98 | 9.922 | 9.938 | 9.922 |
+| cutoff error at the model's 10 MHz code | % | 0.5281 | 0.7017 | 0.2322 | 0.4413 |
+| model noise at 1 MHz at the model's 5 MHz code | nV/rtHz | 60.06 | 54.81 | 90.01 | 55.87 |
+| `a0_db` |  | 55.84 | 54.25 | 55.59 | 56.85 |
+| `gbw_mhz` |  | 683.1 | 429.6 | 1086 | 973.7 |
+| `pole_mhz` |  | 1.103 | 0.8326 | 1.803 | 1.399 |
+| `gm_ms` |  | 946.9 | 748.1 | 1033 | 1071 |
+| `go_us` |  | 278.3 | 200 | 466 | 288.9 |
+| `co_ff` |  | 996.5 | 765.6 | 1364 | 1220 |
+| `cin_ff` |  | 1885 | 1691 | 2155 | 1838 |
+| `cx_ff` |  | 54.58 | 52.95 | 55.77 | 52.98 |
+| `vos_uv` |  | -1.693e-07 | 3.237e-07 | -2.288e-07 | 1.288e-08 |
+| `opamp_vn1m_nv` |  | 3.862 | 3.835 | 3.999 | 3.213 |
 | `res_scale` |  | 1 | 1.098 | 0.9105 | 0.8238 |
 | `cap_scale` |  | 1 | 1.119 | 0.8869 | 0.8869 |
 | `ron_ohm` |  | 19.16 | 80.05 | 14.59 | 80.05 |
 | `switch_fixed_ff` |  | 1036 | 1072 | 990.8 | 1069 |
 | `switch_leg_ff` |  | 369.7 | 370.3 | 357.7 | 368.7 |
+
+### Noise at the transistors' code
+
+The noise bench of `signoff run signoff/chanfilter.toml` searched its own 5 MHz code and ran `.noise` on the transistor filter with the extracted op-amp, bias and ladders. The model's noise at 1 MHz is evaluated at that same code from the parameters that the model bench fitted at the corner, with the op-amp's input noise held at its 1 MHz value.
+
+| Corner | Code | Transistors (nV/rtHz) | Model (nV/rtHz) | Model against transistors (%) |
+|---|---|---|---|---|
+| tt | 66 | 67.65 | 67.67 | +0.03 |
+| ss_cold | 81 | 54.83 | 54.81 | -0.04 |
+| ff_hot | 53 | 89.61 | 90.01 | +0.45 |
+| ss_cold_low | 48 | 73.6 | 73.26 | -0.46 |
 
 ## Plots
 
@@ -127,13 +175,13 @@ The model bench runs the Python model and the transistor filter at each corner a
 
 ![response at each corner](datasheet_response.png)
 
-Gain against frequency from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. Solid lines are the transistor filter with the extracted op-amp and ladders and dashed lines the model, both at the corner's 5 MHz code (65 at tt, 81 at ss_cold, 53 at ff_hot and 47 at ss_cold_low).
+Gain against frequency from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. Solid lines are the transistor filter with the extracted op-amp, bias and ladders and dashed lines the model, both at the model's 5 MHz code (65 at tt, 81 at ss_cold, 53 at ff_hot and 47 at ss_cold_low).
 
 ### Code map
 
 ![cutoff against code](datasheet_codemap.png)
 
-Model cutoff against code from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. The dots are the transistor filter with the extracted op-amp and ladders at the corner's 5 and 10 MHz codes (65 and 131 at tt, 81 and 161 at ss_cold, 53 and 106 at ff_hot, 47 and 96 at ss_cold_low).
+Model cutoff against code from `signoff run signoff/chanfilter.toml`, model bench at tt, ss_cold, ff_hot and ss_cold_low. The dots are the transistor filter with the extracted op-amp, bias and ladders at the model's 5 and 10 MHz codes (65 and 131 at tt, 81 and 161 at ss_cold, 53 and 106 at ff_hot, 47 and 96 at ss_cold_low).
 
 ### Noise
 
@@ -145,14 +193,18 @@ Input-referred noise spectrum of the model from `signoff run signoff/chanfilter.
 
 ![wake-up transient](datasheet_wakeup.png)
 
-Differential output after the enable edge at 100 ns with 100 mV DC held at the input, from `signoff run signoff/chanfilter.toml`, wakeup bench at tt, ss_cold, ff_hot and ss_cold_low, on the transistor filter with the extracted op-amp and ladders.
+Differential output after the enable edge at 100 ns with 100 mV DC held at the input, from `signoff run signoff/chanfilter.toml`, wakeup bench at tt, ss_cold, ff_hot and ss_cold_low, on the transistor filter with the extracted op-amp, bias and ladders.
 
 ### Layout
 
-![op-amp core layout](opamp_layout.png)
+![op-amp layout](opamp_layout.png)
 
-The drawn op-amp core, rendered from the GDS of `make layout` by `make layout_png`.
+The drawn op-amp, rendered from the GDS of `make layout` by `make layout_png`. Its MIM capacitors (cap_mim_m3_2) lie over the transistor rows, and its res_high_po serpentines below them.
+
+![bias layout](bias_layout.png)
+
+The drawn bias block, rendered the same way.
 
 ![ladder layout](r2r_layout.png)
 
-The drawn ladder of 2500 Ohm units, rendered the same way. The other three ladders differ in their resistor lengths and switch widths. The bias block, the op-amp's resistors and capacitors, the integrators' capacitors and the top level are still schematics.
+The drawn ladder of 2500 Ohm units, rendered the same way. The other three ladders differ in their resistor lengths and switch widths. The integrators' capacitors and leads and the rest of the top level are still schematics.
