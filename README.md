@@ -51,11 +51,11 @@ The summing-node conductance follows the bit pattern, so the map is not monotoni
 
 Each ladder leg that is on hangs its switch channel on the summing node (about 0.37 pF for an extracted 2500 Ohm ladder at tt, from the model bench, beside about 1.04 pF that its switch drains and their straps hang there at every code), so the noise gain of each integrator, and with it the phase error from the op-amp's finite bandwidth, also follow the bit pattern. The lead resistors cancel that phase error, and they are sized for both modes. With the ladders extracted and the leads of integrators 1 and 5 at 72 Ohm, before the op-amp was drawn whole and integrator 3's lead went from 72 to 92 Ohm (failure notes), a scan of fixed codes (the decks' search and response fragments on the flattened netlist of the ac bench, before the reference resistor's last change) gave a ripple of 0.54 to 0.90 dB over codes 124 to 142 at tt, 0.56 to 0.96 dB over codes 150 to 169 at ss_cold and 0.59 to 0.80 dB over codes 98 to 116 at ff_hot, around the 10 MHz picks, and 0.53 to 0.80 dB over the codes within 10% of 5 MHz at those corners. At ss_cold codes 170 to 172 read 1.04 to 1.07 dB; their cutoffs, 10.5 to 10.65 MHz, lie more than 3% from 10 MHz, so no search picks them there.
 
-The codes below come from the CI sign-off run of commit df7a003, with the op-amp cores and the ladders extracted. The 5 and 10 MHz codes are the picks of the tune bench's search on the transistors, and a code for the macro is taken from them. The model's picks from its own code map, on the model bench of the same run, are given beside them. The datasheet generates the same table from the run folder.
+The codes below come from the CI sign-off run of commit a715f3e, with the op-amps, the bias block and the ladders extracted. The 5 and 10 MHz codes are the picks of the tune bench's search on the transistors, and a code for the macro is taken from them. The model's picks from its own code map, on the model bench of the same run, are given beside them. The datasheet generates the same table from the run folder.
 
 | Corner | 5 MHz code | Model's 5 MHz code | 10 MHz code | Model's 10 MHz code |
 |---|---|---|---|---|
-| tt | 65 | 65 | 132 | 131 |
+| tt | 66 | 65 | 132 | 131 |
 | ss_cold | 81 | 81 | 159 | 161 |
 | ff_hot | 53 | 53 | 106 | 106 |
 | ss_cold_low | 48 | 47 | 95 | 96 |
@@ -117,7 +117,7 @@ The Python model (`model/`, numpy and scipy) solves the nodal equations of the w
 
 The op-amp is fitted from two loaded runs (0.8 and 1.6 kOhm a side, 2 pF differential), whose complex gains give go + s co and Gm(s) at each frequency. gm0 is taken at 1 kHz and the pole is fitted to Gm over 1 to 12 MHz. The in-band GBW into 0.8 kOhm is therefore 458 to 1165 MHz where the UGF of the open loop is 206 to 351 MHz, and a model on the UGF would read the cutoff several percent low.
 
-The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at each corner, through the corner's models and the listed cells (the extracted op-amp core, the extracted ladder leaves and the bias block's schematic):
+The model bench (`model`, a command bench of `signoff/chanfilter.toml`) runs at each corner, through the corner's models and the listed cells (the extracted op-amp, bias block and ladder leaves):
 
 - the op-amp into the two loads, for gm0, fp, go, co, its offset and its noise spectrum;
 - one extracted r2r_2500 leaf at codes 128 and 127 and one C1 capacitor, for the resistor spread, the switch resistance, the switch capacitance and the capacitor spread;
@@ -127,7 +127,7 @@ Each ladder half loads its summing node with its switch capacitance, a fixed par
 
 It prints `model.cutoff_err_pct` and `model.cutoff10_err_pct`, the model's cutoff against the transistors' at each code, beside the model's parameters and its gain, ripple, rejection and noise, and writes the response, noise spectrum and code map to `model.json` in its run folder. `make model CORNER=ss` runs it at ss_cold (tt and ff name tt and ff_hot) and prints a report. With ideal op-amps and ladders at the prototype's values (input resistor Rs / 2) the model gives -0.388 dB at 1 MHz, 0.500 dB of ripple, 44.89 dB at 2 fc and a cutoff of 5.002 MHz.
 
-The figures below come from the model bench of the `signoff run signoff/chanfilter.toml` named under Results, with the op-amp core and the ladder leaves extracted. The transistor cutoffs are from the whole filter at the model's codes.
+The figures below come from the model bench of the CI run of commit df7a003, with the op-amp core and the ladder leaves extracted and the bias block as a schematic; they were not written again from the run named under Results, whose model figures the datasheet gives. The transistor cutoffs are from the whole filter at the model's codes.
 
 | Corner | 5 MHz code | Model fc (MHz) | Transistor fc (MHz) | Error (%) | 10 MHz code | Model fc (MHz) | Transistor fc (MHz) | Error (%) |
 |---|---|---|---|---|---|---|---|---|

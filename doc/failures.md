@@ -324,3 +324,7 @@ The first drawing of the bias block kept the tail replica's 2.4 MOhm resistor as
 ## Drawn op-amp raised the 10 MHz ripple at ss_cold
 
 With the whole op-amp drawn, its extracted wiring grew from 1.2 to 2.4 pF, mostly where the capacitors' bottom plates and the resistor rows meet the trunks, and its loaded gain at 5 and 10 MHz fell 4 to 6%. The larger phase error of the integrators raised the ripple at the 10 MHz code to 1.13 dB at ss_cold (code 159, `signoff run signoff/chanfilter.toml` before this fix), against 1 dB. Integrator 3's lead, whose loop does not set the least margin, went from 72 Ohm to 92 Ohm (three w=4 l=2.14 pieces in parallel instead of three of l=1.38). At 108 Ohm (two pieces of l=1.38) the ripple at the 10 MHz code read 0.59 dB at ss_cold but 0.86 at tt, and up to 0.98 dB over the eight mismatch samples at tt. At 92 Ohm it read 0.84 dB at ss_cold and 0.74 at tt, and at most 0.86 dB over the samples at tt (`signoff sim` of the ac bench, samples only at tt). Raising the leads of integrators 1, 3 and 5 together to 108 Ohm gave 0.62 dB at ss_cold and was not kept, since integrator 1 sets the least loop margin.
+
+## CI time doubled with the op-amp and the bias block drawn
+
+With the whole op-amp and the bias block extracted, CI of a715f3e took 2532 s and 209.0 CPU-minutes on 8 cores, against 1185 s and 111.6 CPU-minutes with only the op-amp cores extracted, and over the budget of 30 minutes and 150 CPU-minutes. One extracted whole-filter AC run at tt took 210 s of user time against 138 s for the earlier netlist, run one beside the other. Removing the op-amps' 3,875 wiring capacitors, or replacing their 435 resistor segments by ideal resistors, shortened that run by under 5%, so the cause is not yet found. The row stays in `signoff/pending`.
