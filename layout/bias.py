@@ -7,8 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import opamp  # noqa: E402
-from opamp import (CHANNEL_MARGIN, CUT, GROUP_GAP, MIRROR, STRAP, TRACK, TRACK_PITCH, TRUNK, VIA1,  # noqa: E402
-                   VIA2, Pin, Track, cut_positions, free_slot, snap)
+from opamp import CUT, MIRROR, STRAP, VIA1, VIA2, Pin, cut_positions, snap  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "bias.spice"
@@ -188,6 +187,11 @@ class Drawing(opamp.Drawing):
         self.resistors = []  # (device or None for a dummy, body box)
         self.capacitors = []  # (device, capm2 box)
 
+    def place(self, other, dy):
+        super().place(other, dy)
+        self.resistors += [(device, box.moved(0, dy)) for device, box in other.resistors]
+        self.capacitors += [(device, box.moved(0, dy)) for device, box in other.capacitors]
+
 
 def fet_row(row, devices):
     drawing, pins, height = opamp.draw_row(row, devices)
@@ -319,71 +323,9 @@ def build(netlist=NETLIST):
     rows.append(capacitor_row(CAPACITORS, devices))
 
     top = Drawing()
-    tracks = []
-    cursor = 0
-    for drawing, pins, height in rows:
-        up_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if pin.up})]
-        down_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if not pin.up})]
-        for track in up_tracks:
-            track.y = cursor
-            cursor -= TRACK_PITCH
-        row_bottom = cursor + TRACK_PITCH - CHANNEL_MARGIN - height
-        cursor = row_bottom - CHANNEL_MARGIN
-        for track in down_tracks:
-            track.y = cursor
-            cursor -= TRACK_PITCH
-        for layer, region in drawing.shapes.items():
-            top.shapes[layer] += region.moved(0, row_bottom)
-        top.islands += [(name, box.moved(0, row_bottom)) for name, box in drawing.islands]
-        top.resistors += [(device, box.moved(0, row_bottom)) for device, box in drawing.resistors]
-        top.capacitors += [(device, box.moved(0, row_bottom)) for device, box in drawing.capacitors]
-
-        # straps
-        by_net = {(track.net, True): track for track in up_tracks}
-        by_net.update({(track.net, False): track for track in down_tracks})
-        for pin in pins:
-            track = by_net[(pin.net, pin.up)]
-            start = pin.y + row_bottom
-            end = track.y + (VIA1 // 2 + 125 if pin.up else -VIA1 // 2 - 125)
-            top.box("met1", pin.x - STRAP // 2, start, pin.x + STRAP // 2, end)
-            top.square("via1", pin.x, track.y, VIA1)
-            track.xs.append(pin.x)
-        tracks += up_tracks + down_tracks
-
-    # trunks
-    trunks = {}
-    nets = {}
-    for track in tracks:
-        nets.setdefault(track.net, []).append(track)
-    spans = []
-    for net in sorted(nets, key=lambda name: -(max(t.y for t in nets[name]) - min(t.y for t in nets[name]))):
-        net_tracks = nets[net]
-        if len(net_tracks) < 2:
-            continue
-        low = min(track.y for track in net_tracks) - TRACK // 2 - 100
-        high = max(track.y for track in net_tracks) + TRACK // 2 + 100
-        xs = [x for track in net_tracks for x in track.xs]
-        x = free_slot(snap(sum(xs) // len(xs)), low, high, spans)
-        spans.append((x, low, high))
-        top.box("met3", x - TRUNK // 2, low, x + TRUNK // 2, high)
-        for track in net_tracks:
-            top.square("via2", x, track.y, VIA2)
-            track.xs.append(x)
-        trunks[net] = (x, high - TRUNK)
-
-    for track in tracks:
-        top.box("met2", min(track.xs) - 300, track.y - TRACK // 2, max(track.xs) + 300, track.y + TRACK // 2)
-
-    # labels on every net, pins on the ports
-    for net, net_tracks in nets.items():
-        if net in trunks:
-            layer, (x, y) = "met3", trunks[net]
-        else:
-            layer, (x, y) = "met2", (net_tracks[0].xs[0], net_tracks[0].y)
-        top.texts.append((net, layer, x, y, net in ports))
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise ValueError(f"ports with no device: {missing}")
+    tracks = opamp.stack_rows(top, rows)
+    nets, trunks = opamp.route_tracks(top, tracks)
+    opamp.label_nets(top, nets, trunks, ports)
     return top
 
 

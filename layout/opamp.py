@@ -182,6 +182,12 @@ class Drawing:
         half = size // 2
         self.box(layer, x - half, y - half, x + half, y + half)
 
+    def place(self, other, dy):
+        """Adds another drawing's shapes and islands, moved up by dy."""
+        for layer, region in other.shapes.items():
+            self.shapes[layer] += region.moved(0, dy)
+        self.islands += [(name, box.moved(0, dy)) for name, box in other.islands]
+
 
 def cut_positions(start, stop, size, space):
     """Centres of as many cuts as fit in [start, stop], centred in the span."""
@@ -603,16 +609,11 @@ class Track:
         self.xs = []
 
 
-def build(netlist):
-    ports, devices, passives = read_netlist(netlist)
-    check_placement(devices)
-    arrays = resistor_arrays(passives)
-    top = Drawing()
+def stack_rows(top, rows):
+    """Places the drawn rows from the top down and straps every pin to its track; returns the tracks."""
     tracks = []
     cursor = 0
-    drawn_rows = [draw_row(row, devices) for row in ROWS]
-    drawn_rows += [draw_resistor_row(row, arrays, ports, devices, passives) for row in RESISTOR_ROWS]
-    for drawing, pins, height in drawn_rows:
+    for drawing, pins, height in rows:
         up_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if pin.up})]
         down_tracks = [Track(net, 0) for net in sorted({pin.net for pin in pins if not pin.up})]
         for track in up_tracks:
@@ -623,9 +624,7 @@ def build(netlist):
         for track in down_tracks:
             track.y = cursor
             cursor -= TRACK_PITCH
-        for layer, region in drawing.shapes.items():
-            top.shapes[layer] += region.moved(0, row_bottom)
-        top.islands += [(name, box.moved(0, row_bottom)) for name, box in drawing.islands]
+        top.place(drawing, row_bottom)
 
         # straps
         by_net = {(track.net, True): track for track in up_tracks}
@@ -638,15 +637,20 @@ def build(netlist):
             top.square("via1", pin.x, track.y, VIA1)
             track.xs.append(pin.x)
         tracks += up_tracks + down_tracks
+    return tracks
 
-    # trunks
+
+def route_tracks(top, tracks, plates=frozenset()):
+    """Joins each net's tracks by one met3 trunk and draws the tracks; returns the tracks by net and each trunk's label point.
+
+    A capacitor plate can land anywhere down the cell, so the nets in plates take trunks of
+    full height, even on one track.
+    """
     trunks = {}
     nets = {}
     for track in tracks:
         nets.setdefault(track.net, []).append(track)
     spans = []
-    # a capacitor plate can land anywhere down the cell, so its nets take trunks of full height
-    plates = {net for device in passives.values() if isinstance(device, Capacitor) for net in (device.top, device.bottom)}
     bottom = min(track.y for track in tracks) - TRACK // 2 - 100
     ceiling = max(track.y for track in tracks) + TRACK // 2 + 100
     for net in sorted(nets, key=lambda name: (name not in plates, min(t.y for t in nets[name]) - max(t.y for t in nets[name]))):
@@ -669,8 +673,11 @@ def build(netlist):
 
     for track in tracks:
         top.box("met2", min(track.xs) - 300, track.y - TRACK // 2, max(track.xs) + 300, track.y + TRACK // 2)
+    return nets, trunks
 
-    # labels on every net, pins on the ports
+
+def label_nets(top, nets, trunks, ports):
+    """A label on every net, on its trunk where it has one, and a pin on every port."""
     for net, net_tracks in nets.items():
         if net in trunks:
             layer, (x, y) = "met3", trunks[net]
@@ -680,6 +687,20 @@ def build(netlist):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ValueError(f"ports with no device: {missing}")
+
+
+def build(netlist):
+    ports, devices, passives = read_netlist(netlist)
+    check_placement(devices)
+    arrays = resistor_arrays(passives)
+    top = Drawing()
+    drawn_rows = [draw_row(row, devices) for row in ROWS]
+    drawn_rows += [draw_resistor_row(row, arrays, ports, devices, passives) for row in RESISTOR_ROWS]
+    tracks = stack_rows(top, drawn_rows)
+    plates = {net for device in passives.values() if isinstance(device, Capacitor) for net in (device.top, device.bottom)}
+    nets, trunks = route_tracks(top, tracks, plates)
+
+    label_nets(top, nets, trunks, ports)
     draw_capacitors(top, passives)
     return top
 
