@@ -37,6 +37,7 @@ SIZE = (6.4, 4.0)
 DPI = 100
 BAND = (1e5, 30e6)
 ENABLE_EDGE = 100e-9
+AT_REST = ("power",)                          # benches that read the supply with the input at rest
 
 DESIGN = (
     "The macro is the I-channel channel-select filter of a 5.9 GHz V2X receive baseband on SKY130. "
@@ -59,6 +60,22 @@ CODE_RANGE = (
     "only while en is low: a change while the filter is on was not simulated, the legs that switch "
     "kick the summing nodes, and a code word whose bits do not change at one instant passes through "
     "other codes, which may lie above 199."
+)
+
+FIRST_ENABLE = (
+    "The wake-up times hold once `vcm` has settled after the supply rises (its divider's time "
+    "constant is 3.0 us). If `en` rises with the supply, the wake-up takes longer than 2.5 us."
+)
+
+CODE_TEMPERATURE = (
+    "A code holds the cutoff within 3% only near the temperature at which it was picked. A code "
+    "picked at 27 C and held misses 3% at 125 C and can miss it at -40 C, so the code is picked "
+    "again as the temperature moves."
+)
+
+SWING_POWER = (
+    "The supply current rises with the output swing. At tt, a 1 V peak differential tone at 1 MHz "
+    "takes the power above 24 mW."
 )
 
 PINS = [
@@ -357,6 +374,15 @@ def place_text(figure, spec):
     return figure["corner"]
 
 
+def about_text(spec):
+    """The row's own words, with the signal condition of a bench that reads the supply at rest."""
+    about = spec.get("about", "")
+    if spec["figure"].split(".")[0] not in AT_REST:
+        return about
+    head, mark, tail = about.partition(";")
+    return f"{head}, with the input at rest{mark}{tail}"
+
+
 def table_rows(config, figures, pending, values_path):
     rows = []
     for name, spec in config["specs"].items():
@@ -373,7 +399,7 @@ def table_rows(config, figures, pending, values_path):
             status = verdict(spec, found["value"])
         if notes:
             status += f" ({', '.join(notes)})"
-        rows.append({"name": name, "about": spec.get("about", ""), "limit": limit_text(spec),
+        rows.append({"name": name, "about": about_text(spec), "limit": limit_text(spec),
                      "worst": value, "place": place, "source": kind, "status": status,
                      "figure": found or None})
     return rows
@@ -708,6 +734,9 @@ def interface_rows(config, interface, transistors):
          by_corner(crossings, "us") if crossings else "not recorded",
          f"`{shown(interface['crossings_path'])}` (`wakeup.wake_us`), written by `make crossings` "
          "from its own runs, apart from the sign-off run"),
+        ("First enable after the supply rises", FIRST_ENABLE,
+         "the wake-up benches start in power-down with `vcm` settled, and no filter bench ramps "
+         "the supply"),
         ("Shortest off time between frames", "not measured",
          "no bench turns the filter off and on again"),
         ("Code change", "only while en is low", "a change while en is high was not simulated"),
@@ -715,7 +744,7 @@ def interface_rows(config, interface, transistors):
         ("Source impedance", f"{filters.SOURCE:g} Ohm a side", "the benches' source and the model"),
         ("Output load", f"{filters.LOAD / 1e3:g} kOhm differential and {filters.LOAD_CAP * 1e12:g} pF a side",
          "the benches' load and the model"),
-        ("Supply current, active",
+        ("Supply current, active, with the input at rest",
          by_corner({corner: figures["pdd_mw"] / config["corners"][corner]["vdd"]
                     for corner, figures in power.items()}, "mA"),
          f"power bench (`power.pdd_mw` over the corner's supply), {transistors}"),
@@ -782,13 +811,14 @@ def render(config, build, out_dir, rows, models, waves, interface):
         "",
     ]
     lines += table(["Item", "Value", "From"], interface_rows(config, interface, transistors))
+    lines += ["", SWING_POWER]
 
     tune = interface["tune"]
     lines += [
         "", "## Cutoff codes", "",
         f"The 5 and 10 MHz codes are those that the tune bench's search picked on {transistors}, "
         f"from `{run}`. The model's picks from its own code map are given beside them. A code "
-        "for the macro is taken from the tune bench's columns.",
+        "for the macro is taken from the tune bench's columns. " + CODE_TEMPERATURE,
         "",
     ]
     lines += table(["Corner", "5 MHz code", "Model's 5 MHz code", "10 MHz code", "Model's 10 MHz code"],

@@ -259,6 +259,12 @@ The plan was reviewed before design by working concrete cases through it (DR1 to
      - ``circuits/chanfilter.sym`` lists the pins of README in the subcircuit's order and includes every block file when netlisted
      - ``tests/test_symbol.py`` (pins, directions and an xschem netlist of a placed instance)
      - met
+   * - U1
+     - Wake-up, cutoff-code and active-power figures omitted that vcm must settle after power-up, that codes follow die temperature, and that the input was at rest
+     - medium
+     - Each condition stated in README and the datasheet
+     - ``tests/test_datasheet.py``
+     - stated
 
 Checks made outside signoff
 ---------------------------

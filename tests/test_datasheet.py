@@ -139,6 +139,18 @@ def test_worst_names_its_corner(build):
     assert (row["worst"], row["place"]) == ("41.2 dB", "ff_hot")
 
 
+@pytest.mark.parametrize("spec, expected", [
+    ({"figure": "power.pdd_mw", "about": "active supply power, from a transient"},
+     "active supply power, from a transient, with the input at rest"),
+    ({"figure": "power.pdd_mw", "about": "active supply power at every corner; printed with no limit"},
+     "active supply power at every corner, with the input at rest; printed with no limit"),
+    ({"figure": "pd.idd_ua", "about": "power-down supply current, from a transient"},
+     "power-down supply current, from a transient"),
+])
+def test_about_names_the_input_at_rest(spec, expected):
+    assert datasheet.about_text(spec) == expected
+
+
 @pytest.mark.parametrize("limits, value, expected", [
     ({"min": -1.0, "max": 0.5}, 0.5, "met"),
     ({"min": -1.0, "max": 0.5}, 0.51, "missed"),
@@ -272,7 +284,10 @@ def test_datasheet_is_written(build, tmp_path):
     assert "| cutoff error at the model's 10 MHz code | % | 0.331 | 0.261 |" in text
     assert "| tt | 66 | 65 | 132 | 127 |" in text
     assert "| ff_hot | 53 | 53 | 107 | 105 |" in text
-    assert "| Supply current, active | 12 mA (tt), 22.5 mA (ff_hot) |" in text
+    assert "| Supply current, active, with the input at rest | 12 mA (tt), 22.5 mA (ff_hot) |" in text
+    assert f"| First enable after the supply rises | {datasheet.FIRST_ENABLE} |" in text
+    assert datasheet.SWING_POWER in text.split("## Interface")[1].split("## Cutoff codes")[0]
+    assert datasheet.CODE_TEMPERATURE in text.split("## Cutoff codes")[1].split("## Specification")[0]
     assert "| Supply current, power-down | 2.74 uA (ff_hot) |" in text
     assert "| Enable edge to output within 1% of final, 10 MHz code | 1.391 us (tt), 1.14 us (ff_hot) |" in text
     assert "1.447 us (ss_hot_high), 1.629 us (ff_cold_high)" in text

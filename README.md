@@ -36,7 +36,7 @@ The Interface table of the datasheet gives what an integrator needs beyond the p
 |---|---|---|
 | inp, inn | in | differential input at a common mode of VDD/2 |
 | outp, outn | out | differential output, drives 10 kOhm differential and 1 pF a side |
-| en | in | high: filter on; low: power-down |
+| en | in | high: filter on; low: power-down. The wake-up times hold once `vcm` has settled after the supply rises (its divider's time constant is 3.0 us). If `en` rises with the supply, the wake-up takes longer than 2.5 us. |
 | code0 to code7 | in | static cutoff code, code7 the MSB; valid codes 0 to 199, changed only while en is low |
 | vcm | out | VDD/2 reference of the macro, gates only |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -59,6 +59,8 @@ The codes below come from the CI sign-off run of commit a715f3e, with the op-amp
 | ss_cold | 81 | 81 | 159 | 161 |
 | ff_hot | 53 | 53 | 106 | 106 |
 | ss_cold_low | 48 | 47 | 95 | 96 |
+
+A code holds the cutoff within 3% only near the temperature at which it was picked. A code picked at 27 C and held misses 3% at 125 C and can miss it at -40 C, so the code is picked again as the temperature moves.
 
 The crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md` by `make crossings`.
 
@@ -167,7 +169,7 @@ The figures come from `.ci/run` in a clean clone of commit a715f3e, which ran `s
 | op-amp UGF into 2 pF differential | at least 120 MHz | 201 MHz | ss_cold |
 | input-referred noise at 1 MHz | at most 110 nV/rtHz | 89.6 nV/rtHz | ff_hot |
 | power-down supply current | at most 20 uA | 2.74 uA | ff_hot |
-| active power | at most 24 mW | 21.9 mW | tt |
+| active power, with the input at rest | at most 24 mW | 21.9 mW | tt |
 | 1 MHz tone after the enable edge | -1.0 to +0.5 dB | -0.103 dB | tt |
 | gain at 1 MHz | -1.0 to +0.5 dB | -0.071 dB | ss_cold |
 | op-amp phase margin | at least 45 deg | 63.1 deg | ss_cold_low |
@@ -190,7 +192,7 @@ The 10 MHz mode is held to the same rows by the project, at the code that the tu
 | input-referred noise at 1 MHz | at most 110 nV/rtHz | 54.7 nV/rtHz | ff_hot |
 | model cutoff against the transistors, at the model's own code | at most 1% | 0.70% | ss_cold |
 
-Active power is 21.9 mW at tt, 12.0 mW at ss_cold, 19.5 mW at ss_cold_low and 44.5 mW at ff_hot, where the constant-gm reference raises every current about 1.85 times. The specification's row holds at tt only; the other corners are printed for sizing the supply.
+With the input at rest, active power is 21.9 mW at tt, 12.0 mW at ss_cold, 19.5 mW at ss_cold_low and 44.5 mW at ff_hot, where the constant-gm reference raises every current about 1.85 times. The specification's row holds at tt only; the other corners are printed for sizing the supply. The supply current rises with the output swing. At tt, a 1 V peak differential tone at 1 MHz takes the power above 24 mW.
 
 The input-referred noise at 1 MHz at ff_hot, the worst corner, is 89.6 nV/rtHz at code 53 with the op-amps, the bias block and the ladders extracted, against the limit of 110. The noise follows the bit pattern as the ripple does, so the noise deck also reads the codes each side of its pick: the worst of the three is 99.2 nV/rtHz at ff_hot (the project's noise_near row, limit 110).
 

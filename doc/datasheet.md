@@ -35,12 +35,13 @@ The timing and supply figures are from `signoff run signoff/chanfilter.toml` on 
 | Enable edge to output within 1% of final, 5 MHz code | 1.579 us (tt), 1.77 us (ss_cold), 1.279 us (ff_hot), 1.243 us (ss_cold_low) | wakeup bench (`wakeup.wake_us`), the transistor filter with the extracted op-amp, bias and ladders |
 | Enable edge to output within 1% of final, 10 MHz code | 1.358 us (tt), 1.771 us (ss_cold), 1.017 us (ff_hot), 1.201 us (ss_cold_low) | wakeup bench (`wakeup.wake10_us`), the transistor filter with the extracted op-amp, bias and ladders |
 | Enable edge to output within 1% of final, 5 MHz code, at the crossings | 1.447 us (ss_hot_high), 1.172 us (ff_hot_low_vdd), 1.149 us (ss_cold_low), 1.629 us (ff_cold_high) | `doc/crossings.md` (`wakeup.wake_us`), written by `make crossings` from its own runs, apart from the sign-off run |
+| First enable after the supply rises | The wake-up times hold once `vcm` has settled after the supply rises (its divider's time constant is 3.0 us). If `en` rises with the supply, the wake-up takes longer than 2.5 us. | the wake-up benches start in power-down with `vcm` settled, and no filter bench ramps the supply |
 | Shortest off time between frames | not measured | no bench turns the filter off and on again |
 | Code change | only while en is low | a change while en is high was not simulated |
 | Input common mode | VDD/2 | the benches' source, no other common mode was simulated |
 | Source impedance | 50 Ohm a side | the benches' source and the model |
 | Output load | 10 kOhm differential and 1 pF a side | the benches' load and the model |
-| Supply current, active | 12.15 mA (tt), 7.43 mA (ss_cold), 22.46 mA (ff_hot), 12.04 mA (ss_cold_low) | power bench (`power.pdd_mw` over the corner's supply), the transistor filter with the extracted op-amp, bias and ladders |
+| Supply current, active, with the input at rest | 12.15 mA (tt), 7.43 mA (ss_cold), 22.46 mA (ff_hot), 12.04 mA (ss_cold_low) | power bench (`power.pdd_mw` over the corner's supply), the transistor filter with the extracted op-amp, bias and ladders |
 | Supply current, power-down | 2.74 uA (ff_hot) | pd bench (`pd.idd_ua`) at the corners of its row, the transistor filter with the extracted op-amp, bias and ladders |
 | vcm source resistance | 301 kOhm (602 and 602 kOhm to vdd and vss, on in power-down) | res_high_po of `circuits/chanfilter.spice` at tt and 27 C, by the model's resistor formula |
 | Area, opamp | 10879 um2 | `build/signoff/opamp/report.json` (`opamp.area_um2`) |
@@ -52,9 +53,11 @@ The timing and supply figures are from `signoff run signoff/chanfilter.toml` on 
 | Area, chanfilter (top level) | not drawn |  |
 | Pin sides | not drawn | the top level is not drawn, and no pin side is planned for it yet |
 
+The supply current rises with the output swing. At tt, a 1 V peak differential tone at 1 MHz takes the power above 24 mW.
+
 ## Cutoff codes
 
-The 5 and 10 MHz codes are those that the tune bench's search picked on the transistor filter with the extracted op-amp, bias and ladders, from `signoff run signoff/chanfilter.toml`. The model's picks from its own code map are given beside them. A code for the macro is taken from the tune bench's columns.
+The 5 and 10 MHz codes are those that the tune bench's search picked on the transistor filter with the extracted op-amp, bias and ladders, from `signoff run signoff/chanfilter.toml`. The model's picks from its own code map are given beside them. A code for the macro is taken from the tune bench's columns. A code holds the cutoff within 3% only near the temperature at which it was picked. A code picked at 27 C and held misses 3% at 125 C and can miss it at -40 C, so the code is picked again as the temperature moves.
 
 | Corner | 5 MHz code | Model's 5 MHz code | 10 MHz code | Model's 10 MHz code |
 |---|---|---|---|---|
@@ -78,7 +81,7 @@ The source says what the row's bench simulated. The filter benches simulate the 
 | `opamp_ugf` | op-amp unity-gain frequency into 2 pF differential, extracted once drawn | at least 120 MHz | 201.2 MHz | ss_cold | extracted op-amp and bias | met |
 | `noise` | input-referred noise at 1 MHz, 5 MHz code, .noise on the filter with the extracted op-amp | at most 110 nV/rtHz | 89.61 nV/rtHz | ff_hot | extracted op-amp, bias and ladders | met |
 | `pd_current` | power-down supply current, from a transient | at most 20 uA | 2.74 uA | ff_hot | extracted op-amp, bias and ladders | met |
-| `active_power` | active supply power, from a transient | at most 24 mW | 21.86 mW | tt | extracted op-amp, bias and ladders | met |
+| `active_power` | active supply power, from a transient, with the input at rest | at most 24 mW | 21.86 mW | tt | extracted op-amp, bias and ladders | met |
 | `model_cutoff` | model cutoff against the transistor filter at the same corner and code | at most 3% | 0.2331% | ss_cold_low | model | met |
 | `tone_typ` | whole filter, transient, 1 MHz tone after the enable edge, 5 MHz code | -1 to 0.5 dB | -0.1027 dB | tt | extracted op-amp, bias and ladders | met |
 | `passband` | gain at 1 MHz, 5 MHz code | -1 to 0.5 dB | -0.07109 dB | ss_cold | extracted op-amp, bias and ladders | met |
@@ -117,7 +120,7 @@ The source says what the row's bench simulated. The filter benches simulate the 
 | `ripple_10mhz_mismatch` | passband ripple, 10 MHz code, every mismatch sample | at most 1 dB | 0.8602 dB | tt sample 5 of 8 | extracted op-amp, bias and ladders | met |
 | `rejection_10mhz_mismatch` | rejection at twice the cutoff, 10 MHz code, every mismatch sample | at least 38 dB | 43.42 dB | tt sample 7 of 8 | extracted op-amp, bias and ladders | met |
 | `cutoff_10mhz_mismatch` | cutoff within 3% of 10 MHz at the code that the scan picks in each mismatch sample | 9.7 to 10.3 MHz | 9.964 MHz | tt sample 5 of 8 | extracted op-amp, bias and ladders | met |
-| `active_power_corners` | active supply power at every corner, from a transient; printed with no limit | none | 44.47 mW | ff_hot | extracted op-amp, bias and ladders | measured (stretch) |
+| `active_power_corners` | active supply power at every corner, from a transient, with the input at rest; printed with no limit | none | 44.47 mW | ff_hot | extracted op-amp, bias and ladders | measured (stretch) |
 | `model_cutoff_10mhz` | model cutoff against the transistor filter at the code that the model picks for 10 MHz | at most 1% | 0.7017% | ss_cold | model | met |
 | `loop_pm` | least differential phase margin of the five integrators' loops in the filter, at four codes | at least 45 deg | 46.35 deg | ss_cold_low | extracted op-amp, bias and ladders | met |
 | `loop_gm` | least differential gain margin of the five integrators' loops in the filter, at four codes | at least 10 dB | 33.24 dB | ss_cold_low | extracted op-amp, bias and ladders | met |
